@@ -1,0 +1,109 @@
+Design review
+=============
+
+Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
+
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the ``dum::mirror`` primitive and its tcltest suites, ``signoff/dumal.toml`` signing off the mirror cell (DRC, LVS, extraction and the ``mirror`` bench with the rows ``mirror_ratio`` and ``mirror_match``), the planted faults ``mirror_drains_shorted`` and ``poly_spacing_cut``, and ``.ci/run`` timing ``make test``. Nothing of ``dum::pair``, ``dum::resarray``, ``dum::guard``, checkpat, icsize or the reference exists yet.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Coverage
+   * - R1
+     - With the 5 pF of the inversion-coefficient paper (Section 4.B) at the gate of M8, R2 near 1.4 Mohm and M9 at 50/3 um, the sub-circuit B loop has 64 dB of gain and crosses at about 436 kHz with a phase margin of -8 degrees at tt (-17 degrees at ss, -40 C, 1.62 V). The pole at R2's node lies below the crossover, and a 5 nA kick leaves a steady 315 kHz oscillation.
+     - high
+     - The compensation becomes part of the design (M8 degeneration or a larger capacitor). The locked specification gained the ``stability`` row, ``loop.pm_deg`` of at least 45 degrees at every corner and at -40, 27 and 125 C, measured on the extracted netlist.
+     - Not covered yet. The planned test is the ``loop`` bench in ``signoff/vref.toml`` with a loop-gain probe at M8's gate, and the same probe on the schematic. The sub-circuit B study in ``doc/review/`` (``ngspice -b loop_cap_pm.sp``) gives 64 dB, 442 kHz and -2 degrees at 5 pF, tt, but it is a study and not a test.
+   * - R2
+     - Splitting the summed current as 150 nA in M10 and 350 nA in M11 gives a box TC of 1,090 to 1,450 ppm/C at tt, ss and ff. The CTAT term is about half of VREF at the null, so the two currents must be nearly equal.
+     - high
+     - I10 is budgeted close to I11, and the ``tc`` bench sets S11/S3 at its best value.
+     - Not covered yet. Planned are the ``tc`` bench (``tc_box`` at tt, ss and ff) and a note in ``doc/`` that works out the null ratio from the two slopes.
+   * - R3
+     - Shrinking M9 to a quarter of its width on a well-compensated design raises the box TC from about 35 to only 200 to 240 ppm/C, under the 250 ppm/C limit, so the planted fault would pass. M9 alone at 150 nA tilts by about 232 ppm/K (nfet_01v8) or 219 ppm/K (nfet_01v8_lvt), almost whatever the rest of the design is.
+     - high
+     - The fault removes three quarters of M9's units at unchanged L and is run on the sized schematic at every corner before its entry is written. S11/S3 is never detuned to make it fail. If ``tc_box`` still holds, the entry stays and the miss is listed with its figures.
+     - Not covered yet. Planned are the ``m9_shrunk`` fault in ``signoff/vref.toml`` and its schematic run recorded in ``doc/``.
+   * - R4
+     - Timing start-up against the transient's own end value passes a PTAT core that never starts (end value 1.8 uV, "settled" in 59 us at ss, -40 C). A ramp from 0 V starts from the same state as all zeros.
+     - high
+     - The band is taken around the working operating point at the final VDD, confirmed by the supply current. A run that never enters the band prints no value. A second run holds VDD and forces the zero-current state with ``uic``. The ``startup_disabled`` fault must fail ``spec:startup``.
+     - Not covered yet. Planned are the ``startup`` bench and the ``startup_disabled`` fault.
+   * - R5
+     - checkpat compared the ring and dummies only with the record of the same build, so a patch that drops ``-guard pwell`` or sets ``-dummies 0`` also drops them from the record and passes.
+     - medium
+     - checkpat reads an expectation file per cell in ``tests/cases/expect/`` and enforces the house rules (a dummy at each row end, and a ring on the one substrate tie around every array of a signed-off cell).
+     - Not covered yet, because checkpat is not written. Planned are its tcltest cases and the ``guard_ring_removed`` fault, planted as a dropped option and as a ring the drawing code skips.
+   * - R6
+     - Exchanging two drain vias between columns 1 and 2 of ``D A B C C C C B A D`` moves the centroid of A to 5.0 and of B to 4.0, yet LVS still counts two units on DA and on DB. A record-based checkpat passes, and a swap planted in the pattern is refused by the primitive, which is a crash rather than a catch.
+     - high
+     - checkpat takes each unit's group from connectivity extracted in Magic. The swap is planted as two drain vias exchanged in the drawing code.
+     - Not covered yet. The mirror cell's LVS, which runs now, cannot see this case. Planned are the ``unit_swapped`` fault and a checkpat case built from a worked record.
+   * - R7
+     - The icsize cross-check compared the equation's VDSAT with the BSIM4 ``vdsat``, which is a different quantity (104 mV against 40 to 46 mV for nfet_01v8 at 200 nA and IC 0.009), so a correct icsize failed the 25 % test.
+     - medium
+     - gm/ID is compared with ngspice (26.0 against 25.3 /V there). VDSAT is checked against a worked value (103.9 mV at IC 0.009, 27 C) and the knee of an ID-VDS sweep (113 mV), for one weak-inversion and one strong-inversion device.
+     - Not covered yet, because icsize is not built. Planned is the icsize tcltest suite.
+   * - R8
+     - One always-on pfet_01v8 of 0.42/20 um with its gate on VSS draws 0.96 uA at ff, 1.98 V and -40 C, and adds 0.62 uA at the supply-current conditions (2.54 uA in all). The cold corner is its worst case.
+     - medium
+     - The start-up device is sized at ff, 1.98 V and -40 C, either biased from the core or as a long series stack of units, and its area and current are carried in the budgets.
+     - Not covered yet. Planned are the ``op`` bench at ff and the crossings run. Note that ``supply_current`` runs ff at 1.8 V and 27 C only, so the cold worst case is seen only in the crossings run, which is outside CI.
+   * - R9
+     - pfet_01v8_lvt at L = 3 um moves its drain current by about 10 %/V and pfet_01v8 at L = 8 um by 6.3 %/V, against 1.2 %/V at L = 3 um and 0.9 %/V at L = 4 um. With VREF near 0.5 V, lvt output devices give 52 to 65 mV/V of line regulation.
+     - high
+     - Mirrors and output devices use pfet_01v8 at L = 3 to 4 um, with cascodes on M3, M5, M10 and M11. The kit table records gds/ID against L.
+     - Not covered yet. Planned are the ``line`` and ``psr`` benches and the kit table. The ``mirror`` bench holds its outputs at the diode's drain voltage, so it does not exercise output conductance.
+   * - R10
+     - Some unit sizes stop the ss models (pfet_01v8 and nfet_01v8 at 0.42/20 um fail with "Pclm is not positive"), and one ngspice error voids every ss run of a bench.
+     - medium
+     - ``sizing/extract.tcl`` loads every tabulated size at tt, ss and ff and marks the failures, and icsize refuses those sizes.
+     - Not covered yet. Planned are the extraction run and an icsize case for a refused size.
+   * - R11
+     - The CI estimate assumed about 10 s of model loading for each of about 217 runs, which would overrun 60 minutes.
+     - medium
+     - ``signoff`` shares one run among rows with the same bench and conditions (eight small runs took 2.3 s). The budget is kept by counting runs, the two configurations run side by side, each fault rebuilds only its cell, and ``make test`` is timed on a two-core machine.
+     - Partly covered. ``.ci/run`` runs and times ``make test``, but that run holds only the mirror cell and its two faults. The ``vref`` configuration, its faults and the short CACE run are not in it yet, so the 60-minute budget of the full run is not confirmed.
+   * - R12
+     - The plan gave -1.47e-3 per kelvin for the body TC of xhigh poly, where the model gives -2.47e-3 at 2 kohm/sq.
+     - low
+     - The figure was corrected. The argument for one unit in every resistor stands.
+     - None needed.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan, made by reading the plan and the specification, raised three further cases. Each was checked with the shortest check that shows it, and all three hold against the plan as written. None of the parts involved is built yet, so each one is carried as an open item until its fix is in the plan and its check exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 37 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - What the check here showed
+     - Fix and coverage
+   * - S1
+     - R3 is eight equal units and code c takes tap c+1, so each trim step is a fifth of the code-4 value and the trim cannot correct a die.
+     - high
+     - Arithmetic. Codes 3, 4 and 5 give 4/8, 5/8 and 6/8 of the R3 drop, which is 0.8, 1.0 and 1.2 times the code-4 VREF. A die 6 % low at code 4 (three sigma of the 2 % ``vref_spread`` limit) ends 12.8 % high at code 5 and 24.8 % low at code 3. A code change helps only beyond about 9 % low or 11 % high, and codes 0 to 7 span 20 % to 160 % of nominal. ``trim_monotonic`` asks only for steps above 0.001 mV, so it passes. The case holds.
+     - Still open. The proposed fix puts fixed units of the same unit below the tapped part, with code 4 at the nominal level and each step a few per cent of VREF, using parallel units where a smaller step is needed. For example, with one unit a step, 2.5 % steps put the code-4 tap 40 units above the low end. The stand-alone eight-tap ``resarray`` and its ``res_taps`` row would stay as they are. Not covered yet. The planned check is an own comparison of ``op.vref_mv`` at codes 0 to 7 with the step window.
+   * - S2
+     - The plan states no VREF level or tolerance, and every row passes at any level.
+     - high
+     - Arithmetic. The VREF equation gives the full R3 drop, but code 4 puts 5/8 of it on the pin, so R3 sized by the equation for 0.6 V gives 0.375 V. ``tc_box`` and ``vref_spread`` are relative. ``line_regulation``, ``psr`` and ``noise`` are absolute and improve as VREF falls. A design with 14 mV/V at 0.6 V (2.33 %/V) shows 8.75 mV/V at 0.375 V and passes the 10 mV/V row, and its PSR gains 4.1 dB the same way. The case holds.
+     - Still open. The plan must state the level at the pin for code 4 (tt, 27 C) and its tolerance over the corners, and put the tap fraction into the VREF equation (the DUMAL architecture, section The reference). Not covered yet. The planned check is an own comparison of ``op.vref_mv`` at code 4 with that window.
+   * - S3
+     - A compensation capacitor from M8's gate to VDD injects supply ripple that M9 must absorb by moving its VGS, and so the voltage on R2.
+     - high
+     - ngspice study of sub-circuit B alone at tt, 27 C and 1.8 V (the capacitor-return study in ``doc/review``, ``ngspice -b loop_cap_psr.sp`` and ``ngspice -b loop_cap_pm.sp``). At 10 kHz with C1 to VDD, the ripple on R2 is 84 mV/V at 5 pF and 337 mV/V at 20 pF (21 % and 82 % of VGS9 per volt). For a 0.5 V VREF this path alone allows about 26 dB and 14 dB, against 30 dB. Returned to VSS, the same capacitors give 0.50 and 1.9 mV/V and about 51 dB. The return does not change the loop (-2 degrees at 5 pF, 33 degrees at 20 pF). The case holds.
+     - Still open. The proposed fix returns C1 to VSS through a device that keeps its capacitance at about 0.5 V (M8's gate), limits its size with M8 degeneration and redoes the area budget before layout. The PMOS gate capacitor to VDD offered in the DUMAL architecture, section The reference, would then be dropped. Not covered yet. Planned are the ``psr`` and ``loop`` benches, which must both hold with the same C1.

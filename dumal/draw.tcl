@@ -1,0 +1,174 @@
+# Drawing in Magic: units, wires, vias, rings and ports, all in nm
+
+namespace eval dum {
+    # Magic internal units are 5 nm with the sky130A tech's magscale 1 2
+    variable grid 5
+
+    # rules used by the wiring, in nm
+    variable rule
+    array set rule {
+        via1        260
+        via1_edge   30
+        m1_strip    320
+        track       400
+        track_space 300
+        track_gap   500
+        bus         400
+        diff_gap    400
+        ring_tap    410
+        ring_li     330
+        ring_cut    170
+        ring_m1     330
+        ring_corner 300
+        ring_gap    700
+        well_edge   200
+    }
+}
+
+proc dum::internal {nm} {
+    variable grid
+    if {$nm % $grid != 0} {
+        error "coordinate $nm nm is off the $grid nm grid"
+    }
+    return [expr {$nm / $grid}]
+}
+
+proc dum::setbox {x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+}
+
+proc dum::rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# via1 centred on x y, with the box rounded to the grid
+proc dum::via1 {x y} {
+    variable rule
+    set half [expr {$rule(via1) / 2}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# bounding box of one layer's paint inside a box of the edit cell, in nm
+proc dum::extent {layer x1 y1 x2 y2} {
+    variable grid
+    setbox $x1 $y1 $x2 $y2
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4 || [lindex $found 0] >= [lindex $found 2]} {
+        return {}
+    }
+    return [lmap value $found {expr {$value * $grid}}]
+}
+
+# One finger of the device from the kit's generator, with its gate contact
+# on top. Returns the cell name and its shapes relative to the channel centre.
+proc dum::unitcell {device wnm lnm} {
+    variable grid
+    set generator sky130::sky130_fd_pr__${device}
+    set parameters [list w [um $wnm] l [um $lnm] m 1 nf 1 guard 0 topc 1 botc 0 \
+        full_metal 1 viasrc 100 viadrn 100 viagate 100]
+    set unit [magic::gencell_makecell $generator {*}$parameters]
+    snap internal
+
+    set edit [cellname list self]
+    load $unit -silent
+    select top cell
+    set bbox [lmap value [box values] {expr {$value * $grid}}]
+    lassign $bbox bx1 by1 bx2 by2
+    set channel [extent [string index $device 0]fet $bx1 $by1 $bx2 $by2]
+    if {$channel eq ""} {
+        error "the generator drew no channel for $device"
+    }
+    lassign $channel cx1 cy1 cx2 cy2
+    set centrex [expr {($cx1 + $cx2) / 2}]
+    set centrey [expr {($cy1 + $cy2) / 2}]
+    if {($cx1 + $cx2) % (2 * $grid) != 0 || ($cy1 + $cy2) % (2 * $grid) != 0} {
+        error "the channel centre of $unit is off the grid"
+    }
+    set diff [extent [string index $device 0]diff,[string index $device 0]dc $bx1 $by1 $bx2 $by2]
+    set left [extent metal1 $bx1 $cy1 $cx1 $cy2]
+    set right [extent metal1 $cx2 $cy1 $bx2 $cy2]
+    set gate [extent metal1 $cx1 $cy2 $cx2 $by2]
+    if {$edit ne "" && $edit ne $unit} {
+        load $edit -silent
+    }
+    foreach shape {diff left right gate} {
+        if {[set $shape] eq ""} {
+            error "the generator drew no $shape shape for $device"
+        }
+    }
+
+    set shift [list $centrex $centrey $centrex $centrey]
+    set relative [dict create name $unit origin [list [expr {-$centrex}] [expr {-$centrey}]]]
+    foreach shape {bbox channel diff left right gate} {
+        dict set relative $shape [lmap value [set $shape] offset $shift {expr {$value - $offset}}]
+    }
+    return $relative
+}
+
+# Place a unit so that its channel centre lands on x y
+proc dum::placeunit {unit instance x y} {
+    snap internal
+    lassign [dict get $unit origin] ox oy
+    setbox $x $y $x $y
+    getcell [dict get $unit name] child 0 0 parent [internal [expr {$x + $ox}]] [internal [expr {$y + $oy}]]
+    identify $instance
+    select clear
+}
+
+# Closed tap ring whose inner edge is the given box. Returns the ring's
+# outer and inner boxes and the centre line of each side.
+proc dum::ring {kind x1 y1 x2 y2} {
+    variable rule
+    if {$kind eq "nwell"} {
+        set tap nsd
+        set contact nsc
+    } else {
+        set tap psd
+        set contact psc
+    }
+    set width $rule(ring_tap)
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
+    set half [expr {$width / 2}]
+    set lx [expr {$x1 - $half}]
+    set rx [expr {$x2 + $half}]
+    set by [expr {$y1 - $half}]
+    set ty [expr {$y2 + $half}]
+
+    # tap, li and metal1 loops
+    foreach {layer size} [list $tap $width locali $rule(ring_li) metal1 $rule(ring_m1)] {
+        set h [expr {$size / 2}]
+        rect $layer [expr {$lx - $h}] [expr {$by - $h}] [expr {$rx + $h}] [expr {$by + $h}]
+        rect $layer [expr {$lx - $h}] [expr {$ty - $h}] [expr {$rx + $h}] [expr {$ty + $h}]
+        rect $layer [expr {$lx - $h}] [expr {$by - $h}] [expr {$lx + $h}] [expr {$ty + $h}]
+        rect $layer [expr {$rx - $h}] [expr {$by - $h}] [expr {$rx + $h}] [expr {$ty + $h}]
+    }
+
+    # contact strips, kept clear of the corners
+    set h [expr {$rule(ring_cut) / 2}]
+    set clear [expr {$half + $rule(ring_corner)}]
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$lx + $clear}] [expr {$by - $h}] [expr {$rx - $clear}] [expr {$by + $h}]
+        rect $layer [expr {$lx + $clear}] [expr {$ty - $h}] [expr {$rx - $clear}] [expr {$ty + $h}]
+        rect $layer [expr {$lx - $h}] [expr {$by + $clear}] [expr {$lx + $h}] [expr {$ty - $clear}]
+        rect $layer [expr {$rx - $h}] [expr {$by + $clear}] [expr {$rx + $h}] [expr {$ty - $clear}]
+    }
+    return [dict create outer [list $ox1 $oy1 $ox2 $oy2] inner [list $x1 $y1 $x2 $y2] \
+        left $lx right $rx bottom $by top $ty]
+}
+
+# A port label on metal in the edit cell
+proc dum::portlabel {name layer x1 y1 x2 y2 index {use signal}} {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    magic::port make $index
+    magic::port use $use
+    magic::port class inout
+    select clear
+}

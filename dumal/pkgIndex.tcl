@@ -1,0 +1,1 @@
+package ifneeded dumal 0.1 [list source [file join $dir dumal.tcl]]

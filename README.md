@@ -1,0 +1,45 @@
+# DUMAL
+
+DUMAL (Device Unit Matched Analog Layout) is a Magic Tcl library of matched layout primitives for the SKY130 1.8 V devices. Each primitive draws unit devices from Magic's sky130A device generator on one pitch, in a common-centroid order, with dummies at the row ends and a guard ring, and writes a SPICE netlist and a placement record beside the cell. The first block built from it will be a sub-microampere threshold-based voltage reference for our DACs.
+
+This release holds the current mirror, `dum::mirror`. The pair, the resistor array, the ring wrapper and the reference are still open, and `signoff/pending` lists every item that is not built or not met.
+
+## Set-up
+
+The machine needs Magic, netgen, ngspice, KLayout and xschem on the PATH, the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcllib, and the `signoff` command, which is the project's sign-off tool. Two commands do the rest:
+
+```
+make ref     # builds every layout, netlist and placement record into build/
+make test    # builds, signs off, runs the tcltest suites, ends with "N passed, N failed"
+```
+
+`.ci/run` installs the Debian packages it uses (make, patch, tcl8.6, tcllib), then calls `make test` and prints `signoff/pending`. The EDA tools and the kit are taken from the machine as installed.
+
+## Sign-off
+
+`make signoff` runs `signoff run` whole on each configuration under `signoff/` and prints `signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and nothing is released while that list holds a row. `make drc`, `make lvs` and `make pex` run one group of checks on the cells that `make ref` built.
+
+The limits files `signoff/*.limits.toml` are copies of the locked specification and are never edited.
+
+## Using the primitives
+
+Inside `magic -dnull -noconsole` with the sky130A tech:
+
+```
+lappend auto_path /path/to/dumal/dumal
+package require dumal
+random seed 1
+dum::mirror -dev pfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -dummies 1 -guard nwell
+```
+
+This writes `build/dumal/mirror_pfet_01v8_w5_l3_r112_ABCCBA.mag` with its unit cell, the netlist `.spice` and the record `.place.json`. See `doc/primitives.md` for the options, the layout and the signed-off figures.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `dumal/` | The Tcl package, the kit size table and its generator, the schematics of the signed-off cells |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | Configurations, the locked limits files and the pending list |
+| `tests/` | tcltest suites, `tests/cases/` for inputs we write, `tests/faults/` for planted patches |
+| `doc/` | Design notes, the design review table, short reports |
