@@ -6,10 +6,18 @@ package require dumal
 random seed 1
 
 if {[catch {
-    dum::mirror -dev pfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -dummies 1 -guard nwell
+    set built {}
+    lappend built [dum::mirror -dev pfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -dummies 1 -guard nwell]
+
+    # other flavours and small sizes, for DRC and LVS only
+    lappend built [dum::mirror -dev nfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -guard pwell]
+    lappend built [dum::mirror -dev pfet_01v8_lvt -w 2 -l 0.35 -ratio {1 1} -pattern ABBA -guard nwell]
+    lappend built [dum::mirror -dev nfet_01v8_lvt -w 0.42 -l 0.15 -ratio {1 2} -pattern ABBA -dummies 2 -guard pwell]
 } message]} {
     puts stderr $::errorInfo
     exit 1
 }
-puts "built $message"
+foreach cell $built {
+    puts "built $cell"
+}
 quit -noprompt

@@ -83,11 +83,10 @@ proc dum::unitcell {device wnm lnm} {
         error "the generator drew no channel for $device"
     }
     lassign $channel cx1 cy1 cx2 cy2
-    set centrex [expr {($cx1 + $cx2) / 2}]
-    set centrey [expr {($cy1 + $cy2) / 2}]
-    if {($cx1 + $cx2) % (2 * $grid) != 0 || ($cy1 + $cy2) % (2 * $grid) != 0} {
-        error "the channel centre of $unit is off the grid"
-    }
+    # the reference point is the channel centre rounded down to the grid,
+    # the same for every unit of a cell
+    set centrex [expr {(($cx1 + $cx2) / (2 * $grid)) * $grid}]
+    set centrey [expr {(($cy1 + $cy2) / (2 * $grid)) * $grid}]
     set diff [extent [string index $device 0]diff,[string index $device 0]dc $bx1 $by1 $bx2 $by2]
     set left [extent metal1 $bx1 $cy1 $cx1 $cy2]
     set right [extent metal1 $cx2 $cy1 $bx2 $cy2]

@@ -163,7 +163,7 @@ proc dum::drawrow {command outdir name device wnm lnm slots groups guard} {
     # gate bus over the active units
     set firstx [lindex $placed $first 1]
     set lastx [lindex $placed $last 1]
-    rect metal1 [expr {$firstx + $gx1}] $busy1 [expr {$lastx + $gx2}] $busy2
+    rect metal1 [expr {$firstx + min($gx1, -$half)}] $busy1 [expr {$lastx + max($gx2, $half)}] $busy2
     set busy [expr {($busy1 + $busy2) / 2}]
 
     foreach slot $placed {
@@ -178,10 +178,13 @@ proc dum::drawrow {command outdir name device wnm lnm slots groups guard} {
             continue
         }
         via1 $x $busy
-        foreach {contactx track} [list $sourcex S $drainx D$group] {
+        # contact strips run down at their own width, widened only at the via
+        foreach {strip contactx track} [list [list $lx1 $lx2] $sourcex S [list $rx1 $rx2] $drainx D$group] {
             lassign [dict get $trackbox $track] y1 y2
+            lassign $strip sx1 sx2
             set cx [expr {$x + $contactx}]
-            rect metal1 [expr {$cx - $half}] $y1 [expr {$cx + $half}] [expr {$dy1 + 100}]
+            rect metal1 [expr {$x + $sx1}] $y1 [expr {$x + $sx2}] [expr {$dy1 + 100}]
+            rect metal1 [expr {$cx - $half}] $y1 [expr {$cx + $half}] $y2
             via1 $cx [expr {($y1 + $y2) / 2}]
         }
     }

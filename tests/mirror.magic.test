@@ -233,6 +233,21 @@ test user-netlist {the written netlist equals the schematic written apart from i
     list [expr {$written eq $schematic}] [lindex $written 0] [llength [lindex $written 1]]
 } -result {1 {DA DB DC G S B} 10}
 
+test other-netlists {the other signed-off mirrors match their schematics} -body {
+    set results {}
+    foreach call {
+        {-dev nfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -guard pwell}
+        {-dev pfet_01v8_lvt -w 2 -l 0.35 -ratio {1 1} -pattern ABBA -guard nwell}
+        {-dev nfet_01v8_lvt -w 0.42 -l 0.15 -ratio {1 2} -pattern ABBA -dummies 2 -guard pwell}
+    } {
+        lassign [build {*}$call] dir cell
+        set written [devices [file join $dir $cell.spice]]
+        set schematic [devices [file join $::testroot dumal schematic $cell.spice]]
+        lappend results [expr {$written eq $schematic}]
+    }
+    set results
+} -result {1 1 1}
+
 test user-netlist-mult {no instance line carries m=} -body {
     regexp -nocase {\sm\s*=} [readfile [file join $userdir $usercell.spice]]
 } -result 0
