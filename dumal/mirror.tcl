@@ -51,7 +51,7 @@ proc dum::mirror {args} {
     set ports [concat [lmap group $groups {string cat D $group}] G S B]
 
     file mkdir $outdir
-    set built [drawrow $command $outdir $name $dev $wnm $lnm $slots $groups $guard]
+    set built [drawrow $outdir $name $dev $wnm $lnm $slots $groups $guard]
 
     set devices {}
     set records {}
@@ -80,7 +80,7 @@ proc dum::mirror {args} {
 
 # Draw one row of units with its buses, tracks and ring, and save the cell.
 # Every unit has its source on the left contact and its drain on the right.
-proc dum::drawrow {command outdir name device wnm lnm slots groups guard} {
+proc dum::drawrow {outdir name device wnm lnm slots groups guard} {
     variable rule
     set unit [unitcell $device $wnm $lnm]
     lassign [dict get $unit diff] dx1 dy1 dx2 dy2
@@ -108,7 +108,7 @@ proc dum::drawrow {command outdir name device wnm lnm slots groups guard} {
     set busy1 $gy1
     set busy2 [expr {$gy1 + $rule(bus)}]
 
-    if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne ""} {
+    if {[cellname list exists $name] ni {0 {}}} {
         cellname delete $name
     }
     cellname create $name
