@@ -8,7 +8,6 @@ namespace eval dum {
     variable rule
     array set rule {
         via1        260
-        via1_edge   30
         m1_strip    320
         track       400
         track_space 300

@@ -3,7 +3,6 @@
 namespace eval dum {}
 
 proc dum::mirror {args} {
-    variable rule
     variable outdir
     variable maxgroups
     set command dum::mirror

@@ -86,6 +86,12 @@ foreach suite [lsort [glob -directory $here *.test]] {
 foreach line $missed {
     puts "listed miss: $line"
 }
+dict for {key reason} $misses {
+    lassign [split $key /] suite test
+    if {[lsearch -glob $missed "$suite $test:*"] < 0} {
+        puts "listed miss passes now, take it off tests/misses.txt: $suite $test"
+    }
+}
 foreach line $unexpected {
     puts "unexpected: $line"
 }
