@@ -54,12 +54,19 @@ proc dum::extent {layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     select clear
     select area $layer
+    # an empty selection still has a bounding box of one unit
+    set layers [lindex [what -list] 0]
     set found [select bbox]
     select clear
-    if {[llength $found] != 4 || [lindex $found 0] >= [lindex $found 2]} {
+    if {[llength $layers] == 0 || [llength $found] != 4 || [lindex $found 0] >= [lindex $found 2]} {
         return {}
     }
     return [lmap value $found {expr {$value * $grid}}]
+}
+
+# Magic's layer for the channel of a kit device (nfet_01v8_lvt -> nfetlvt)
+proc dum::channellayer {device} {
+    return [string map {_01v8 {} _ {}} $device]
 }
 
 # One finger of the device from the kit's generator, with its gate contact
@@ -77,7 +84,7 @@ proc dum::unitcell {device wnm lnm} {
     select top cell
     set bbox [lmap value [box values] {expr {$value * $grid}}]
     lassign $bbox bx1 by1 bx2 by2
-    set channel [extent [string index $device 0]fet $bx1 $by1 $bx2 $by2]
+    set channel [extent [channellayer $device] $bx1 $by1 $bx2 $by2]
     if {$channel eq ""} {
         error "the generator drew no channel for $device"
     }
