@@ -8,6 +8,7 @@ random seed 1
 if {[catch {
     set built {}
     lappend built [dum::mirror -dev pfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -dummies 1 -guard nwell]
+    lappend built [dum::pair -dev nfet_01v8 -w 10 -l 3 -centroid {ABBA BAAB} -guard pwell]
 
     # other flavours and small sizes, for DRC and LVS only
     lappend built [dum::mirror -dev nfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -guard pwell]

@@ -90,6 +90,25 @@ proc dum::checkguard {command kind device} {
     }
 }
 
+# A MOS unit the kit has a model for; returns w and l in nm
+proc dum::checkunit {command device w l} {
+    checkdevice $command $device
+    set wnm [checksize $command w $w]
+    set lnm [checksize $command l $l]
+    checkmodel $command $device $wnm $lnm
+    return [list $wnm $lnm]
+}
+
+# Options every array shares; returns the dummy count
+proc dum::checkarray {command device dummies guard force} {
+    set dummies [checkcount $command dummies $dummies 0]
+    checkguard $command $guard $device
+    if {$force ni {0 1}} {
+        fail $command "-force must be 0 or 1, got \"$force\""
+    }
+    return $dummies
+}
+
 proc dum::checkname {command name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         fail $command "cell name \"$name\" must be a letter followed by letters, digits or underscores"

@@ -21,6 +21,8 @@ namespace eval dum {
         ring_corner 300
         ring_gap    700
         well_edge   200
+        row_gap     300
+        strap_gap   400
     }
 }
 

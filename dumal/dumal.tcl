@@ -13,7 +13,7 @@ namespace eval dum {
     variable maxgroups 8
 }
 
-foreach part {kitsizes common draw record mirror} {
+foreach part {kitsizes common draw record array mirror pair} {
     source [file join $dum::home $part.tcl]
 }
 unset part

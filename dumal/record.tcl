@@ -43,7 +43,7 @@ proc dum::recordtext {record} {
         device [json::write string [dict get $record device]] \
         w_nm [dict get $record w] l_nm [dict get $record l] \
         pitch_nm [json::write object x [dict get $record pitchx] y [dict get $record pitchy]] \
-        dummies [dict get $record dummies] \
+        dummies [dict get $record dummies] dummy_rows [dict get $record dummyrows] \
         groups [json::write object {*}$groups] \
         slots [json::write array {*}$slots] \
         ports [json::write array {*}$ports] \

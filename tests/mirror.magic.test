@@ -6,71 +6,16 @@ package require dumal
 package require json
 random seed 1
 
+source [file join $::testroot tests primitives.tcl]
 set scratch [file join $::testroot build tests mirror]
 file delete -force $scratch
-set count 0
 
-proc freshdir {} {
-    global scratch count
-    return [file join $scratch run[incr count]]
-}
-
-# A refused call must leave its folder empty
 proc refused {args} {
-    set dir [freshdir]
-    if {![catch {dum::mirror {*}$args -outdir $dir} message]} {
-        return "built $message"
-    }
-    if {[file exists $dir] && [llength [glob -nocomplain -directory $dir *]] > 0} {
-        return "wrote [glob -directory $dir -tails *] and said: $message"
-    }
-    return $message
+    refusedcall dum::mirror {*}$args
 }
 
 proc build {args} {
-    set dir [freshdir]
-    set cell [dum::mirror {*}$args -outdir $dir]
-    return [list $dir $cell]
-}
-
-proc readfile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc record {dir cell} {
-    return [json::json2dict [readfile [file join $dir $cell.place.json]]]
-}
-
-# ports and a sorted list of "terminals model w l" from a subcircuit
-proc devices {path} {
-    set ports {}
-    set found {}
-    foreach line [split [readfile $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        switch -glob -- [string tolower [lindex $fields 0]] {
-            .subckt {set ports [lrange $fields 2 end]}
-            .ends {}
-            x* {
-                lassign $fields name drain gate source body model
-                set sizes {}
-                foreach parameter [lrange $fields 6 end] {
-                    lassign [split [string tolower $parameter] =] key value
-                    dict set sizes $key [expr {double($value)}]
-                }
-                lappend found [list $drain $gate $source $body $model \
-                    [dict get $sizes w] [dict get $sizes l]]
-            }
-            default {error "unexpected line in $path: $line"}
-        }
-    }
-    return [list $ports [lsort $found]]
+    buildcall dum::mirror {*}$args
 }
 
 set user {-dev pfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -dummies 1 -guard nwell}
