@@ -6,8 +6,14 @@ endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = signoff/dumal.toml
 CONFIG ?= signoff/dumal.toml
+CHECKPAT_CELLS = \
+	mirror_pfet_01v8_w5_l3_r112_ABCCBA \
+	pair_nfet_01v8_w10_l3_ABBA_BAAB \
+	mirror_nfet_01v8_w5_l3_r112_ABCCBA \
+	mirror_pfet_01v8_lvt_w2_l0p35_r11_ABBA \
+	mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA
 
-.PHONY: ref drc lvs pex signoff check test clean
+.PHONY: ref drc lvs pex checkpat signoff check test clean
 
 ref:
 	mkdir -p build/dumal
@@ -16,6 +22,18 @@ ref:
 
 drc lvs pex:
 	signoff run $(CONFIG) --only $@
+
+# every cell is proven, and a failure fails the target after the last cell
+checkpat:
+	status=0; \
+	mkdir -p build/checkpat; \
+	for cell in $(CHECKPAT_CELLS); do \
+		out=build/checkpat/$$cell.out; \
+		$(MAGIC) checkpat/checkpat.tcl $$cell > $$out 2>&1; rc=$$?; \
+		grep '^checkpat:' $$out | sed "s/^/$$cell /"; \
+		[ $$rc -eq 0 ] && [ "$$(grep '^checkpat:' $$out | tail -n 1)" = "checkpat: PASS" ] || status=1; \
+	done; \
+	exit $$status
 
 # every configuration runs whole; the pending list is printed either way
 signoff:
@@ -27,7 +45,7 @@ signoff:
 check:
 	tclsh tests/run.tcl
 
-test: ref signoff check
+test: ref signoff checkpat check
 
 clean:
 	rm -rf build

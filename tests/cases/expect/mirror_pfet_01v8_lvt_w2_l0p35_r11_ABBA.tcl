@@ -1,0 +1,4 @@
+group A 2
+group B 2
+dummies 1
+ring nwell B

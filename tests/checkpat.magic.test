@@ -1,0 +1,546 @@
+# checkpat on the signed-off cells, a worked record, and copies edited in Magic
+
+package require tcltest
+namespace import ::tcltest::*
+package require dumal
+package require json
+package require json::write
+random seed 1
+
+set scratch [file join $::testroot build tests checkpat]
+file delete -force $scratch
+file mkdir $scratch
+set magic [list magic -dnull -noconsole -rcfile \
+    [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
+set script [file join $::testroot checkpat checkpat.tcl]
+set expectdir [file join $::testroot tests cases expect]
+set casedir [file join $::testroot tests cases checkpat]
+set user mirror_pfet_01v8_w5_l3_r112_ABCCBA
+set small mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA
+set pair pair_nfet_01v8_w10_l3_ABBA_BAAB
+
+proc readfile {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc writefile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run checkpat from inside the scratch folder, so that its own scratch
+# files stay there. Returns the exit code and the last checkpat line.
+proc checkpat {cell dir {expect {}}} {
+    global magic script expectdir scratch output
+    if {$expect eq ""} {
+        set expect $expectdir
+    }
+    set here [pwd]
+    cd $scratch
+    try {
+        set status [catch {exec {*}$magic $script $cell -dir [file normalize $dir] \
+            -expect [file normalize $expect] < /dev/null 2>@1} output options]
+    } finally {
+        cd $here
+    }
+    set code 0
+    if {$status} {
+        set error [dict get $options -errorcode]
+        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : $error}]
+    }
+    set output [lsearch -all -inline -glob [split $output \n] {checkpat: *}]
+    return [list $code [lindex $output end]]
+}
+
+# the "group X: ..." lines of the last run
+proc centroids {} {
+    global output
+    return [lsearch -all -inline -glob $output {checkpat: group *}]
+}
+
+# the calls that dumal/cells.tcl signs off, built into one folder
+proc signedoff {} {
+    set text [readfile [file join $::testroot dumal cells.tcl]]
+    return [lmap {-> call} [regexp -all -inline {\[(dum::(?:mirror|pair) [^\]]*)\]} $text] {set call}]
+}
+
+set cells [file join $scratch cells]
+set built {}
+foreach call [signedoff] {
+    lappend built [{*}$call -outdir $cells]
+}
+
+# the user's mirror built without its -guard option
+set noring [file join $scratch noring]
+dum::mirror {*}[dict remove [lrange [lindex [signedoff] 0] 1 end] -guard] -outdir $noring
+
+# A copy of a built cell with its units, for editing
+proc variant {name cell} {
+    global scratch cells
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    foreach path [concat [glob -directory $cells $cell.*] [glob -directory $cells sky130_fd_pr__*.mag]] {
+        file copy $path $dir
+    }
+    return $dir
+}
+
+# Edit a copied layout in its own Magic process, with internal units of 5 nm
+proc editcopy {dir cell body} {
+    global magic
+    set path [file join $dir edit.tcl]
+    writefile $path [string map [list @DIR@ [list $dir] @CELL@ [list $cell] @BODY@ $body] {
+        if {[catch {
+            cd @DIR@
+            load @CELL@ -silent
+            snap internal
+            # findlabel needs a box to move
+            select top cell
+            @BODY@
+            save @CELL@
+        } message]} {
+            puts stderr "edit: $message"
+            exit 1
+        }
+        exit 0
+    }]
+    exec {*}$magic $path < /dev/null 2>@1
+}
+
+proc readrecord {dir cell} {
+    return [json::json2dict [readfile [file join $dir $cell.place.json]]]
+}
+
+proc writerecord {dir cell record} {
+    set fields {}
+    dict for {key value} $record {
+        switch -- $key {
+            cell - primitive - device {
+                set value [json::write string $value]
+            }
+            pitch_nm - groups {
+                set value [json::write object {*}$value]
+            }
+            ports {
+                set value [json::write array {*}[lmap port $value {json::write string $port}]]
+            }
+            slots {
+                set value [json::write array {*}[lmap slot $value {
+                    json::write object {*}[dict map {name field} $slot {
+                        expr {$name in {group instance} ? [json::write string $field] : $field}
+                    }]
+                }]]
+            }
+            guard {
+                set value [json::write object {*}[dict map {name field} $value {
+                    expr {$name in {kind tie} ? [json::write string $field] : [json::write array {*}$field]}
+                }]]
+            }
+        }
+        lappend fields $key $value
+    }
+    writefile [file join $dir $cell.place.json] "[json::write object {*}$fields]\n"
+}
+
+proc slotof {record instance} {
+    foreach slot [dict get $record slots] {
+        if {[dict get $slot instance] eq $instance} {
+            return $slot
+        }
+    }
+    error "no slot $instance"
+}
+
+# Move units in the layout and the record alike, in 5 nm steps
+proc moveunits {dir cell moves} {
+    set body {}
+    set record [readrecord $dir $cell]
+    foreach {instance direction steps} $moves {
+        append body "select cell $instance\nmove $direction $steps\n"
+        set slots {}
+        foreach slot [dict get $record slots] {
+            if {[dict get $slot instance] eq $instance} {
+                switch -- $direction {
+                    right {dict incr slot x_nm [expr {5 * $steps}]}
+                    left {dict incr slot x_nm [expr {-5 * $steps}]}
+                    up {dict incr slot y_nm [expr {5 * $steps}]}
+                    down {dict incr slot y_nm [expr {-5 * $steps}]}
+                }
+            }
+            lappend slots $slot
+        }
+        dict set record slots $slots
+    }
+    editcopy $dir $cell $body
+    writerecord $dir $cell $record
+}
+
+# Delete units from the layout and the record alike
+proc dropunits {dir cell instances} {
+    set body {}
+    foreach instance $instances {
+        append body "select cell $instance\ndelete\n"
+    }
+    editcopy $dir $cell $body
+    set record [readrecord $dir $cell]
+    dict set record slots [lmap slot [dict get $record slots] {
+        if {[dict get $slot instance] in $instances} continue
+        set slot
+    }]
+    writerecord $dir $cell $record
+}
+
+# A copy of the expectation folder with one file replaced
+proc expectation {name cell text} {
+    global scratch
+    set dir [file join $scratch $name-expect]
+    file mkdir $dir
+    writefile [file join $dir $cell.tcl] $text
+    return $dir
+}
+
+# ring sides in internal units, from the build's record
+proc ringbox {dir cell} {
+    set guard [dict get [readrecord $dir $cell] guard]
+    return [lmap value [concat [dict get $guard outer_nm] [dict get $guard inner_nm]] {expr {$value / 5}}]
+}
+
+# clean cells
+
+test signedoff-pass {every cell that dumal/cells.tcl builds passes} -body {
+    set failing {}
+    foreach cell $built {
+        set result [checkpat $cell $cells]
+        if {$result ne {0 {checkpat: PASS}}} {
+            lappend failing $cell $result
+        }
+    }
+    list [expr {[llength $built] >= 5}] $failing
+} -result {1 {}}
+
+test user-centroids {the user's mirror prints its groups at the middle of the row} -body {
+    # pitch 3980 nm, A on columns 1 and 8, B on 2 and 7, C on 3 to 6: all at 4.5 x 3980 = 17910
+    checkpat $user $cells
+    centroids
+} -result {{checkpat: group A: 2 units, centroid x 17910 nm, y 0 nm} {checkpat: group B: 2 units, centroid x 17910 nm, y 0 nm} {checkpat: group C: 4 units, centroid x 17910 nm, y 0 nm}}
+
+test pair-centroids {the pair prints its groups at the middle of the array} -body {
+    checkpat $pair $cells
+    list [centroids] [lindex $output end]
+} -match regexp -result {^\{\{checkpat: group A: 4 units, centroid x (\d+) nm, y (\d+) nm\} \{checkpat: group B: 4 units, centroid x \1 nm, y \2 nm\}\} \{checkpat: PASS\}$}
+
+test worked-record {centroids of the worked record in tests/cases/checkpat} -body {
+    # Rows 0 and 3 and columns 0 and 3 are dummies, the pitch is 1480 nm by 5560 nm.
+    # A on (1480, 5560) and (2960, 11120): x (1480 + 2960) / 2 = 2220, y (5560 + 11120) / 2 = 8340
+    # B on (2960, 5560) and (1480, 11120): x 2220, y 8340
+    set dir [file join $scratch worked]
+    dum::pair -dev nfet_01v8 -w 1 -l 0.5 -centroid {AB BA} -guard pwell -name checkpat_worked -outdir $dir
+    file copy -force [file join $casedir checkpat_worked.place.json] $dir
+    list {*}[checkpat checkpat_worked $dir $casedir] [centroids]
+} -result {0 {checkpat: PASS} {{checkpat: group A: 2 units, centroid x 2220 nm, y 8340 nm} {checkpat: group B: 2 units, centroid x 2220 nm, y 8340 nm}}}
+
+# one grid step past each limit
+
+test step-x {one A unit 5 nm to the right moves A's centroid by 2.5 nm} -body {
+    set dir [variant step-x $user]
+    moveunits $dir $user {unit_0_1 right 1}
+    checkpat $user $dir
+} -result {1 {checkpat: FAIL centroids: the group centroids do not coincide: A at x 17912.5, y 0, B at x 17910, y 0, C at x 17910, y 0 (nm)}}
+
+test step-x-symmetric {both A units 5 nm towards each other keep A's centroid} -body {
+    set dir [variant step-x-symmetric $user]
+    moveunits $dir $user {unit_0_1 right 1 unit_0_8 left 1}
+    checkpat $user $dir
+} -result {0 {checkpat: PASS}}
+
+test step-y {one B unit 5 nm up moves B's centroid by 2.5 nm} -body {
+    set dir [variant step-y $user]
+    moveunits $dir $user {unit_0_2 up 1}
+    checkpat $user $dir
+} -result {1 {checkpat: FAIL centroids: the group centroids do not coincide: A at x 17910, y 0, B at x 17910, y 2.5, C at x 17910, y 0 (nm)}}
+
+test step-y-symmetric {one B unit up and the other down keep B's centroid} -body {
+    set dir [variant step-y-symmetric $user]
+    moveunits $dir $user {unit_0_2 up 1 unit_0_7 down 1}
+    checkpat $user $dir
+} -result {0 {checkpat: PASS}}
+
+test step-unrecorded {a unit 5 nm off its recorded place} -body {
+    set dir [variant step-unrecorded $user]
+    editcopy $dir $user {select cell unit_0_3; move left 1}
+    checkpat $user $dir
+} -result {1 {checkpat: FAIL units: unit_0_3 has its channel centre at x 11935 nm, y 0 nm, which the record would give as 11935, 0, but it says 11940, 0}}
+
+test dummies-exact {two dummies at each end against an expectation of two} -body {
+    checkpat $small $cells
+} -result {0 {checkpat: PASS}}
+
+test dummies-left-short {one dummy at the left end against an expectation of two} -body {
+    set dir [variant dummies-left-short $small]
+    dropunits $dir $small unit_0_0
+    checkpat $small $dir
+} -result {1 {checkpat: FAIL dummies: row 0 has 1 dummy at its left end, at least 2 expected}}
+
+test dummies-right-short {one dummy at the right end against an expectation of two} -body {
+    set dir [variant dummies-right-short $small]
+    dropunits $dir $small unit_0_9
+    checkpat $small $dir
+} -result {1 {checkpat: FAIL dummies: row 0 has 1 dummy at its right end, at least 2 expected}}
+
+test dummies-house-rule {no dummy at the right end where the expectation is silent} -body {
+    set dir [variant dummies-house-rule $user]
+    dropunits $dir $user unit_0_9
+    set expect [expectation dummies-house-rule $user "group A 2\ngroup B 2\ngroup C 4\nring nwell B\n"]
+    checkpat $user $dir $expect
+} -result {1 {checkpat: FAIL dummies: row 0 has 0 dummies at its right end, at least 1 expected}}
+
+test rows-below {the pair without its dummy row below} -body {
+    set dir [variant rows-below $pair]
+    dropunits $dir $pair {unit_0_0 unit_0_1 unit_0_2 unit_0_3 unit_0_4 unit_0_5}
+    checkpat $pair $dir
+} -result {1 {checkpat: FAIL rows: 0 dummy rows below the array, at least 1 expected}}
+
+test rows-above {the pair without its dummy row above, the expectation silent on rows} -body {
+    set dir [variant rows-above $pair]
+    dropunits $dir $pair {unit_3_0 unit_3_1 unit_3_2 unit_3_3 unit_3_4 unit_3_5}
+    checkpat $pair $dir [expectation rows-above $pair "group A 4\ngroup B 4\nring pwell B\n"]
+} -result {1 {checkpat: FAIL rows: 0 dummy rows above the array, at least 1 expected}}
+
+# connectivity faults
+
+test swap-drains {drain vias of columns 1 and 2 exchanged, record unchanged} -body {
+    # A now drains from columns 2 and 8: (7960 + 31840) / 2 = 19900 (column 5.0)
+    # B from columns 1 and 7: (3980 + 27860) / 2 = 15920 (column 4.0)
+    set dir [variant swap-drains $user]
+    set record [readrecord $dir $user]
+    set pitch [expr {[dict get $record pitch_nm x] / 5}]
+    set first [expr {[dict get [slotof $record unit_0_1] x_nm] / 5}]
+    set second [expr {[dict get [slotof $record unit_0_2] x_nm] / 5}]
+    editcopy $dir $user [string map [list @PITCH@ $pitch @FIRST@ $first @SECOND@ $second] {
+        findlabel DA
+        set da [box values]
+        findlabel DB
+        set db [box values]
+        # the drain via of a unit lies right of its channel centre, within a pitch
+        foreach {column x track} {1 @FIRST@ da 2 @SECOND@ db} {
+            box values $x [lindex [set $track] 1] [expr {$x + @PITCH@}] [lindex [set $track] 3]
+            select clear
+            select area via1
+            set via($column) [select bbox]
+            select clear
+        }
+        # erasing a via takes both metals with it, so they are painted back
+        foreach column {1 2} {
+            box values {*}$via($column)
+            erase via1
+            paint metal1
+            paint metal2
+        }
+        lassign $via(1) x1 y1 x2 y2
+        lassign $via(2) u1 v1 u2 v2
+        box values [expr {$x1 - 6}] [expr {min($y1, $v1)}] [expr {$x2 + 6}] [expr {max($y2, $v2)}]
+        paint metal1
+        box values $x1 $v1 $x2 $v2
+        paint via1
+        box values [expr {$u1 - 6}] [expr {min($y1, $v1)}] [expr {$u2 + 6}] [expr {max($y2, $v2)}]
+        paint metal1
+        box values $u1 $y1 $u2 $y2
+        paint via1
+    }]
+    checkpat $user $dir
+} -result {1 {checkpat: FAIL centroids: the group centroids do not coincide: A at x 19900, y 0, B at x 15920, y 0, C at x 17910, y 0 (nm)}}
+
+test drains-shorted {a metal2 strap across DA and DB} -body {
+    set dir [variant drains-shorted $user]
+    editcopy $dir $user {
+        findlabel DA
+        lassign [box values] x1 y1 x2 y2
+        findlabel DB
+        lassign [box values] u1 v1 u2 v2
+        box values $x1 [expr {min($y1, $v1)}] $x2 [expr {max($y2, $v2)}]
+        paint metal2
+    }
+    checkpat $user $dir
+} -match regexp -result {^1 \{checkpat: FAIL groups: ports D[AB] and D[AB] are one node in the layout\}$}
+
+# rings
+
+test ring-erased {the tap of the ring erased from the layout} -body {
+    set dir [variant ring-erased $user]
+    editcopy $dir $user {
+        select top cell
+        erase nsubdiff
+        erase nsubdiffcont
+    }
+    checkpat $user $dir
+} -result {1 {checkpat: FAIL ring: the layout has no n-tap, so no nwell ring}}
+
+test ring-not-built {the user's mirror built without -guard nwell} -body {
+    checkpat $user $noring
+} -result {1 {checkpat: FAIL ring: the layout has no n-tap, so no nwell ring}}
+
+test ring-house-rule {no ring where the expectation is silent on rings} -body {
+    set expect [expectation ring-house-rule $user "group A 2\ngroup B 2\ngroup C 4\n"]
+    list [checkpat $user $cells $expect] [checkpat $user $noring $expect]
+} -result {{0 {checkpat: PASS}} {1 {checkpat: FAIL ring: the layout has no n-tap, so no nwell ring}}}
+
+test ring-gap {a gap of one contact width across the top of the ring} -body {
+    set dir [variant ring-gap $user]
+    lassign [ringbox $dir $user] x1 y1 x2 y2 - - - inner
+    set middle [expr {($x1 + $x2) / 2}]
+    editcopy $dir $user [list box values [expr {$middle - 17}] $inner [expr {$middle + 17}] $y2]\n[list erase nsubdiff,nsubdiffcont]
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL ring: no closed n-tap loop around the units, the outside reaches unit_0_*}}
+
+test ring-corner {ring sides that touch only at a corner} -body {
+    # the top-left corner square goes, so the left side's top right corner
+    # meets the top side's bottom left corner in one point
+    set dir [variant ring-corner $user]
+    lassign [ringbox $dir $user] x1 y1 x2 y2 u1 v1 u2 v2
+    editcopy $dir $user [list box values $x1 $v2 $u1 $y2]\n[list erase nsubdiff,nsubdiffcont]
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL ring: no closed n-tap loop around the units, the outside reaches unit_0_*}}
+
+test ring-net {the ring's vias to the tie track removed} -body {
+    set dir [variant ring-net $user]
+    lassign [ringbox $dir $user] x1 y1 x2 y2 u1 v1 u2 v2
+    editcopy $dir $user [string map [list @SIDES@ [list [list $x1 $y1 $u1 $y2] [list $u2 $y1 $x2 $y2]]] {
+        foreach side {@SIDES@} {
+            box values {*}$side
+            select clear
+            select area via1
+            set via [select bbox]
+            select clear
+            # the track's metal2 goes with the via, so it is painted back
+            box values {*}$via
+            erase via1
+            paint metal2
+        }
+    }]
+    checkpat $user $dir
+} -match regexp -result {^1 \{checkpat: FAIL ring: the n-tap ring is on (?!B\M)\S+, not on B\}$}
+
+# inputs
+
+test record-missing {no record} -body {
+    set dir [variant record-missing $user]
+    file delete [file join $dir $user.place.json]
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL record: */record-missing/mirror_pfet_01v8_w5_l3_r112_ABCCBA.place.json is missing}}
+
+test record-empty {an empty record} -body {
+    set dir [variant record-empty $user]
+    writefile [file join $dir $user.place.json] "\n"
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL record: *.place.json is empty}}
+
+test record-garbled {a record cut short} -body {
+    set dir [variant record-garbled $user]
+    set path [file join $dir $user.place.json]
+    set text [readfile $path]
+    writefile $path [string range $text 0 [expr {[string length $text] / 2}]]
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL record: *.place.json is not one JSON object*}}
+
+test record-slot {a record slot without its place} -body {
+    set dir [variant record-slot $user]
+    set record [readrecord $dir $user]
+    dict set record slots [lreplace [dict get $record slots] 2 2 [dict remove [lindex [dict get $record slots] 2] x_nm]]
+    writerecord $dir $user $record
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL record: *.place.json slot 2 has no "x_nm"}}
+
+test unit-file-missing {a unit cell missing beside the layout} -body {
+    set dir [variant unit-file-missing $user]
+    file delete {*}[glob -directory $dir sky130_fd_pr__pfet_01v8_*.mag]
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL units: unit_0_* is a sky130_fd_pr__pfet_01v8_*, which has no file beside the layout}}
+
+test expect-missing {no expectation file} -body {
+    set expect [file join $scratch expect-missing-expect]
+    file mkdir $expect
+    checkpat $user $cells $expect
+} -match glob -result {1 {checkpat: FAIL expectation: */expect-missing-expect/mirror_pfet_01v8_w5_l3_r112_ABCCBA.tcl is missing}}
+
+test expect-empty {an expectation file of blanks} -body {
+    checkpat $user $cells [expectation expect-empty $user "\n  \n"]
+} -match glob -result {1 {checkpat: FAIL expectation: *.tcl is empty}}
+
+test expect-comments {an expectation file that states no group} -body {
+    checkpat $user $cells [expectation expect-comments $user "# nothing\nring nwell B\n"]
+} -match glob -result {1 {checkpat: FAIL expectation: *.tcl states no groups}}
+
+test expect-garbled {an expectation file with a count that is no number} -body {
+    checkpat $user $cells [expectation expect-garbled $user "group A 2\ngroup B 2\ngroup C four\n"]
+} -match glob -result {1 {checkpat: FAIL expectation: *.tcl line 3: group C has "four" units, not a positive count}}
+
+test expect-unbalanced {an expectation file with an open brace} -body {
+    checkpat $user $cells [expectation expect-unbalanced $user "group A 2\ngroup B \{2\ngroup C 4\n"]
+} -match glob -result {1 {checkpat: FAIL expectation: *.tcl line 2: the command does not end (an open brace or quote)}}
+
+test expect-command {an expectation file that runs a command} -body {
+    checkpat $user $cells [expectation expect-command $user "group A 2\nset x 1\n"]
+} -match glob -result {1 {checkpat: FAIL expectation: *.tcl line 2: invalid command name "set"}}
+
+test expect-house-rules {an expectation below the house rules} -body {
+    list [checkpat $user $cells [expectation expect-dummies $user "group A 2\ndummies 0\n"]] \
+        [checkpat $user $cells [expectation expect-ring $user "group A 2\nring none B\n"]]
+} -match glob -result {{1 {checkpat: FAIL expectation: *.tcl line 2: dummies 0 is below the house rule of one dummy at each row end}} {1 {checkpat: FAIL expectation: *.tcl line 2: ring none breaks the house rule of a ring around every array}}}
+
+test layout-missing {no layout} -body {
+    set dir [variant layout-missing $user]
+    file delete [file join $dir $user.mag]
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL layout: */layout-missing/mirror_pfet_01v8_w5_l3_r112_ABCCBA.mag is missing}}
+
+test group-unknown {a group that the expectation does not know} -body {
+    checkpat $user $cells [expectation group-unknown $user "group A 2\ngroup B 2\nring nwell B\n"]
+} -result {1 {checkpat: FAIL groups: the layout has group C (port DC), which the expectation does not know}}
+
+test group-count {a group count that the layout does not have} -body {
+    checkpat $user $cells [expectation group-count $user "group A 2\ngroup B 2\ngroup C 3\nring nwell B\n"]
+} -result {1 {checkpat: FAIL groups: group C has 4 units in the layout, the expectation says 3}}
+
+test unit-unrecorded {a unit that the record lacks} -body {
+    set dir [variant unit-unrecorded $user]
+    set record [readrecord $dir $user]
+    dict set record slots [lmap slot [dict get $record slots] {
+        if {[dict get $slot instance] eq "unit_0_4"} continue
+        set slot
+    }]
+    writerecord $dir $user $record
+    checkpat $user $dir
+} -match glob -result {1 {checkpat: FAIL units: the layout's unit_0_4 (cell sky130_fd_pr__pfet_01v8_*) is not in the record}}
+
+test device-unnamed {units of a device that the record does not name} -body {
+    set dir [variant device-unnamed $user]
+    set record [readrecord $dir $user]
+    dict set record device nfet_01v8
+    writerecord $dir $user $record
+    checkpat $user $dir
+} -result {1 {checkpat: FAIL units: unit_0_0 is a pfet_01v8 w 5000 nm l 3000 nm nf 1, the record names nfet_01v8 w 5000 nm l 3000 nm nf 1}}
+
+test record-groups {a record whose groups disagree with the layout} -body {
+    set dir [variant record-groups $user]
+    set record [readrecord $dir $user]
+    dict set record slots [lmap slot [dict get $record slots] {
+        switch -- [dict get $slot instance] {
+            unit_0_1 - unit_0_8 {dict set slot group B}
+            unit_0_2 - unit_0_7 {dict set slot group A}
+        }
+        set slot
+    }]
+    writerecord $dir $user $record
+    checkpat $user $dir
+} -result {1 {checkpat: FAIL record: unit_0_1 is A in the layout, the record says B}}
+
+test usage {no cell name} -body {
+    catch {exec {*}$magic $script < /dev/null 2>@1} text options
+    list [lindex [dict get $options -errorcode] 2] \
+        [lindex [lsearch -all -inline -glob [split $text \n] {checkpat: *}] end]
+} -result {1 {checkpat: FAIL usage: no cell given, run as checkpat.tcl CELL [-dir DIR] [-expect DIR]}}
+
