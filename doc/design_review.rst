@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
 
-Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the ``dum::mirror`` primitive and its tcltest suites, ``signoff/dumal.toml`` signing off the mirror cell (DRC, LVS, extraction and the ``mirror`` bench with the rows ``mirror_ratio`` and ``mirror_match``), the planted faults ``mirror_drains_shorted`` and ``poly_spacing_cut``, and ``.ci/run`` timing ``make test``. Nothing of ``dum::pair``, ``dum::resarray``, ``dum::guard``, checkpat, icsize or the reference exists yet.
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the ``dum::mirror`` and ``dum::pair`` primitives, checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells and the pair cell (DRC, LVS, extraction, the ``mirror`` and ``pair`` benches with the rows ``mirror_ratio``, ``mirror_match``, ``pair_offset`` and ``pair_match``), the planted faults ``mirror_drains_shorted``, ``poly_spacing_cut``, ``unit_swapped``, ``guard_ring_removed_option`` and ``guard_ring_removed_drawing``, and ``.ci/run`` timing ``make test``. Nothing of ``dum::resarray``, ``dum::guard``, icsize or the reference exists yet.
 
 Findings of the first review
 ----------------------------
@@ -41,12 +41,12 @@ Findings of the first review
      - checkpat compared the ring and dummies only with the record of the same build, so a patch that drops ``-guard pwell`` or sets ``-dummies 0`` also drops them from the record and passes.
      - medium
      - checkpat reads an expectation file per cell in ``tests/cases/expect/`` and enforces the house rules (a dummy at each row end, and a ring on the one substrate tie around every array of a signed-off cell).
-     - Not covered yet, because checkpat is not written. Planned are its tcltest cases and the ``guard_ring_removed`` fault, planted as a dropped option and as a ring the drawing code skips.
+     - Covered for the mirror and pair cells. checkpat reads ``tests/cases/expect/CELL.tcl`` and applies the house rules where it is silent. The fault ``guard_ring_removed_option`` builds the user's mirror and pair without ``-guard``, and ``guard_ring_removed_drawing`` skips the ring's paint while the record still names it. Both fail ``make checkpat`` in the ``faults`` check of ``signoff run signoff/dumal.toml``. The checkpat suite also fails a cell built without ``-guard`` against a silent expectation, a ring with one cut missing, a ring with its vias to ``B`` removed, and a dummy short at either row end.
    * - R6
      - Exchanging two drain vias between columns 1 and 2 of ``D A B C C C C B A D`` moves the centroid of A to 5.0 and of B to 4.0, yet LVS still counts two units on DA and on DB. A record-based checkpat passes, and a swap planted in the pattern is refused by the primitive, which is a crash rather than a catch.
      - high
      - checkpat takes each unit's group from connectivity extracted in Magic. The swap is planted as two drain vias exchanged in the drawing code.
-     - Not covered yet. The mirror cell's LVS, which runs now, cannot see this case. Planned are the ``unit_swapped`` fault and a checkpat case built from a worked record.
+     - Covered. checkpat takes each unit's group from the drain port of its device in Magic's extraction of a flattened copy. The ``unit_swapped`` fault exchanges the drain and gate tracks of columns 1 and 2 in the drawing code, with the record left as the pattern says. LVS passed all five cells in a copy with the fault, and checkpat failed the user's mirror with A at x 19900 nm and B at 15920 nm against C at 17910 nm. The checkpat suite compares the centroids of a record written out in ``tests/cases/checkpat/`` with values worked out in the test, and moves one unit by one 5 nm grid step in x and, separately, in y.
    * - R7
      - The icsize cross-check compared the equation's VDSAT with the BSIM4 ``vdsat``, which is a different quantity (104 mV against 40 to 46 mV for nfet_01v8 at 200 nA and IC 0.009), so a correct icsize failed the 25 % test.
      - medium
@@ -71,7 +71,7 @@ Findings of the first review
      - The CI estimate assumed about 10 s of model loading for each of about 217 runs, which would overrun 60 minutes.
      - medium
      - ``signoff`` shares one run among rows with the same bench and conditions (eight small runs took 2.3 s). The budget is kept by counting runs, the two configurations run side by side, each fault rebuilds only its cell, and ``make test`` is timed on a two-core machine.
-     - Partly covered. ``.ci/run`` runs and times ``make test``, but that run holds only the mirror cell and its two faults. The ``vref`` configuration, its faults and the short CACE run are not in it yet, so the 60-minute budget of the full run is not confirmed.
+     - Partly covered. ``.ci/run`` runs and times ``make test``, but that run holds only the mirror and pair cells and their five faults. The ``vref`` configuration, its faults and the short CACE run are not in it yet, so the 60-minute budget of the full run is not confirmed.
    * - R12
      - The plan gave -1.47e-3 per kelvin for the body TC of xhigh poly, where the model gives -2.47e-3 at 2 kohm/sq.
      - low

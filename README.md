@@ -2,7 +2,7 @@
 
 DUMAL (Device Unit Matched Analog Layout) is a Magic Tcl library of matched layout primitives for the SKY130 1.8 V devices. Each primitive draws unit devices from Magic's sky130A device generator on one pitch, in a common-centroid order, with dummies at the row ends and a guard ring, and writes a SPICE netlist and a placement record beside the cell. The first block built from it will be a sub-microampere threshold-based voltage reference for our DACs.
 
-This release holds the current mirror, `dum::mirror`. The pair, the resistor array, the ring wrapper and the reference are still open, and `signoff/pending` lists every item that is not built or not met.
+This release holds the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, and checkpat, which proves each cell's centroids, dummies and ring from its own layout. The resistor array, the ring wrapper and the reference are still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
@@ -10,14 +10,14 @@ The machine needs Magic, netgen, ngspice, KLayout and xschem on the PATH, the sk
 
 ```
 make ref     # builds every layout, netlist and placement record into build/
-make test    # builds, signs off, runs the tcltest suites, ends with "N passed, N failed"
+make test    # builds, signs off, runs checkpat and the tcltest suites, ends with "N passed, N failed"
 ```
 
 `.ci/run` installs the Debian packages it uses (make, patch, tcl8.6, tcllib), then calls `make test` and prints `signoff/pending`. The EDA tools and the kit are taken from the machine as installed.
 
 ## Sign-off
 
-`make signoff` runs `signoff run` whole on each configuration under `signoff/` and prints `signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and nothing is released while that list holds a row. `make drc`, `make lvs` and `make pex` run one group of checks on the cells that `make ref` built.
+`make signoff` runs `signoff run` whole on each configuration under `signoff/` and prints `signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and nothing is released while that list holds a row. `make drc`, `make lvs` and `make pex` run one group of checks on the cells that `make ref` built, and `make checkpat` runs checkpat on each of them.
 
 The limits files `signoff/*.limits.toml` are copies of the locked specification and are never edited.
 
@@ -32,13 +32,14 @@ random seed 1
 dum::mirror -dev pfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -dummies 1 -guard nwell
 ```
 
-This writes `build/dumal/mirror_pfet_01v8_w5_l3_r112_ABCCBA.mag` with its unit cell, the netlist `.spice` and the record `.place.json`. See `doc/primitives.md` for the options, the layout and the signed-off figures.
+This writes `build/dumal/mirror_pfet_01v8_w5_l3_r112_ABCCBA.mag` with its unit cell, the netlist `.spice` and the record `.place.json`. In the same way `dum::pair -dev nfet_01v8 -w 10 -l 3 -centroid {ABBA BAAB} -guard pwell` writes `pair_nfet_01v8_w10_l3_ABBA_BAAB`. See `doc/primitives.md` for the options, the layout and the signed-off figures, and `doc/checkpat.md` for the proof of a cell.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `dumal/` | The Tcl package, the kit size table and its generator, the schematics of the signed-off cells |
+| `checkpat/` | The proof of a cell's centroids, dummies and ring from its layout |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | Configurations, the locked limits files and the pending list |
 | `tests/` | tcltest suites, `tests/cases/` for inputs we write, `tests/faults/` for planted patches |

@@ -24,15 +24,11 @@ Each letter places as many adjacent units as its ratio entry, so `ABCCBA` with `
 
 ### Layout
 
-The units sit in one row with their sources on the left contact and their drains on the right. Below the row run metal2 tracks for `S`, one drain track per group (`DA`, `DB`, ...) and the tie `B`, each reached from the unit's metal1 contact strip through one via1. The gates of the active units share a metal1 bus on top, strapped to the metal2 track `G`. A dummy has its gate, source and drain in one metal1 piece that drops to the `B` track. The ring is a closed loop of tap diffusion, local interconnect and metal1 with contacts along every side, joined to the `B` track at both sides. For a PMOS array one n-well covers the row and the ring. All tracks cross the ring so that the cell can be wired from either side, and the ports are labelled on metal2 at the left edge in the order `DA DB ... G S B`.
-
-The unit pitch is the diffusion width plus 400 nm, rounded up to 10 nm. For pfet_01v8 at 5/3 um it is 3980 nm, and the signed-off cell measures 505 um2. The contact strips keep the generator's width down to their track and widen to 320 nm only at the via, which lets the smallest units (0.42/0.15 um) fit.
-
-Without `-guard` the cell has no tap at all, so its well or substrate must be tied by the block, and the cell alone fails the kit's tap rules (nwell.4, and LU.2 or LU.3 in Magic's full rules). Every array in a signed-off cell sits inside a ring.
+The units sit in one row with their sources on the left contact and their drains on the right. Below the row run metal2 tracks for `S`, one drain track per group (`DA`, `DB`, ...) and the tie `B`, each reached from the unit's metal1 contact strip through one via1. The gates of the active units share a metal1 bus on top, which carries the metal2 track `G`. A dummy has its gate, source and drain in one metal1 piece that drops to the `B` track. The ring is a closed loop of tap diffusion, local interconnect and metal1 with contacts along every side, joined to the `B` track at both sides. For a PMOS array one n-well covers the row and the ring. All tracks cross the ring so that the cell can be wired from either side, and the ports are labelled on metal2 at the left edge in the order `DA DB ... G S B`. The drawing code (`dumal/array.tcl`) is shared with `dum::pair`.
 
 ### Signed-off cells
 
-`dumal/cells.tcl` builds the cells that `signoff/dumal.toml` signs off, and `make ref` runs it. Each has a schematic in `dumal/schematic/` written apart from the layout.
+`dumal/cells.tcl` builds the cells that `signoff/dumal.toml` signs off, and `make ref` runs it. Each has a schematic in `dumal/schematic/` written apart from the layout, and each passes checkpat (see the checkpat note) in `make checkpat`.
 
 | Cell | Call | Area (um2) |
 |---|---|---|
@@ -54,6 +50,51 @@ The mirror bench (`benches/mirror.sp`) feeds A, diode-connected, from a 5 uA sou
 | mirror_ratio at 125 C (%) | at most 1 | 0.0163 | 0.0162 | 0.0164 |
 | mirror_match, sigma of 30 samples (%) | at most 2 (stretch) | 1.38 | | |
 
-DRC (KLayout and Magic) and LVS are clean on all four cells. The two planted faults are caught: the drain tracks DA and DB shorted fail LVS, and a pitch of L + 200 nm fails the kit's poly.2 spacing.
+DRC (KLayout and Magic) and LVS are clean on all four cells. The planted faults are caught: the drain tracks DA and DB shorted fail LVS, a pitch of L + 200 nm fails the kit's poly.2 spacing, and the three checkpat faults of the pair section below fail the mirrors too.
 
 We checked the mismatch figure against a Pelgrom estimate. The kit gives pfet_01v8 a threshold mismatch of 5.856 mV um, so one 5/3 um unit has 5.856/sqrt(15) = 1.51 mV. A and B each hold two units, so their difference also has 1.51 mV. At the bench current the operating point of A (`ngspice -b doc/primitives/mirror_gm.sp`, tt, 27 C) gives gm = 22.29 uS at 2.50 uA per unit, a gm/ID of 8.91 per volt, and so a sigma of 8.91 x 1.51 mV = 1.35 % for I(B)/I(A). The 30 samples of the sign-off run gave 1.38 %.
+
+## dum::pair
+
+```
+dum::pair -dev nfet_01v8 -w 10 -l 3 -centroid {ABBA BAAB} -guard pwell
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-dev`, `-w`, `-l` | required | as for `dum::mirror` |
+| `-centroid` | required | one string a row, one letter a unit, all rows of one length, the first string the lowest row, 2 to 8 groups |
+| `-dummies` | 1 | dummy units at each row end, and with two or more rows as many dummy rows below and above |
+| `-guard` | none | `pwell` for an NMOS array, `nwell` for a PMOS array |
+| `-force` | 0 | 1 builds rows whose group centroids do not coincide |
+| `-name` | from the call | by default `pair_DEV_wW_lL_ROWS`, rows joined by `_` |
+| `-outdir` | `build/dumal` | folder for the cell and its files |
+
+Every group gets its own drain and gate, and all groups share the source, so the ports are `DA DB ... GA GB ... S B`. The group centroids are compared exactly in slot units before anything is drawn. A group that is missing from some rows is refused with the row its centroid falls on (`{ABBA BCCB}` puts A on row 0 against the common 0.5), and any other offset with the group and its centroid. A group missing from a row is accepted where the centroid still coincides, as in `{AAAA BBBB AAAA}`.
+
+### Layout
+
+The pair uses the mirror's drawing code. Each row carries the source, drain and tie tracks below its units and one metal2 gate track per group above them, the first lying on the gate contacts. A unit's gate contact rises on metal1 to its own group's gate track. Rows repeat on one vertical pitch with all their tracks, dummy rows included, and a column of metal1 straps at the left joins each track of every row. The ports are labelled at the left edge of the lowest row of units. For the 10/3 um unit the pitch is 3980 nm across and 14560 nm up, and with the dummy rows the user's cell is six units by four rows.
+
+The source straps carry the current of both groups, so each row sees a small drop along its `S` track. Row `ABBA` and row `BAAB` have mirror-image group positions on identical tracks, so the drop is the same for A and B.
+
+### Signed-off cell
+
+| Cell | Call | Area (um2) |
+|---|---|---|
+| `pair_nfet_01v8_w10_l3_ABBA_BAAB` | `-dev nfet_01v8 -w 10 -l 3 -centroid {ABBA BAAB} -guard pwell` | 1798.4 |
+
+The pair bench (`benches/pair.sp`) diode-connects both groups (GA on DA, GB on DB), feeds each drain 5 uA from VDD with S and B at ground, and prints VGS(A) - VGS(B) as `offset_mv` and its magnitude as `offset_abs_mv`. The figures below come from `signoff run signoff/dumal.toml` in `make test` on the extracted netlist with wire resistance.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| pair_offset at -40 C (mV) | at most 0.5 | 4.5e-6 | 4.5e-6 | 4.5e-6 |
+| pair_offset at 27 C (mV) | at most 0.5 | 3.8e-6 | 3.8e-6 | 3.8e-6 |
+| pair_offset at 125 C (mV) | at most 0.5 | 3.1e-6 | 3.1e-6 | 3.1e-6 |
+| pair_match, sigma of 30 samples (mV) | at most 1.5 (stretch) | 0.483 | | |
+
+The nominal offset is a few nanovolts, which is what is left of the wiring once the rows cancel. We checked the mismatch figure against a Pelgrom estimate. The kit gives nfet_01v8 a threshold mismatch of 3.356 mV um (`sw_mm_vth0_sky130_fd_pr__nfet_01v8`), applied as 1/sqrt(W L) per device, so one 10/3 um unit has 3.356/sqrt(30) = 0.613 mV and four units 0.306 mV. The difference of two groups has sqrt(2) times that, 0.433 mV, or 0.435 mV with the kit's small geometry factor at 10/3 um. The kit varies only the threshold in these samples, so no current-factor term enters. The operating point (`ngspice -b doc/primitives/pair_gm.sp`, tt, 27 C) puts a unit at gm/ID = 20.9 per volt, near weak inversion, where VGS moves with the threshold one for one. The 30 samples of the sign-off run gave 0.483 mV, and 200 samples of the schematic run directly in ngspice (`tt_mm`, seeds 1 to 200) gave 0.463 mV.
+
+## checkpat
+
+checkpat proves every signed-off array from its own layout: units at their recorded places, groups taken from the extracted drains with their centroids coinciding, dummies at each row end and the ring on its tie. Its note describes the proofs and the expectation files under `tests/cases/expect/`. Three planted faults are entered against it in `signoff/dumal.toml`. In `unit_swapped` two neighbouring units take each other's drain and gate tracks, which LVS passes because every net keeps its units, so only checkpat sees it. The ring faults (`guard_ring_removed_option`, the user's calls without `-guard`, and `guard_ring_removed_drawing`, a ring the drawing code skips) fail checkpat from the expectation files. In a copy with the drawing fault, LVS and DRC failed as well, because our units have no tap of their own and the body loses its tie.
