@@ -60,7 +60,7 @@ House rules hold where a file is silent. Every row end needs at least one dummy,
 
 ## Output
 
-This is the output for the user's mirror, produced by `make ref` and then the command above in this checkout (commit 5e50e59 with the working tree that adds `dum::pair`). Magic's own messages are left out.
+This is the output for the user's mirror from `make checkpat` in `make test`, run by `.ci/run` on a fresh clone of the commit that added checkpat. Magic's own messages are left out.
 
 ```
 checkpat: cell mirror_pfet_01v8_w5_l3_r112_ABCCBA from build/dumal, expectation tests/cases/expect
