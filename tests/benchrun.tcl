@@ -1,11 +1,6 @@
 # Runs a bench deck as signoff would give it, on a stand-in cell, and reads its figures
 
-proc readfile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $::testroot tests primitives.tcl]
 
 # params go on a .param line after the title; without the stand-in the deck
 # has no cell and must fail

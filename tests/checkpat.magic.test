@@ -7,6 +7,7 @@ package require json
 package require json::write
 random seed 1
 
+source [file join $::testroot tests primitives.tcl]
 set scratch [file join $::testroot build tests checkpat]
 file delete -force $scratch
 file mkdir $scratch
@@ -18,13 +19,6 @@ set casedir [file join $::testroot tests cases checkpat]
 set user mirror_pfet_01v8_w5_l3_r112_ABCCBA
 set small mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA
 set pair pair_nfet_01v8_w10_l3_ABBA_BAAB
-
-proc readfile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc writefile {path text} {
     set channel [open $path w]
@@ -111,10 +105,6 @@ proc editcopy {dir cell body} {
     exec {*}$magic $path < /dev/null 2>@1
 }
 
-proc readrecord {dir cell} {
-    return [json::json2dict [readfile [file join $dir $cell.place.json]]]
-}
-
 proc writerecord {dir cell record} {
     set fields {}
     dict for {key value} $record {
@@ -158,7 +148,7 @@ proc slotof {record instance} {
 # Move units in the layout and the record alike, in 5 nm steps
 proc moveunits {dir cell moves} {
     set body {}
-    set record [readrecord $dir $cell]
+    set record [record $dir $cell]
     foreach {instance direction steps} $moves {
         append body "select cell $instance\nmove $direction $steps\n"
         set slots {}
@@ -186,7 +176,7 @@ proc dropunits {dir cell instances} {
         append body "select cell $instance\ndelete\n"
     }
     editcopy $dir $cell $body
-    set record [readrecord $dir $cell]
+    set record [record $dir $cell]
     dict set record slots [lmap slot [dict get $record slots] {
         if {[dict get $slot instance] in $instances} continue
         set slot
@@ -205,7 +195,7 @@ proc expectation {name cell text} {
 
 # ring sides in internal units, from the build's record
 proc ringbox {dir cell} {
-    set guard [dict get [readrecord $dir $cell] guard]
+    set guard [dict get [record $dir $cell] guard]
     return [lmap value [concat [dict get $guard outer_nm] [dict get $guard inner_nm]] {expr {$value / 5}}]
 }
 
@@ -316,7 +306,7 @@ test swap-drains {drain vias of columns 1 and 2 exchanged, record unchanged} -bo
     # A now drains from columns 2 and 8: (7960 + 31840) / 2 = 19900 (column 5.0)
     # B from columns 1 and 7: (3980 + 27860) / 2 = 15920 (column 4.0)
     set dir [variant swap-drains $user]
-    set record [readrecord $dir $user]
+    set record [record $dir $user]
     set pitch [expr {[dict get $record pitch_nm x] / 5}]
     set first [expr {[dict get [slotof $record unit_0_1] x_nm] / 5}]
     set second [expr {[dict get [slotof $record unit_0_2] x_nm] / 5}]
@@ -448,7 +438,7 @@ test record-garbled {a record cut short} -body {
 
 test record-slot {a record slot without its place} -body {
     set dir [variant record-slot $user]
-    set record [readrecord $dir $user]
+    set record [record $dir $user]
     dict set record slots [lreplace [dict get $record slots] 2 2 [dict remove [lindex [dict get $record slots] 2] x_nm]]
     writerecord $dir $user $record
     checkpat $user $dir
@@ -507,7 +497,7 @@ test group-count {a group count that the layout does not have} -body {
 
 test unit-unrecorded {a unit that the record lacks} -body {
     set dir [variant unit-unrecorded $user]
-    set record [readrecord $dir $user]
+    set record [record $dir $user]
     dict set record slots [lmap slot [dict get $record slots] {
         if {[dict get $slot instance] eq "unit_0_4"} continue
         set slot
@@ -518,7 +508,7 @@ test unit-unrecorded {a unit that the record lacks} -body {
 
 test device-unnamed {units of a device that the record does not name} -body {
     set dir [variant device-unnamed $user]
-    set record [readrecord $dir $user]
+    set record [record $dir $user]
     dict set record device nfet_01v8
     writerecord $dir $user $record
     checkpat $user $dir
@@ -526,7 +516,7 @@ test device-unnamed {units of a device that the record does not name} -body {
 
 test record-groups {a record whose groups disagree with the layout} -body {
     set dir [variant record-groups $user]
-    set record [readrecord $dir $user]
+    set record [record $dir $user]
     dict set record slots [lmap slot [dict get $record slots] {
         switch -- [dict get $slot instance] {
             unit_0_1 - unit_0_8 {dict set slot group B}

@@ -1,4 +1,4 @@
-# Helpers shared by the primitive suites; each suite sets scratch first
+# Helpers shared by the suites; freshdir needs the suite's scratch
 
 set count 0
 
