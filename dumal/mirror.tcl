@@ -3,12 +3,11 @@
 namespace eval dum {}
 
 proc dum::mirror {args} {
-    variable outdir
     variable maxgroups
     set command dum::mirror
 
     set defaults [dict create dev {} w {} l {} ratio {} pattern {} dummies 1 \
-        guard none force 0 name {} outdir $outdir]
+        guard none force 0 name {} outdir $::dum::outdir]
     set options [options $command $args $defaults {dev w l ratio}]
     dict with options {}
 

@@ -212,3 +212,8 @@ test kitsizes-current {the committed size table is what its generator writes} -b
     expr {[readfile $fresh] eq [readfile [file join $::testroot dumal kitsizes.tcl]]}
 } -result 1
 
+
+test outdir-kept {a call with -outdir leaves the default folder as it was} -body {
+    build -dev nfet_01v8 -w 1 -l 0.5 -ratio {1 1} -pattern AB -force 1
+    set dum::outdir
+} -result build/dumal
