@@ -175,27 +175,16 @@ proc dum::drawarray {outdir name device wnm lnm rows terminals below above ports
     set labelrow [lindex [lsearch -not -exact -index 5 -inline $placed dummy] 0]
     set labely [expr {$labelrow * $pitchy}]
     set labelx2 [expr {$ex1 + $rule(track)}]
+    set tieuse [expr {[string match p* $device] ? "power" : "ground"}]
     set index 1
     foreach port $ports {
         lassign [dict get $trackbox $port] y1 y2
-        portlabel $port metal2 $ex1 [expr {$labely + $y1}] $labelx2 [expr {$labely + $y2}] $index
+        set use [expr {$port eq $tie ? $tieuse : "signal"}]
+        portlabel $port metal2 $ex1 [expr {$labely + $y1}] $labelx2 [expr {$labely + $y2}] $index $use
         incr index
     }
 
-    # save the unit beside the cell
-    # saved from inside the folder so that the cell names its units without a path
-    set unitname [dict get $unit name]
-    set here [pwd]
-    cd $outdir
-    try {
-        load $unitname -silent
-        save $unitname
-        load $name -silent
-        select top cell
-        save $name
-    } finally {
-        cd $here
-    }
+    savecell $outdir $name [dict get $unit name]
     return [dict create pitch $pitch pitchy $pitchy slots $placed guard $guardrecord]
 }
 

@@ -23,6 +23,7 @@ namespace eval dum {
         well_edge   200
         row_gap     300
         strap_gap   400
+        res_gap     480
     }
 }
 
@@ -71,49 +72,65 @@ proc dum::channellayer {device} {
     return [string map {_01v8 {} _ {}} $device]
 }
 
-# One finger of the device from the kit's generator, with its gate contact
-# on top. Returns the cell name and its shapes relative to the channel centre.
-proc dum::unitcell {device wnm lnm} {
+# A kit device cell from the generator, loaded for reading. Returns its
+# name, the cell it was called from, its bounding box, and the box of the
+# layer whose centre, rounded down to the grid, is the reference point of
+# every unit of a cell.
+proc dum::genunit {device parameters layer what} {
     variable grid
-    set generator sky130::sky130_fd_pr__${device}
-    set parameters [list w [um $wnm] l [um $lnm] m 1 nf 1 guard 0 topc 1 botc 0 \
-        full_metal 1 viasrc 100 viadrn 100 viagate 100]
-    set unit [magic::gencell_makecell $generator {*}$parameters]
+    set unit [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$parameters]
     snap internal
 
     set edit [cellname list self]
     load $unit -silent
     select top cell
     set bbox [lmap value [box values] {expr {$value * $grid}}]
-    lassign $bbox bx1 by1 bx2 by2
-    set channel [extent [channellayer $device] $bx1 $by1 $bx2 $by2]
-    if {$channel eq ""} {
-        error "the generator drew no channel for $device"
+    set core [extent $layer {*}$bbox]
+    if {$core eq ""} {
+        error "the generator drew no $what for $device"
     }
-    lassign $channel cx1 cy1 cx2 cy2
-    # the reference point is the channel centre rounded down to the grid,
-    # the same for every unit of a cell
-    set centrex [expr {(($cx1 + $cx2) / (2 * $grid)) * $grid}]
-    set centrey [expr {(($cy1 + $cy2) / (2 * $grid)) * $grid}]
-    set diff [extent [string index $device 0]diff,[string index $device 0]dc $bx1 $by1 $bx2 $by2]
-    set left [extent metal1 $bx1 $cy1 $cx1 $cy2]
-    set right [extent metal1 $cx2 $cy1 $bx2 $cy2]
-    set gate [extent metal1 $cx1 $cy2 $cx2 $by2]
+    lassign $core x1 y1 x2 y2
+    set centre [list [expr {(($x1 + $x2) / (2 * $grid)) * $grid}] [expr {(($y1 + $y2) / (2 * $grid)) * $grid}]]
+    return [dict create name $unit edit $edit bbox $bbox core $core centre $centre]
+}
+
+# Back in the calling cell, the unit's shapes relative to its reference point
+proc dum::unitshapes {device generated shapes} {
+    set unit [dict get $generated name]
+    set edit [dict get $generated edit]
     if {$edit ne "" && $edit ne $unit} {
         load $edit -silent
     }
-    foreach shape {diff left right gate} {
-        if {[set $shape] eq ""} {
+    dict for {shape box} $shapes {
+        if {$box eq ""} {
             error "the generator drew no $shape shape for $device"
         }
     }
 
+    lassign [dict get $generated centre] centrex centrey
     set shift [list $centrex $centrey $centrex $centrey]
     set relative [dict create name $unit origin [list [expr {-$centrex}] [expr {-$centrey}]]]
-    foreach shape {bbox channel diff left right gate} {
-        dict set relative $shape [lmap value [set $shape] offset $shift {expr {$value - $offset}}]
+    dict for {shape box} [dict merge [dict create bbox [dict get $generated bbox]] $shapes] {
+        dict set relative $shape [lmap value $box offset $shift {expr {$value - $offset}}]
     }
     return $relative
+}
+
+# One finger of the device with its gate contact on top, its shapes
+# relative to the channel centre
+proc dum::unitcell {device wnm lnm} {
+    set parameters [list w [um $wnm] l [um $lnm] m 1 nf 1 guard 0 topc 1 botc 0 \
+        full_metal 1 viasrc 100 viadrn 100 viagate 100]
+    set generated [genunit $device $parameters [channellayer $device] channel]
+    lassign [dict get $generated bbox] bx1 by1 bx2 by2
+    lassign [dict get $generated core] cx1 cy1 cx2 cy2
+    set type [string index $device 0]
+    set shapes [dict create channel [dict get $generated core] \
+        diff [extent ${type}diff,${type}dc $bx1 $by1 $bx2 $by2] \
+        left [extent metal1 $bx1 $cy1 $cx1 $cy2] \
+        right [extent metal1 $cx2 $cy1 $bx2 $cy2] \
+        gate [extent metal1 $cx1 $cy2 $cx2 $by2]]
+    return [unitshapes $device $generated $shapes]
 }
 
 # Place a unit so that its channel centre lands on x y
@@ -168,6 +185,22 @@ proc dum::ring {kind x1 y1 x2 y2} {
     }
     return [dict create outer [list $ox1 $oy1 $ox2 $oy2] inner [list $x1 $y1 $x2 $y2] \
         left $lx right $rx bottom $by top $ty]
+}
+
+# Save a cell with its unit beside it, from inside the folder so that the
+# cell names its unit without a path
+proc dum::savecell {outdir name unitname} {
+    set here [pwd]
+    cd $outdir
+    try {
+        load $unitname -silent
+        save $unitname
+        load $name -silent
+        select top cell
+        save $name
+    } finally {
+        cd $here
+    }
 }
 
 # A port label on metal in the edit cell

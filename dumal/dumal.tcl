@@ -13,7 +13,7 @@ namespace eval dum {
     variable maxgroups 8
 }
 
-foreach part {kitsizes common draw record array mirror pair} {
+foreach part {kitsizes common draw record array mirror pair resarray guard} {
     source [file join $dum::home $part.tcl]
 }
 unset part

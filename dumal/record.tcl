@@ -13,7 +13,8 @@ proc dum::netlisttext {command cell ports devices} {
     return "[join $lines \n]\n"
 }
 
-proc dum::recordtext {record} {
+# extra: more key and JSON value pairs, written after the common fields
+proc dum::recordtext {record {extra {}}} {
     set slots {}
     foreach slot [dict get $record slots] {
         lappend slots [json::write object \
@@ -47,7 +48,7 @@ proc dum::recordtext {record} {
         groups [json::write object {*}$groups] \
         slots [json::write array {*}$slots] \
         ports [json::write array {*}$ports] \
-        guard $ring]\n"
+        guard $ring {*}$extra]\n"
 }
 
 # Write text files through temporary names so that a failed call leaves
