@@ -9,6 +9,8 @@ CONFIG ?= signoff/dumal.toml
 CHECKPAT_CELLS = \
 	mirror_pfet_01v8_w5_l3_r112_ABCCBA \
 	pair_nfet_01v8_w10_l3_ABBA_BAAB \
+	resarray_res_xhigh_po_0p35_l10_R1x8_R2x8_R3x8_R3t8 \
+	mirror_nfet_01v8_w2_l1_r11_ABBA_guard \
 	mirror_nfet_01v8_w5_l3_r112_ABCCBA \
 	mirror_pfet_01v8_lvt_w2_l0p35_r11_ABBA \
 	mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA

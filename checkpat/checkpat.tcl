@@ -9,6 +9,13 @@ namespace eval checkpat {
     # Magic internal units are 5 nm with the sky130A tech's magscale 1 2
     variable grid 5
     variable devices {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
+    variable resistors {}
+    foreach kind {res_xhigh_po res_high_po} {
+        foreach width {0p35 0p69 1p41 2p85 5p73} {
+            lappend resistors ${kind}_$width
+        }
+    }
+    unset kind width
     variable taps {nwell {nsubdiff nsubdiffcont} pwell {psubdiff psubdiffcont}}
     variable tapnames {nwell n-tap pwell p-tap}
     # the port names every primitive uses for the common source and gate
@@ -103,6 +110,7 @@ proc checkpat::readtext {proof path} {
 
 proc checkpat::readrecord {path cell} {
     variable devices
+    variable resistors
     set text [readtext record $path]
     # json2dict accepts trailing text after the object, so the end is checked apart
     if {[string index [string trim $text] end] ne "\}" || [catch {json::many-json2dict $text} values]} {
@@ -113,6 +121,9 @@ proc checkpat::readrecord {path cell} {
     if {[llength $values] != 1 || [catch {dict size $record}]} {
         fail record "$path is not one JSON object"
     }
+    if {[dict exists $record primitive] && [dict get $record primitive] eq "guard"} {
+        return [readguardrecord $path $cell $record]
+    }
     foreach key {cell device w_nm l_nm groups slots guard} {
         if {![dict exists $record $key]} {
             fail record "$path has no \"$key\""
@@ -122,8 +133,15 @@ proc checkpat::readrecord {path cell} {
         fail record "$path is the record of \"[dict get $record cell]\", not of $cell"
     }
     set device [dict get $record device]
-    if {$device ni $devices} {
-        fail record "$path names the device \"$device\", checkpat knows [join $devices {, }]"
+    if {$device ni $devices && $device ni $resistors} {
+        fail record "$path names the device \"$device\", checkpat knows [join [concat $devices $resistors] {, }]"
+    }
+    # resistor groups are names, transistor groups single letters
+    set groupname {^[A-Z]$}
+    set groupword "a letter"
+    if {$device in $resistors} {
+        set groupname {^[A-Za-z][A-Za-z0-9]*$}
+        set groupword "a name"
     }
     foreach key {w_nm l_nm} {
         if {![isinteger [dict get $record $key] 1]} {
@@ -160,8 +178,8 @@ proc checkpat::readrecord {path cell} {
             }
         }
         set group [dict get $slot group]
-        if {$group ne "dummy" && ![regexp {^[A-Z]$} $group]} {
-            fail record "$path slot $index has group \"$group\", not a letter or dummy"
+        if {$group ne "dummy" && ![regexp $groupname $group]} {
+            fail record "$path slot $index has group \"$group\", not $groupword or dummy"
         }
         set instance [dict get $slot instance]
         if {[dict exists $seen $instance]} {
@@ -186,6 +204,39 @@ proc checkpat::readrecord {path cell} {
     return $record
 }
 
+# A guard cell's record names the cell it wraps and its ring
+proc checkpat::readguardrecord {path cell record} {
+    foreach key {cell wrapped ports guard} {
+        if {![dict exists $record $key]} {
+            fail record "$path has no \"$key\""
+        }
+    }
+    if {[dict get $record cell] ne $cell} {
+        fail record "$path is the record of \"[dict get $record cell]\", not of $cell"
+    }
+    if {![isname [dict get $record wrapped]]} {
+        fail record "$path wraps \"[dict get $record wrapped]\", not a cell name"
+    }
+    set guard [dict get $record guard]
+    if {[catch {dict get $guard kind} kind] || $kind ni {nwell pwell}} {
+        fail record "$path has a guard without a kind of nwell or pwell"
+    }
+    if {![dict exists $guard tie] || ![isname [dict get $guard tie]]} {
+        fail record "$path has a $kind guard without a tie net"
+    }
+    foreach key {outer_nm inner_nm} {
+        if {![dict exists $guard $key] || [llength [dict get $guard $key]] != 4} {
+            fail record "$path has a guard without its $key box"
+        }
+        foreach value [dict get $guard $key] {
+            if {![isinteger $value]} {
+                fail record "$path has a guard $key of \"[dict get $guard $key]\", not four integers"
+            }
+        }
+    }
+    return $record
+}
+
 # expectation: a few commands read in a safe interpreter
 
 namespace eval checkpat::expect {
@@ -195,11 +246,11 @@ namespace eval checkpat::expect {
 proc checkpat::expect::group {args} {
     variable stated
     if {[llength $args] != 2} {
-        error "group takes a letter and a unit count"
+        error "group takes a name and a unit count"
     }
     lassign $args name count
-    if {![regexp {^[A-Z]$} $name]} {
-        error "group \"$name\" is not one letter A to Z"
+    if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
+        error "group \"$name\" is not a name of letters and digits"
     }
     if {![checkpat::isinteger $count 1]} {
         error "group $name has \"$count\" units, not a positive count"
@@ -237,6 +288,17 @@ proc checkpat::expect::dummyrows {args} {
     count dummyrows "one count, the dummy rows above and below" $args
 }
 
+proc checkpat::expect::wraps {args} {
+    variable stated
+    if {[llength $args] != 1 || ![checkpat::isname [lindex $args 0]]} {
+        error "wraps takes the name of the wrapped cell"
+    }
+    if {[dict exists $stated wraps]} {
+        error "wraps is stated twice"
+    }
+    dict set stated wraps [lindex $args 0]
+}
+
 proc checkpat::expect::ring {args} {
     variable stated
     if {[llength $args] != 2} {
@@ -264,7 +326,7 @@ proc checkpat::readexpect {path} {
     foreach command [$safe eval {info commands}] {
         $safe hide $command
     }
-    foreach command {group dummies dummyrows ring} {
+    foreach command {group dummies dummyrows ring wraps} {
         $safe alias $command checkpat::expect::$command
     }
     set expect::stated [dict create groups {}]
@@ -291,10 +353,18 @@ proc checkpat::readexpect {path} {
     } finally {
         interp delete $safe
     }
-    if {[dict size [dict get $expect::stated groups]] == 0} {
+    set stated $expect::stated
+    if {[dict exists $stated wraps]} {
+        if {[dict size [dict get $stated groups]] > 0 || [dict exists $stated dummies] || [dict exists $stated dummyrows]} {
+            fail expectation "$path states a wrapped cell and also groups or dummies, which belong to the wrapped cell's own file"
+        }
+        if {![dict exists $stated ring]} {
+            fail expectation "$path states a wrapped cell but no ring"
+        }
+    } elseif {[dict size [dict get $stated groups]] == 0} {
         fail expectation "$path states no groups"
     }
-    return $expect::stated
+    return $stated
 }
 
 # layout
@@ -349,9 +419,21 @@ proc checkpat::instances {cell} {
     return $found
 }
 
-# Magic's layer for the channel of a kit device (nfet_01v8_lvt -> nfetlvt)
+# Magic's layer for the channel of a kit device (nfet_01v8_lvt -> nfetlvt),
+# or for the body of a poly resistor
 proc checkpat::channellayer {device} {
+    if {[string match res_xhigh_po_* $device]} {
+        return xpolyres
+    }
+    if {[string match res_high_po_* $device]} {
+        return ppolyres
+    }
     return [string map {_01v8 {} _ {}} $device]
+}
+
+proc checkpat::isresistor {device} {
+    variable resistors
+    return [expr {$device in $resistors}]
 }
 
 proc checkpat::channel {layer bbox} {
@@ -374,6 +456,7 @@ proc checkpat::proveunits {record found dir} {
     set wnm [dict get $record w_nm]
     set lnm [dict get $record l_nm]
     set layer [channellayer $device]
+    set resistor [isresistor $device]
 
     set slots {}
     foreach slot [dict get $record slots] {
@@ -400,23 +483,30 @@ proc checkpat::proveunits {record found dir} {
             fail units "$instance (cell [dict get $unit def]) is no kit device cell, it has no gencell property"
         }
         set parameters [dict get $unit parameters]
+        set count [expr {$resistor ? "nx" : "nf"}]
         if {[catch {
             set w [expr {round([dict get $parameters w] * 1000)}]
             set l [expr {round([dict get $parameters l] * 1000)}]
-            set fingers [dict get $parameters nf]
+            set fingers [dict get $parameters $count]
         }]} {
-            fail units "$instance (cell [dict get $unit def]) has no w, l and nf parameters"
+            fail units "$instance (cell [dict get $unit def]) has no w, l and $count parameters"
         }
         if {$kind ne $device || $w != $wnm || $l != $lnm || $fingers != 1} {
-            fail units "$instance is a $kind w $w nm l $l nm nf $fingers, the record names $device w $wnm nm l $lnm nm nf 1"
+            fail units "$instance is a $kind w $w nm l $l nm $count $fingers, the record names $device w $wnm nm l $lnm nm $count 1"
         }
         set box [channel $layer [dict get $unit bbox]]
         if {$box eq ""} {
-            fail units "$instance has no $layer channel"
+            fail units "$instance has no $layer [expr {$resistor ? "body" : "channel"}]"
         }
         lassign $box x1 y1 x2 y2
         set size [list [expr {($x2 - $x1) * $grid}] [expr {($y2 - $y1) * $grid}]]
-        if {$size ne [list $lnm $wnm] && $size ne [list $wnm $lnm]} {
+        if {$resistor} {
+            # the generator draws the body a little shorter than l, between its contacts
+            lassign [lsort -integer $size] short long
+            if {$short != $wnm || $long > $lnm || $long < $lnm / 2} {
+                fail units "$instance has a body of [join $size { by }] nm, not $wnm nm wide and up to $lnm nm long"
+            }
+        } elseif {$size ne [list $lnm $wnm] && $size ne [list $wnm $lnm]} {
             fail units "$instance has a channel of [join $size { by }] nm, not $lnm by $wnm nm"
         }
         # doubled nm, exact; the record rounds down to the grid
@@ -529,17 +619,23 @@ proc checkpat::readext {path} {
                     fail extraction "$path line $number has no device location"
                 }
                 set device [dict create class $class model $model x $x y $y]
-                if {$class eq "msubckt"} {
+                if {$class in {msubckt rsubckt}} {
                     set rest [lrange $words 7 end]
                     set parameters {}
                     while {[regexp {^([A-Za-z_]\w*)=(\S+)$} [lindex $rest 0] -> key value]} {
                         dict set parameters $key $value
                         set rest [lrange $rest 1 end]
                     }
-                    # substrate, gate with its length and attributes, then terminals in threes
+                    # substrate, gate (a resistor's body) with its length and
+                    # attributes, then terminals in threes
                     set terminals [lrange $rest 4 end]
-                    if {[llength $rest] < 4 || [llength $terminals] % 3 != 0 \
-                            || ![dict exists $parameters l] || ![dict exists $parameters w]} {
+                    set readable [expr {[llength $rest] >= 4 && [llength $terminals] % 3 == 0}]
+                    foreach key [expr {$class eq "msubckt" ? {l w} : {l}}] {
+                        if {![dict exists $parameters $key]} {
+                            set readable 0
+                        }
+                    }
+                    if {!$readable} {
                         fail extraction "$path line $number is a device line checkpat cannot read"
                     }
                     dict set device parameters $parameters
@@ -554,26 +650,9 @@ proc checkpat::readext {path} {
     return [dict create ports $ports equivalent $equivalent devices $devices]
 }
 
-# Proof 2: groups from the extracted drains, then their centroids
-proc checkpat::provegroups {record expect units extraction tie} {
+# Each extracted device inside exactly one unit's channel or body
+proc checkpat::owners {units extraction} {
     variable grid
-    variable source
-    variable gate
-    set ports [dict get $extraction ports]
-    foreach pair [dict get $extraction equivalent] {
-        lassign $pair first second
-        if {$first in $ports && $second in $ports} {
-            fail groups "ports $first and $second are one node in the layout"
-        }
-    }
-    foreach port [list $source $tie] {
-        if {$port ni $ports} {
-            fail groups "the layout has no port $port"
-        }
-    }
-
-    # each extracted device inside exactly one unit's channel
-    set model sky130_fd_pr__[dict get $record device]
     set owner {}
     foreach device [dict get $extraction devices] {
         set x [dict get $device x]
@@ -595,12 +674,41 @@ proc checkpat::provegroups {record expect units extraction tie} {
         }
         dict set owner $instance $device
     }
-
-    set groups {}
     dict for {instance unit} $units {
         if {![dict exists $owner $instance]} {
             fail groups "$instance has no extracted device"
         }
+    }
+    return $owner
+}
+
+proc checkpat::checkports {extraction needed} {
+    set ports [dict get $extraction ports]
+    foreach pair [dict get $extraction equivalent] {
+        lassign $pair first second
+        if {$first in $ports && $second in $ports} {
+            fail groups "ports $first and $second are one node in the layout"
+        }
+    }
+    foreach port $needed {
+        if {$port ni $ports} {
+            fail groups "the layout has no port $port"
+        }
+    }
+    return $ports
+}
+
+# Proof 2: groups from the extracted drains, then their centroids
+proc checkpat::provegroups {record expect units extraction tie} {
+    variable grid
+    variable source
+    variable gate
+    set ports [checkports $extraction [list $source $tie]]
+    set model sky130_fd_pr__[dict get $record device]
+    set owner [owners $units $extraction]
+
+    set groups {}
+    dict for {instance unit} $units {
         set device [dict get $owner $instance]
         if {[dict get $device class] ne "msubckt" || [dict get $device model] ne $model} {
             fail groups "$instance extracts as a [dict get $device class] [dict get $device model], not a $model"
@@ -637,11 +745,18 @@ proc checkpat::provegroups {record expect units extraction tie} {
         dict lappend groups $group $instance
     }
 
-    # counts against the expectation
+    set counts [comparecounts $expect $groups {port D%s}]
+    set dummies [llength [lsearch -all -exact [lmap {instance unit} $units {dict get $unit group}] dummy]]
+    pass groups "from the extracted drains, [join $counts {, }] and [counted $dummies dummy dummies], as expected"
+    return [list $units $groups]
+}
+
+# counts against the expectation
+proc checkpat::comparecounts {expect groups portformat} {
     set expected [dict get $expect groups]
     foreach group [lsort [dict keys $groups]] {
         if {![dict exists $expected $group]} {
-            fail groups "the layout has group $group (port D$group), which the expectation does not know"
+            fail groups "the layout has group $group ([format $portformat $group]), which the expectation does not know"
         }
     }
     set counts {}
@@ -652,8 +767,80 @@ proc checkpat::provegroups {record expect units extraction tie} {
         }
         lappend counts "$group $count"
     }
+    return $counts
+}
+
+# Proof 2 for resistors: a unit belongs to the group whose ports its ends
+# reach through the other units of its string
+proc checkpat::proveresgroups {record expect units extraction tie} {
+    set ports [checkports $extraction [list $tie]]
+    set model sky130_fd_pr__[dict get $record device]
+    set owner [owners $units $extraction]
+
+    # units on each node, dummies apart
+    set ends {}
+    set onnode {}
+    dict for {instance unit} $units {
+        set device [dict get $owner $instance]
+        if {[dict get $device class] ne "rsubckt" || [dict get $device model] ne $model} {
+            fail groups "$instance extracts as a [dict get $device class] [dict get $device model], not a $model"
+        }
+        set terminals [dict get $device diffusions]
+        if {[llength $terminals] != 2} {
+            fail groups "$instance extracts with [llength $terminals] ends, not two"
+        }
+        dict set units $instance body [dict get $device body]
+        if {[lindex $terminals 0] eq $tie && [lindex $terminals 1] eq $tie} {
+            dict set units $instance group dummy
+            continue
+        }
+        if {$tie in $terminals} {
+            fail groups "$instance has one end on the tie $tie and the other on [lsearch -inline -not -exact $terminals $tie]"
+        }
+        dict set ends $instance $terminals
+        foreach node $terminals {
+            dict lappend onnode $node $instance
+        }
+    }
+
+    set groups {}
+    dict for {instance terminals} $ends {
+        set reached {}
+        set seen [dict create $instance 1]
+        set queue $terminals
+        while {[llength $queue] > 0} {
+            set node [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            if {$node in $ports} {
+                dict set reached $node 1
+                continue
+            }
+            foreach other [dict get $onnode $node] {
+                if {![dict exists $seen $other]} {
+                    dict set seen $other 1
+                    lappend queue {*}[dict get $ends $other]
+                }
+            }
+        }
+        set names {}
+        foreach port [lsort [dict keys $reached]] {
+            if {![regexp {^([A-Za-z][A-Za-z0-9]*)_(P|N|T[0-9]+)$} $port -> group]} {
+                fail groups "$instance reaches the port $port, which names no group end or tap"
+            }
+            dict set names $group 1
+        }
+        if {[dict size $names] != 1} {
+            set what [expr {[dict size $reached] == 0 ? "no port" : "the ports [join [lsort [dict keys $reached]] {, }]"}]
+            fail groups "$instance reaches $what, so it is in no one group"
+        }
+        set group [lindex [dict keys $names] 0]
+        dict set units $instance group $group
+        dict lappend groups $group $instance
+    }
+
+    set counts [comparecounts $expect $groups {ports %s_*}]
     set dummies [llength [lsearch -all -exact [lmap {instance unit} $units {dict get $unit group}] dummy]]
-    pass groups "from the extracted drains, [join $counts {, }] and [counted $dummies dummy dummies], as expected"
+    pass groups "from the ports each string reaches, [join $counts {, }] and [counted $dummies dummy dummies], as expected"
     return [list $units $groups]
 }
 
@@ -802,16 +989,11 @@ proc checkpat::nodeat {layer x y} {
     return $node
 }
 
-proc checkpat::provering {flatpath kind tie units} {
+# The rectangles read from the saved file must be the layout's own, which
+# also catches a file saved at another scale
+proc checkpat::sametaps {flatpath kind rectangles} {
     variable taps
     variable tapnames
-    set name [dict get $tapnames $kind]
-    set rectangles [readtaps $flatpath $kind]
-    if {[llength $rectangles] == 0} {
-        fail ring "the layout has no $name, so no $kind ring"
-    }
-
-    # the rectangles read from the saved file must be the layout's own
     select top cell
     set found [channel [join [dict get $taps $kind] ,] [box values]]
     set xs {}
@@ -824,13 +1006,12 @@ proc checkpat::provering {flatpath kind tie units} {
     set read [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
     if {$found ne $read} {
-        fail ring "the $name read from $flatpath spans $read but Magic has it on $found"
+        fail ring "the [dict get $tapnames $kind] read from $flatpath spans $read but Magic has it on $found"
     }
+}
 
-    lassign [flood $rectangles $units] reached outer
-    if {$reached ne ""} {
-        fail ring "no closed $name loop around the units, the outside reaches $reached"
-    }
+# The tap that faces the outside must be on the tie alone
+proc checkpat::ringtie {outer name tie} {
     set nodes {}
     foreach box $outer {
         lassign $box x1 y1 x2 y2 layer
@@ -840,6 +1021,24 @@ proc checkpat::provering {flatpath kind tie units} {
     if {$nodes ne [list $tie]} {
         fail ring "the $name ring is on [join $nodes { and }], not on $tie"
     }
+}
+
+proc checkpat::provering {flatpath kind tie units} {
+    variable taps
+    variable tapnames
+    set name [dict get $tapnames $kind]
+    set rectangles [readtaps $flatpath $kind]
+    if {[llength $rectangles] == 0} {
+        fail ring "the layout has no $name, so no $kind ring"
+    }
+
+    sametaps $flatpath $kind $rectangles
+
+    lassign [flood $rectangles $units] reached outer
+    if {$reached ne ""} {
+        fail ring "no closed $name loop around the units, the outside reaches $reached"
+    }
+    ringtie $outer $name $tie
     dict for {instance unit} $units {
         if {[dict get $unit body] ne $tie} {
             fail ring "$instance has its body on [dict get $unit body], not on $tie"
@@ -849,7 +1048,7 @@ proc checkpat::provering {flatpath kind tie units} {
 }
 
 # Proof 3b: dummies at every row end, and dummy rows above and below
-proc checkpat::provedummies {units ends tie} {
+proc checkpat::provedummies {units ends tie {terminals "gate, diffusions and body"}} {
     set rows [rowsof $units]
     set counts {}
     foreach row [lsort -integer [dict keys $rows]] {
@@ -871,7 +1070,7 @@ proc checkpat::provedummies {units ends tie} {
         }
         lappend counts "row $row $left and $right"
     }
-    pass dummies "at least $ends at each row end ([join $counts {, }]), gate, diffusions and body on $tie"
+    pass dummies "at least $ends at each row end ([join $counts {, }]), $terminals on $tie"
 }
 
 proc checkpat::proverows {units dummyrows} {
@@ -938,6 +1137,14 @@ proc checkpat::run {options} {
     set expectfile [file join $expect $cell.tcl]
     set stated [readexpect $expectfile]
     loadlayout $dir $cell
+    if {[dict exists $record wrapped]} {
+        runguard $dir $cell $record $stated $expectfile
+        return
+    }
+    if {[dict exists $stated wraps]} {
+        fail expectation "$expectfile states a wrapped cell, but $cell is an array"
+    }
+    set resistor [isresistor [dict get $record device]]
 
     # house rules where the expectation is silent
     set ends [expr {[dict exists $stated dummies] ? [dict get $stated dummies] : 1}]
@@ -945,7 +1152,7 @@ proc checkpat::run {options} {
     if {[dict exists $stated ring]} {
         lassign [dict get $stated ring] kind tie
     } else {
-        set kind [expr {[string match p* [dict get $record device]] ? "nwell" : "pwell"}]
+        set kind [expr {[string match p* [dict get $record device]] && !$resistor ? "nwell" : "pwell"}]
         set tie B
         say "$expectfile states no ring, the house rule asks for $kind on $tie"
     }
@@ -961,12 +1168,100 @@ proc checkpat::run {options} {
     set flat [extractflat $cell $scratch]
     set units [proveunits $record $found $dir]
     set extraction [readext [file join $scratch $flat.ext]]
-    lassign [provegroups $record $stated $units $extraction $tie] units groups
+    if {$resistor} {
+        lassign [proveresgroups $record $stated $units $extraction $tie] units groups
+    } else {
+        lassign [provegroups $record $stated $units $extraction $tie] units groups
+    }
     provecentroids $units $groups
     provering [file join $scratch $flat.mag] $kind $tie $units
-    provedummies $units $ends $tie
+    provedummies $units $ends $tie [expr {$resistor ? "both ends and substrate" : "gate, diffusions and body"}]
     proverows $units $dummyrows
     proverecord $record $units $groups $kind $tie
+}
+
+# A guard cell: the wrapped cell inside a closed tap loop on the tie
+proc checkpat::runguard {dir cell record stated expectfile} {
+    variable grid
+    variable tapnames
+    set wrapped [dict get $record wrapped]
+    if {![dict exists $stated wraps]} {
+        fail expectation "$expectfile states no wrapped cell, but $cell is a guard cell"
+    }
+    if {[dict get $stated wraps] ne $wrapped} {
+        fail record "the record wraps $wrapped, the expectation says [dict get $stated wraps]"
+    }
+    lassign [dict get $stated ring] kind tie
+    set guard [dict get $record guard]
+    if {[dict get $guard kind] ne $kind || [dict get $guard tie] ne $tie} {
+        fail record "the record says the ring is [dict get $guard kind] on [dict get $guard tie], the expectation $kind on $tie"
+    }
+
+    # Magic places a missing cell as an empty one
+    if {![file isfile [file join $dir $wrapped.mag]]} {
+        fail wrapped "[file join $dir $wrapped.mag] is missing"
+    }
+    set found [instances $cell]
+    set inside [dict keys [dict filter $found script {instance unit} {
+        expr {[dict get $unit def] eq $wrapped}
+    }]]
+    if {[llength $inside] != 1} {
+        fail wrapped "the layout holds [counted [llength $inside] instance] of $wrapped, not one"
+    }
+    if {[dict size $found] != 1} {
+        fail wrapped "the layout holds [dict size $found] instances, not $wrapped alone"
+    }
+    set instance [lindex $inside 0]
+    set bbox [dict get $found $instance bbox]
+    pass wrapped "$wrapped as $instance, spanning [join [lmap value $bbox {expr {$value * $grid}}] { }] nm"
+
+    set scratch [file join build checkpat $cell]
+    file delete -force $scratch
+    file mkdir $scratch
+    set flat [extractflat $cell $scratch]
+    set extraction [readext [file join $scratch $flat.ext]]
+    if {$tie ni [dict get $extraction ports]} {
+        fail ring "the layout has no port $tie"
+    }
+
+    # only taps clear of the wrapped cell can be the guard ring
+    set name [dict get $tapnames $kind]
+    lassign $bbox wx1 wy1 wx2 wy2
+    set flatpath [file join $scratch $flat.mag]
+    set all [readtaps $flatpath $kind]
+    if {[llength $all] > 0} {
+        sametaps $flatpath $kind $all
+    }
+    set rectangles {}
+    foreach box $all {
+        lassign $box x1 y1 x2 y2
+        if {$x2 <= $wx1 || $x1 >= $wx2 || $y2 <= $wy1 || $y1 >= $wy2} {
+            lappend rectangles $box
+        }
+    }
+    if {[llength $rectangles] == 0} {
+        fail ring "the layout has no $name outside $wrapped, so no $kind ring around it"
+    }
+    lassign [flood $rectangles [dict create $wrapped [dict create channel $bbox]]] reached outer
+    if {$reached ne ""} {
+        fail ring "no closed $name loop around $wrapped, the outside reaches it"
+    }
+    ringtie $outer $name $tie
+    pass ring "a closed $name loop around the whole of $wrapped, on $tie"
+
+    set xs {}
+    set ys {}
+    foreach box $rectangles {
+        lassign $box x1 y1 x2 y2
+        lappend xs [expr {$x1 * $grid}] [expr {$x2 * $grid}]
+        lappend ys [expr {$y1 * $grid}] [expr {$y2 * $grid}]
+    }
+    set outer [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    if {$outer ne [dict get $guard outer_nm]} {
+        fail record "the ring spans $outer nm in the layout, the record says [dict get $guard outer_nm]"
+    }
+    pass record "the record's wrapped cell and ring agree with the layout"
 }
 
 # arguments follow this script's own path on Magic's command line

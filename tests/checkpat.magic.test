@@ -19,6 +19,7 @@ set casedir [file join $::testroot tests cases checkpat]
 set user mirror_pfet_01v8_w5_l3_r112_ABCCBA
 set small mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA
 set pair pair_nfet_01v8_w10_l3_ABBA_BAAB
+set resistors resarray_res_xhigh_po_0p35_l10_R1x8_R2x8_R3x8_R3t8
 
 proc writefile {path text} {
     set channel [open $path w]
@@ -59,13 +60,21 @@ proc centroids {} {
 # the calls that dumal/cells.tcl signs off, built into one folder
 proc signedoff {} {
     set text [readfile [file join $::testroot dumal cells.tcl]]
-    return [lmap {-> call} [regexp -all -inline {\[(dum::(?:mirror|pair) [^\]]*)\]} $text] {set call}]
+    return [lmap {-> call} [regexp -all -inline {\[(dum::(?:mirror|pair|resarray|guard) [^\]]*)\]} $text] {set call}]
 }
 
+# a guard call names the cell of the call before it as $wrapped, and only
+# the guard cell is signed off
 set cells [file join $scratch cells]
 set built {}
+set wrapped {}
 foreach call [signedoff] {
-    lappend built [{*}$call -outdir $cells]
+    set cell [{*}[subst -nocommands -nobackslashes $call] -outdir $cells]
+    if {[string match dum::guard* $call]} {
+        set built [lsearch -all -inline -not -exact $built $wrapped]
+    }
+    lappend built $cell
+    set wrapped $cell
 }
 
 # the user's mirror built without its -guard option
@@ -90,6 +99,8 @@ proc editcopy {dir cell body} {
     writefile $path [string map [list @DIR@ [list $dir] @CELL@ [list $cell] @BODY@ $body] {
         if {[catch {
             cd @DIR@
+            # a cell this suite built is still open, and locked, in the suite's own Magic
+            locking disable
             load @CELL@ -silent
             snap internal
             # findlabel needs a box to move
@@ -109,10 +120,10 @@ proc writerecord {dir cell record} {
     set fields {}
     dict for {key value} $record {
         switch -- $key {
-            cell - primitive - device {
+            cell - primitive - device - wrapped {
                 set value [json::write string $value]
             }
-            pitch_nm - groups {
+            pitch_nm - groups - taps {
                 set value [json::write object {*}$value]
             }
             ports {
@@ -123,6 +134,11 @@ proc writerecord {dir cell record} {
                     json::write object {*}[dict map {name field} $slot {
                         expr {$name in {group instance} ? [json::write string $field] : $field}
                     }]
+                }]]
+            }
+            series {
+                set value [json::write object {*}[dict map {name field} $value {
+                    json::write array {*}[lmap instance $field {json::write string $instance}]
                 }]]
             }
             guard {
@@ -209,8 +225,19 @@ test signedoff-pass {every cell that dumal/cells.tcl builds passes} -body {
             lappend failing $cell $result
         }
     }
-    list [expr {[llength $built] >= 5}] $failing
+    list [expr {[llength $built] >= 7}] $failing
 } -result {1 {}}
+
+test signedoff-listed {make checkpat runs on every cell that dumal/cells.tcl signs off} -body {
+    regexp {CHECKPAT_CELLS = \\\n((?:\t\S+(?: \\)?\n)+)} [readfile [file join $::testroot Makefile]] -> listed
+    list [lsort [regexp -all -inline {\S+} [string map {\\ {}} $listed]]] [lsort $built]
+} -match regexp -result {^\{(.+)\} \{\1\}$}
+
+test resarray-centroids {the user's resistor array prints its groups on the middle column} -body {
+    # 28 columns of 830 nm, so the middle is 13.5 x 830 = 11205
+    checkpat $resistors $cells
+    list [centroids] [lindex $output end]
+} -result {{{checkpat: group R1: 8 units, centroid x 11205 nm, y 0 nm} {checkpat: group R2: 8 units, centroid x 11205 nm, y 0 nm} {checkpat: group R3: 8 units, centroid x 11205 nm, y 0 nm}} {checkpat: PASS}}
 
 test user-centroids {the user's mirror prints its groups at the middle of the row} -body {
     # pitch 3980 nm, A on columns 1 and 8, B on 2 and 7, C on 3 to 6: all at 4.5 x 3980 = 17910
@@ -413,6 +440,197 @@ test ring-net {the ring's vias to the tie track removed} -body {
     }]
     checkpat $user $dir
 } -match regexp -result {^1 \{checkpat: FAIL ring: the n-tap ring is on (?!B\M)\S+, not on B\}$}
+
+# resistor arrays
+
+set resistorcall [lrange [lsearch -inline -glob [signedoff] {dum::resarray *}] 1 end]
+
+test resarray-dummies-short {one dummy at each end against an expectation of two} -body {
+    set dir [file join $scratch resarray-dummies]
+    dum::resarray {*}[dict replace $resistorcall -dummies 1] -name $resistors -outdir $dir
+    checkpat $resistors $dir
+} -result {1 {checkpat: FAIL dummies: row 0 has 1 dummy at its left end, at least 2 expected}}
+
+test resarray-ring-not-built {the user's array built without its ring} -body {
+    set dir [file join $scratch resarray-noring]
+    dum::resarray {*}$resistorcall -guard none -outdir $dir
+    checkpat $resistors $dir
+} -result {1 {checkpat: FAIL ring: the layout has no p-tap, so no pwell ring}}
+
+test resarray-strings-shorted {a metal2 strap across the R1 and R2 ends at the left edge} -body {
+    set dir [variant resarray-shorted $resistors]
+    editcopy $dir $resistors {
+        findlabel R1_N
+        lassign [box values] x1 y1 x2 y2
+        findlabel R2_N
+        lassign [box values] u1 v1 u2 v2
+        box values $x1 [expr {min($y1, $v1)}] $x2 [expr {max($y2, $v2)}]
+        paint metal2
+    }
+    checkpat $resistors $dir
+} -match regexp -result {^1 \{checkpat: FAIL groups: ports R[12]_N and R[12]_N are one node in the layout\}$}
+
+test resarray-link-crossed {the first R1 unit joined to R2's string as well} -body {
+    # a metal1 strap from the unit's top stub up over R2's link track, with a
+    # via, puts R1's ports and R2's on one string
+    set dir [variant resarray-crossed $resistors]
+    set record [record $dir $resistors]
+    set x [expr {[dict get [slotof $record unit_0_2] x_nm] / 5}]
+    set y [expr {[dict get [slotof $record unit_0_3] x_nm] / 5}]
+    editcopy $dir $resistors [string map [list @X@ $x @Y@ $y] {
+        findlabel R3_T1
+        lassign [box values] - t1low - t1high
+        # R2's top track lies one track below R3's
+        set low [expr {$t1low - 140}]
+        set high [expr {$t1high - 140}]
+        box values [expr {@X@ - 32}] 0 [expr {@X@ + 32}] $high
+        paint metal1
+        box values [expr {@X@ - 26}] [expr {$low + 14}] [expr {@X@ + 26}] [expr {$high - 14}]
+        paint via1
+        box values [expr {@X@ - 40}] $low [expr {@Y@ + 40}] $high
+        paint metal2
+    }]
+    checkpat $resistors $dir
+} -match glob -result {1 {checkpat: FAIL groups: unit_0_* reaches the ports R1_N, R1_P, R2_N, R2_P, so it is in no one group}}
+
+test resarray-group-unknown {an expectation without R3} -body {
+    checkpat $resistors $cells [expectation resarray-unknown $resistors "group R1 8\ngroup R2 8\ndummies 2\nring pwell B\n"]
+} -result {1 {checkpat: FAIL groups: the layout has group R3 (ports R3_*), which the expectation does not know}}
+
+test resarray-group-count {an expectation of 7 units in R2} -body {
+    checkpat $resistors $cells [expectation resarray-count $resistors "group R1 8\ngroup R2 7\ngroup R3 8\nring pwell B\n"]
+} -result {1 {checkpat: FAIL groups: group R2 has 8 units in the layout, the expectation says 7}}
+
+test resarray-record-group {a record slot whose group is no name} -body {
+    set dir [variant resarray-record $resistors]
+    set record [record $dir $resistors]
+    dict set record slots [lmap slot [dict get $record slots] {
+        if {[dict get $slot instance] eq "unit_0_2"} {
+            dict set slot group R-1
+        }
+        set slot
+    }]
+    writerecord $dir $resistors $record
+    checkpat $resistors $dir
+} -match glob -result {1 {checkpat: FAIL record: *.place.json slot 2 has group "R-1", not a name or dummy}}
+
+test resarray-record-swapped {a record that gives two units each other's groups} -body {
+    set dir [variant resarray-swapped $resistors]
+    set record [record $dir $resistors]
+    dict set record slots [lmap slot [dict get $record slots] {
+        switch -- [dict get $slot instance] {
+            unit_0_2 {dict set slot group R2}
+            unit_0_3 {dict set slot group R1}
+        }
+        set slot
+    }]
+    writerecord $dir $resistors $record
+    checkpat $resistors $dir
+} -result {1 {checkpat: FAIL record: unit_0_2 is R1 in the layout, the record says R2}}
+
+# guard cells
+
+set guarded mirror_nfet_01v8_w2_l1_r11_ABBA_guard
+set guardwrapped mirror_nfet_01v8_w2_l1_r11_ABBA
+
+# a copy of the guard cell with the cell it wraps
+proc guardvariant {name} {
+    global cells guarded guardwrapped
+    set dir [variant $name $guarded]
+    foreach path [glob -directory $cells $guardwrapped.*] {
+        file copy $path $dir
+    }
+    return $dir
+}
+
+test guard-pass {the guard cell proves its ring around the whole mirror} -body {
+    checkpat $guarded $cells
+    lrange $output 1 end
+} -result {{checkpat: ok wrapped: mirror_nfet_01v8_w2_l1_r11_ABBA as mirror_nfet_01v8_w2_l1_r11_ABBA, spanning -1490 -4000 11390 1560 nm} {checkpat: ok ring: a closed p-tap loop around the whole of mirror_nfet_01v8_w2_l1_r11_ABBA, on B} {checkpat: ok record: the record's wrapped cell and ring agree with the layout} {checkpat: PASS}}
+
+test guard-ring-erased {the guard cell's tap erased} -body {
+    set dir [guardvariant guard-erased]
+    editcopy $dir $guarded {
+        select top cell
+        erase psubdiff
+        erase psubdiffcont
+    }
+    checkpat $guarded $dir
+} -result {1 {checkpat: FAIL ring: the layout has no p-tap outside mirror_nfet_01v8_w2_l1_r11_ABBA, so no pwell ring around it}}
+
+test guard-ring-gap {a gap of one contact width across the top of the guard ring} -body {
+    set dir [guardvariant guard-gap]
+    lassign [ringbox $dir $guarded] x1 y1 x2 y2 - - - inner
+    set middle [expr {($x1 + $x2) / 2}]
+    editcopy $dir $guarded [list box values [expr {$middle - 17}] $inner [expr {$middle + 17}] $y2]\n[list erase psubdiff,psubdiffcont]
+    checkpat $guarded $dir
+} -result {1 {checkpat: FAIL ring: no closed p-tap loop around mirror_nfet_01v8_w2_l1_r11_ABBA, the outside reaches it}}
+
+test guard-inner-ring {a guard ring erased around a pair that keeps its own ring} -body {
+    # the pair's own ring lies inside the wrapped cell, so it cannot stand in for the guard
+    set dir [file join $scratch guard-inner]
+    dum::pair -dev nfet_01v8 -w 1 -l 0.5 -centroid {AB BA} -guard pwell -name inner_pair -outdir $dir
+    dum::guard -cell inner_pair -ring pwell -tie B -outdir $dir
+    set expect [expectation guard-inner inner_pair_guard "wraps inner_pair\nring pwell B\n"]
+    set clean [checkpat inner_pair_guard $dir $expect]
+    editcopy $dir inner_pair_guard {
+        select top cell
+        erase psubdiff
+        erase psubdiffcont
+    }
+    list $clean [checkpat inner_pair_guard $dir $expect]
+} -result {{0 {checkpat: PASS}} {1 {checkpat: FAIL ring: the layout has no p-tap outside inner_pair, so no pwell ring around it}}}
+
+test guard-wraps-other {an expectation that names another wrapped cell} -body {
+    checkpat $guarded $cells [expectation guard-other $guarded "wraps $user\nring pwell B\n"]
+} -result {1 {checkpat: FAIL record: the record wraps mirror_nfet_01v8_w2_l1_r11_ABBA, the expectation says mirror_pfet_01v8_w5_l3_r112_ABCCBA}}
+
+test guard-ring-kind {an expectation of an nwell ring} -body {
+    checkpat $guarded $cells [expectation guard-kind $guarded "wraps $guardwrapped\nring nwell B\n"]
+} -result {1 {checkpat: FAIL record: the record says the ring is pwell on B, the expectation nwell on B}}
+
+test guard-expect-groups {an expectation of a guard cell that also states groups} -body {
+    checkpat $guarded $cells [expectation guard-groups $guarded "wraps $guardwrapped\ngroup A 2\nring pwell B\n"]
+} -match glob -result {1 {checkpat: FAIL expectation: *.tcl states a wrapped cell and also groups or dummies, which belong to the wrapped cell's own file}}
+
+test guard-expect-ring {an expectation of a guard cell without a ring} -body {
+    checkpat $guarded $cells [expectation guard-noring $guarded "wraps $guardwrapped\n"]
+} -match glob -result {1 {checkpat: FAIL expectation: *.tcl states a wrapped cell but no ring}}
+
+test guard-array-expect {an array checked against a guard cell's expectation} -body {
+    checkpat $user $cells [expectation guard-array $user "wraps $guardwrapped\nring nwell B\n"]
+} -match glob -result {1 {checkpat: FAIL expectation: *.tcl states a wrapped cell, but mirror_pfet_01v8_w5_l3_r112_ABCCBA is an array}}
+
+test guard-record-outer {a record whose ring is 5 nm wider than the layout's} -body {
+    set dir [guardvariant guard-outer]
+    set record [record $dir $guarded]
+    lassign [dict get $record guard outer_nm] x1 y1 x2 y2
+    dict set record guard outer_nm [list $x1 $y1 [expr {$x2 + 5}] $y2]
+    writerecord $dir $guarded $record
+    checkpat $guarded $dir
+} -result {1 {checkpat: FAIL record: the ring spans -2200 -4710 12100 2270 nm in the layout, the record says -2200 -4710 12105 2270}}
+
+test guard-record-wrapped {a guard record without the wrapped cell} -body {
+    set dir [guardvariant guard-nowrapped]
+    set record [record $dir $guarded]
+    writerecord $dir $guarded [dict remove $record wrapped]
+    checkpat $guarded $dir
+} -match glob -result {1 {checkpat: FAIL record: *.place.json has no "wrapped"}}
+
+test guard-wrapped-missing {the wrapped cell's layout missing} -body {
+    set dir [guardvariant guard-nolayout]
+    file delete [file join $dir $guardwrapped.mag]
+    checkpat $guarded $dir
+} -match glob -result {1 {checkpat: FAIL wrapped: */guard-nolayout/mirror_nfet_01v8_w2_l1_r11_ABBA.mag is missing}}
+
+test guard-wrapped-twice {a second instance of the wrapped cell beside the first} -body {
+    set dir [guardvariant guard-twice]
+    editcopy $dir $guarded [string map [list @CELL@ $guardwrapped] {
+        box values 0 -4000 0 -4000
+        getcell @CELL@
+    }]
+    checkpat $guarded $dir
+} -result {1 {checkpat: FAIL wrapped: the layout holds 2 instances of mirror_nfet_01v8_w2_l1_r11_ABBA, not one}}
 
 # inputs
 

@@ -1,0 +1,2 @@
+wraps mirror_nfet_01v8_w2_l1_r11_ABBA
+ring pwell B
