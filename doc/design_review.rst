@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
 
-Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the ``dum::mirror`` and ``dum::pair`` primitives, checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells and the pair cell (DRC, LVS, extraction, the ``mirror`` and ``pair`` benches with the rows ``mirror_ratio``, ``mirror_match``, ``pair_offset`` and ``pair_match``), the planted faults ``mirror_drains_shorted``, ``poly_spacing_cut``, ``unit_swapped``, ``guard_ring_removed_option`` and ``guard_ring_removed_drawing``, and ``.ci/run`` timing ``make test``. Nothing of ``dum::resarray``, ``dum::guard``, icsize or the reference exists yet.
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, and ``.ci/run`` timing ``make test``. Nothing of icsize or the reference exists yet.
 
 Findings of the first review
 ----------------------------
@@ -41,7 +41,7 @@ Findings of the first review
      - checkpat compared the ring and dummies only with the record of the same build, so a patch that drops ``-guard pwell`` or sets ``-dummies 0`` also drops them from the record and passes.
      - medium
      - checkpat reads an expectation file per cell in ``tests/cases/expect/`` and enforces the house rules (a dummy at each row end, and a ring on the one substrate tie around every array of a signed-off cell).
-     - Covered for the mirror and pair cells. checkpat reads ``tests/cases/expect/CELL.tcl`` and applies the house rules where it is silent. The fault ``guard_ring_removed_option`` builds the user's mirror and pair without ``-guard``, and ``guard_ring_removed_drawing`` skips the ring's paint while the record still names it. Both fail ``make checkpat`` in the ``faults`` check of ``signoff run signoff/dumal.toml``. The checkpat suite also fails a cell built without ``-guard`` against a silent expectation, a ring with one cut missing, a ring with its vias to ``B`` removed, and a dummy short at either row end.
+     - Covered for the mirror, pair, resistor array and guard cells. checkpat reads ``tests/cases/expect/CELL.tcl`` and applies the house rules where it is silent. The fault ``guard_ring_removed_option`` builds the user's mirror and pair without ``-guard`` and the resistor array with ``-guard none``, and ``guard_ring_removed_drawing`` skips the ring's paint while the record still names it. Both fail ``make checkpat`` in the ``faults`` check of ``signoff run signoff/dumal.toml``. The checkpat suite also fails a cell built without ``-guard`` against a silent expectation, a ring with one cut missing, a ring with its vias to ``B`` removed, and a dummy short at either row end. For a guard cell only tap outside the wrapped cell counts, and the suite erases the guard ring around a pair that keeps its own ring.
    * - R6
      - Exchanging two drain vias between columns 1 and 2 of ``D A B C C C C B A D`` moves the centroid of A to 5.0 and of B to 4.0, yet LVS still counts two units on DA and on DB. A record-based checkpat passes, and a swap planted in the pattern is refused by the primitive, which is a crash rather than a catch.
      - high
@@ -76,7 +76,7 @@ Findings of the first review
      - The plan gave -1.47e-3 per kelvin for the body TC of xhigh poly, where the model gives -2.47e-3 at 2 kohm/sq.
      - low
      - The figure was corrected. The argument for one unit in every resistor stands.
-     - None needed.
+     - None needed for the figure. In ngspice here a 0.35/10 um xhigh unit reads 73.540, 73.546 and 73.508 kohm at -40, 27 and 125 C (tt), so neither temperature coefficient shows in simulation. The reference must be designed against what the models do, and its ``tc`` bench will show it. Recorded in the Primitives note.
 
 Second review of the plan
 -------------------------

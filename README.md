@@ -2,7 +2,7 @@
 
 DUMAL (Device Unit Matched Analog Layout) is a Magic Tcl library of matched layout primitives for the SKY130 1.8 V devices. Each primitive draws unit devices from Magic's sky130A device generator on one pitch, in a common-centroid order, with dummies at the row ends and a guard ring, and writes a SPICE netlist and a placement record beside the cell. The first block built from it will be a sub-microampere threshold-based voltage reference for our DACs.
 
-This release holds the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, and checkpat, which proves each cell's centroids, dummies and ring from its own layout. The resistor array, the ring wrapper and the reference are still open, and `signoff/pending` lists every item that is not built or not met.
+This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, and checkpat, which proves each cell's centroids, dummies and ring from its own layout. The sizing tool and the reference are still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
@@ -32,7 +32,15 @@ random seed 1
 dum::mirror -dev pfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -dummies 1 -guard nwell
 ```
 
-This writes `build/dumal/mirror_pfet_01v8_w5_l3_r112_ABCCBA.mag` with its unit cell, the netlist `.spice` and the record `.place.json`. In the same way `dum::pair -dev nfet_01v8 -w 10 -l 3 -centroid {ABBA BAAB} -guard pwell` writes `pair_nfet_01v8_w10_l3_ABBA_BAAB`. See `doc/primitives.md` for the options, the layout and the signed-off figures, and `doc/checkpat.md` for the proof of a cell.
+This writes `build/dumal/mirror_pfet_01v8_w5_l3_r112_ABCCBA.mag` with its unit cell, the netlist `.spice` and the record `.place.json`. The other primitives work the same way:
+
+```
+dum::pair -dev nfet_01v8 -w 10 -l 3 -centroid {ABBA BAAB} -guard pwell
+dum::resarray -dev res_xhigh_po_0p35 -units 24 -groups {R1 R2 R3} -dummies 2 -taps R3:8
+dum::guard -cell mirror_nfet_01v8_w2_l1_r11_ABBA -ring pwell -tie B
+```
+
+The Primitives note in `doc/` gives the options, the layouts and the signed-off figures, and the checkpat note the proof of a cell.
 
 ## Repository
 

@@ -1,6 +1,6 @@
 # Primitives
 
-Every primitive call draws one Magic cell from unit devices of a single size, placed on one pitch so that the units are interchangeable slots. A unit is one finger of the kit device from Magic's sky130A generator, with its gate contact on top and no ring of its own. The cell, its unit cells, a netlist with one instance line per unit and a placement record go into `build/dumal/` (or `-outdir`). A refused call writes nothing.
+Every array primitive draws one Magic cell from unit devices of a single size, placed on one pitch so that the units are interchangeable slots. A transistor unit is one finger of the kit device from Magic's sky130A generator, with its gate contact on top and no ring of its own, and a resistor unit is one straight kit resistor from the same generator. The cell, its unit cells, a netlist with one instance line per unit and a placement record go into `build/dumal/` (or `-outdir`). `dum::guard` adds a ring around a cell that is already drawn. A refused call writes nothing.
 
 ## dum::mirror
 
@@ -95,6 +95,84 @@ The pair bench (`benches/pair.sp`) diode-connects both groups (GA on DA, GB on D
 
 The nominal offset is a few nanovolts, which is what is left of the wiring once the rows cancel. We checked the mismatch figure against a Pelgrom estimate. The kit gives nfet_01v8 a threshold mismatch of 3.356 mV um (`sw_mm_vth0_sky130_fd_pr__nfet_01v8`), applied as 1/sqrt(W L) per device, so one 10/3 um unit has 3.356/sqrt(30) = 0.613 mV and four units 0.306 mV. The difference of two groups has sqrt(2) times that, 0.433 mV, or 0.435 mV with the kit's small geometry factor at 10/3 um. The kit varies only the threshold in these samples, so no current-factor term enters. The operating point (`ngspice -b doc/primitives/pair_gm.sp`, tt, 27 C) puts a unit at gm/ID = 20.9 per volt, near weak inversion, where VGS moves with the threshold one for one. The 30 samples of the sign-off run gave 0.483 mV, and 200 samples of the schematic run directly in ngspice (`tt_mm`, seeds 1 to 200) gave 0.463 mV.
 
+## dum::resarray
+
+```
+dum::resarray -dev res_xhigh_po_0p35 -units 24 -groups {R1 R2 R3} -dummies 2 -taps R3:8
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-dev` | required | `res_xhigh_po_W` or `res_high_po_W` with W one of `0p35`, `0p69`, `1p41`, `2p85`, `5p73`, which sets the unit width |
+| `-units` | required | number of active units |
+| `-groups` | required | group names, which split the units evenly (`{R1 R2 R3}`), or names with counts (`{R1:6 R2:10 R3:8}`) that add up to `-units` |
+| `-l` | 10 | unit length in um, at least 0.5 and on the 5 nm grid |
+| `-dummies` | 1 | dummy units at each end of the row, both ends on `B` |
+| `-taps` | none | `GROUP:N` brings out a port after each of the first N units of the group, counted from its N end |
+| `-guard` | pwell | p-tap ring on `B`, or `none` for an array that `dum::guard` will wrap |
+| `-name` | from the call | by default `resarray_DEV_lL_GROUPxCOUNT_..._GROUPtTAPS` |
+| `-outdir` | `build/dumal` | folder for the cell and its files |
+
+The units stand side by side in one row. The order along the row is mirror-symmetric, so every group's centroid falls on the middle of the row. The left half spreads each group's units as evenly as the counts allow, and the right half is its mirror image. A group with an odd count puts its extra unit in the middle, which only one group can do, so two odd counts are refused. For the user's call the row reads `D D R1 R2 R3 R1 R2 R3 R1 R2 R3 R1 R2 R3 R3 R2 R1 R3 R2 R1 R3 R2 R1 R3 R2 R1 D D`.
+
+The units of a group are joined in series from left to right. The string starts at the bottom contact of its leftmost unit (the `_N` end) and climbs and drops through its units, with the links alternating between a metal2 track above the row and one below it. Every group has its own track on each side, and the tie `B` runs outermost on both sides, so no two links ever cross. Tap `Tk` is the link after the k-th unit. The ports are `R1_P R1_N R2_P R2_N ...`, then the taps, then `B`. The `_N` ends are labelled at the left edge, the `_P` ends at the right edge, and the taps on their links inside the row.
+
+A tap after the last unit of a group is the group's high end. One net cannot carry two ports (LVS sees them shorted), so that tap takes the place of `_P`. In the user's call R3 has eight units and eight taps, and its ports are `R3_N` and `R3_T1` to `R3_T8`, with `R3_T8` at the top of the string. With `-taps R3:2` on the same array, R3 would keep `R3_P`.
+
+The pitch is the body width plus 480 nm, the kit generator's own spacing, which is 830 nm for the 0.35 um unit. Each end contact rises or drops on metal1 to its track. A dummy has both ends on the `B` tracks. With the ring the two `B` tracks meet through the ring's metal1, and without it through metal1 straps at both sides.
+
+### Signed-off cell
+
+| Cell | Call | Area (um2) |
+|---|---|---|
+| `resarray_res_xhigh_po_0p35_l10_R1x8_R2x8_R3x8_R3t8` | `-dev res_xhigh_po_0p35 -units 24 -groups {R1 R2 R3} -dummies 2 -taps R3:8` | 601.9 |
+
+The resarray bench (`benches/resarray.sp`) feeds each group 1 uA into its top end with its N end at ground. Every string then runs over the same voltages, so the kit's voltage coefficients are common to the three groups. It prints the largest error of a group against the mean unit of the array (`ratio_err_pct`), the largest error of a tap against k/8 of the R3 voltage (`tap_err_pct`) and R1/R3 - 1 (`r1_r3_dev_pct`). The figures below come from `signoff run signoff/dumal.toml` in `make test` on the extracted netlist with wire resistance.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| res_ratio at -40 C (%) | at most 0.5 | 0.00074 | 0.00065 | 0.00087 |
+| res_ratio at 27 C (%) | at most 0.5 | 0.00074 | 0.00065 | 0.00087 |
+| res_ratio at 125 C (%) | at most 0.5 | 0.00074 | 0.00065 | 0.00087 |
+| res_taps at -40 C (%) | at most 0.5 | 0.0039 | 0.0045 | 0.0034 |
+| res_taps at 27 C (%) | at most 0.5 | 0.0039 | 0.0045 | 0.0034 |
+| res_taps at 125 C (%) | at most 0.5 | 0.0039 | 0.0045 | 0.0034 |
+| res_match, sigma of 30 samples (%) | at most 0.5 (stretch) | 1.50, missed | | |
+
+The ratio error is what the extracted wiring leaves, and the tap error comes from the kit's voltage coefficients, because the units along R3 sit at different voltages. Both rows hold at every corner with more than a hundred times margin. The planted fault `resistor_unit_opened` leaves the top end of the unit in column 5 without its strap, and LVS fails with one unit and two nets more in the layout than in the schematic.
+
+The stretch row `res_match` is missed, and it cannot be met with this unit. The kit varies each body by 4.64 %/sqrt(W L) (`sw_mm_sky130_fd_pr__res_xhigh_po`, W and L in um), which is 2.48 % for a 0.35/10 um unit. A string of eight units has 2.48/sqrt(8) = 0.88 %, and the ratio of two strings sqrt(2) times that, 1.24 %. The head term adds almost nothing at 73.5 kohm a unit. We ran 200 samples of the schematic directly in ngspice (`tt_mm`, seeds 1 to 200, the same bench), which gave a sigma of 1.240 %. The sign-off run's 30 samples gave 1.50 %, which is within the spread that 30 samples allow. Reaching 0.5 % would take about 21 um2 a unit instead of 3.5, for example L = 62 um at W = 0.35 um, so the user's call with its default 10 um unit stays where it is and the row is printed as missed.
+
+The kit's xhigh poly shows almost no temperature coefficient in ngspice here. One 0.35/10 um unit at 1 uA reads 73.540, 73.546 and 73.508 kohm at -40, 27 and 125 C (tt, `ngspice -b` with `.temp`), although the model file gives its body and head models a tc1 of about -2.47e-3 and -0.43e-3 per kelvin. We have not found why those terms do not show. The ratio rows do not depend on it, but the reference does, because its currents are set by R1 and R2.
+
+## dum::guard
+
+```
+dum::guard -cell mirror_nfet_01v8_w2_l1_r11_ABBA -ring pwell -tie B
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-cell` | required | a cell in the output folder |
+| `-ring` | required | `pwell` for a p-tap ring on the substrate, `nwell` for an n-tap ring in one n-well over the whole cell |
+| `-tie` | required | the ring's net |
+| `-name` | `CELL_guard` | the new cell |
+| `-outdir` | `build/dumal` | folder of the wrapped cell and the new one |
+
+The new cell holds the wrapped cell as an instance and a closed ring 300 nm clear of its bounding box. That is the smallest round gap that passes the kit's 270 nm spacing from diffusion to tap when a cell's diffusion reaches its bounding box. Every port of the wrapped cell is labelled again in the new cell, on a copy of its shape, because `signoff` reads labels only in the top cell. Where the tie is already a port of the wrapped cell, it must be of the same kind (`ground` for a pwell ring, `power` for an nwell ring), and a strap on the port's layer joins it to the ring. Our arrays label their bulk port `B` so, and the strap runs from its label at the left edge. Any other port of that name is refused as a clash. A new tie net gets its label on the ring's metal1 and comes last. An nwell ring around a cell with n-type MOS diffusion is refused, because the well would swallow it.
+
+Tie a wrapped array on its own `B`. A new net (say VSS) puts the device bodies on VSS while the array's dummies stay on `B`, which the array's own netlist does not show.
+
+The netlist of the new cell instantiates the wrapped cell by name, and its record has the fields of the arrays' records, with `wrapped` naming the cell and an empty slot list.
+
+### Signed-off cell
+
+| Cell | Call | Area (um2) |
+|---|---|---|
+| `mirror_nfet_01v8_w2_l1_r11_ABBA_guard` | `dum::guard` around `dum::mirror -dev nfet_01v8 -w 2 -l 1 -ratio {1 1} -pattern ABBA` (no ring of its own), `-ring pwell -tie B` | 105.2 |
+
+Only the guard cell is signed off. The mirror inside has no tap, so its bodies reach `B` only through the ring, and LVS of the guard cell shows that they do.
+
 ## checkpat
 
-checkpat proves every signed-off array from its own layout: units at their recorded places, groups taken from the extracted drains with their centroids coinciding, dummies at each row end and the ring on its tie. Its note describes the proofs and the expectation files under `tests/cases/expect/`. Three planted faults are entered against it in `signoff/dumal.toml`. In `unit_swapped` two neighbouring units take each other's drain and gate tracks, which LVS passes because every net keeps its units, so only checkpat sees it. The ring faults (`guard_ring_removed_option`, the user's calls without `-guard`, and `guard_ring_removed_drawing`, a ring the drawing code skips) fail checkpat from the expectation files. In a copy with the drawing fault, LVS and DRC failed as well, because our units have no tap of their own and the body loses its tie.
+checkpat proves every signed-off array from its own layout: units at their recorded places, groups taken from the extracted drains with their centroids coinciding, dummies at each row end and the ring on its tie. Its note describes the proofs and the expectation files under `tests/cases/expect/`. It proves resistor arrays and guard cells as well. Three planted faults are entered against it in `signoff/dumal.toml`. In `unit_swapped` two neighbouring units take each other's drain and gate tracks, which LVS passes because every net keeps its units, so only checkpat sees it. The ring faults (`guard_ring_removed_option`, the user's mirror and pair without `-guard` and the resistor array with `-guard none`, and `guard_ring_removed_drawing`, a ring the drawing code skips) fail checkpat from the expectation files. Under the drawing fault the resistor array already fails on its groups, because its two `B` tracks meet only through the ring and the dummies' top ends are left apart from `B`, and the guard cell fails on its missing ring. In a copy with the drawing fault, LVS and DRC failed as well, because our units have no tap of their own and the body loses its tie.
