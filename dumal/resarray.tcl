@@ -99,6 +99,9 @@ proc dum::groupcounts {command groups units} {
         if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $group] || [llength $fields] > 2} {
             fail $command "group \"$entry\" must be a name of letters and digits, with :count if counts are given"
         }
+        if {$group in {B dummy}} {
+            fail $command "group name $group is taken by the tie or the dummies, choose another"
+        }
         if {[dict exists $counts $group]} {
             fail $command "group $group is named twice in -groups \"$groups\""
         }

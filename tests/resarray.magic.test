@@ -81,7 +81,7 @@ proc strings {path} {
 }
 
 set user {-dev res_xhigh_po_0p35 -units 24 -groups {R1 R2 R3} -dummies 2 -taps R3:8}
-set small {-dev res_xhigh_po_0p35 -units 4 -groups {A B} -l 2}
+set small {-dev res_xhigh_po_0p35 -units 4 -groups {A C} -l 2}
 
 # refused inputs
 
@@ -133,6 +133,14 @@ test group-name {a group name with a dash} -body {
     refused -dev res_xhigh_po_0p35 -units 24 -groups {R-1 R2 R3}
 } -match glob -result {*group "R-1" must be a name of letters and digits*}
 
+test group-tie {a group named after the tie port} -body {
+    refused -dev res_xhigh_po_0p35 -units 4 -groups {A B}
+} -match glob -result {*group name B is taken by the tie or the dummies, choose another}
+
+test group-dummy {a group named after the dummies} -body {
+    refused -dev res_xhigh_po_0p35 -units 4 -groups {dummy A}
+} -match glob -result {*group name dummy is taken by the tie or the dummies, choose another}
+
 test count-zero {a group of no units} -body {
     refused -dev res_xhigh_po_0p35 -units 24 -groups {R1:0 R2:12 R3:12}
 } -match glob -result {*group R1 needs a count of at least 1, got "0"}
@@ -166,8 +174,8 @@ test length-grid {a length off the 5 nm grid} -body {
 } -match glob -result {*-l 2.0001 um is off the 5 nm grid}
 
 test odd-counts {two groups of odd count cannot share a centroid in one row} -body {
-    refused -dev res_xhigh_po_0p35 -units 6 -groups {A:3 B:3}
-} -match glob -result {*groups A and B have odd counts*}
+    refused -dev res_xhigh_po_0p35 -units 6 -groups {A:3 C:3}
+} -match glob -result {*groups A and C have odd counts*}
 
 test guard-nwell {a resistor array sits on the substrate} -body {
     refused {*}$small -guard nwell
@@ -186,28 +194,28 @@ test option-unknown {an option the primitive does not have} -body {
 test length-shortest {the kit's shortest unit builds} -body {
     lassign [build {*}$small -l 0.5] dir cell
     list $cell [dict get [record $dir $cell] l_nm]
-} -result {resarray_res_xhigh_po_0p35_l0p5_Ax2_Bx2 500}
+} -result {resarray_res_xhigh_po_0p35_l0p5_Ax2_Cx2 500}
 
 test tap-whole-group {a tap after every unit of a group: its last tap is its high end} -body {
-    lassign [build {*}$small -taps B:2] dir cell
+    lassign [build {*}$small -taps C:2] dir cell
     dict get [record $dir $cell] ports
-} -result {A_P A_N B_N B_T1 B_T2 B}
+} -result {A_P A_N C_N C_T1 C_T2 B}
 
 test tap-part-group {taps on part of a group keep its high end} -body {
-    lassign [build -dev res_xhigh_po_0p35 -units 8 -groups {A B} -l 2 -taps A:2] dir cell
+    lassign [build -dev res_xhigh_po_0p35 -units 8 -groups {A C} -l 2 -taps A:2] dir cell
     set record [record $dir $cell]
     list [dict get $record ports] [strings [file join $dir $cell.spice]]
-} -result {{A_P A_N B_P B_N A_T1 A_T2 B} {{A_P A_N B_P B_N A_T1 A_T2 B} {{A_N A_T1 1 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {A_P A_T2 2 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {A_T1 A_T2 1 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {B B 1 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {B B 1 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {B_N B_P 4 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}}}}}
+} -result {{A_P A_N C_P C_N A_T1 A_T2 B} {{A_P A_N C_P C_N A_T1 A_T2 B} {{A_N A_T1 1 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {A_P A_T2 2 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {A_T1 A_T2 1 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {B B 1 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {B B 1 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}} {C_N C_P 4 {B sky130_fd_pr__res_xhigh_po_0p35 l=2}}}}}
 
 test odd-one {one odd group puts its extra unit in the middle} -body {
-    lassign [build -dev res_xhigh_po_0p35 -units 5 -groups {A:3 B:2} -l 2 -dummies 0] dir cell
+    lassign [build -dev res_xhigh_po_0p35 -units 5 -groups {A:3 C:2} -l 2 -dummies 0] dir cell
     slotrows [record $dir $cell]
-} -result {{A B A B A}}
+} -result {{A C A C A}}
 
 test odd-one-reversed {the odd group named second} -body {
-    lassign [build -dev res_xhigh_po_0p35 -units 5 -groups {B:2 A:3} -l 2 -dummies 0] dir cell
+    lassign [build -dev res_xhigh_po_0p35 -units 5 -groups {C:2 A:3} -l 2 -dummies 0] dir cell
     slotrows [record $dir $cell]
-} -result {{B A A A B}}
+} -result {{C A A A C}}
 
 test counts-explicit {counts of 6, 10 and 8 keep one centroid} -body {
     lassign [build -dev res_xhigh_po_0p35 -units 24 -groups {R1:6 R2:10 R3:8} -l 2] dir cell
@@ -224,10 +232,10 @@ test counts-explicit {counts of 6, 10 and 8 keep one centroid} -body {
 } -result {1 1}
 
 test high-po {a res_high_po width builds with its own body} -body {
-    lassign [build -dev res_high_po_0p69 -units 4 -groups {A B} -l 2] dir cell
+    lassign [build -dev res_high_po_0p69 -units 4 -groups {A C} -l 2] dir cell
     set record [record $dir $cell]
     list $cell [dict get $record device] [dict get $record w_nm] [dict get $record pitch_nm x]
-} -result {resarray_res_high_po_0p69_l2_Ax2_Bx2 res_high_po_0p69 690 1170}
+} -result {resarray_res_high_po_0p69_l2_Ax2_Cx2 res_high_po_0p69 690 1170}
 
 # the user's array
 
