@@ -46,12 +46,7 @@ proc dum::drawarray {outdir name device wnm lnm rows terminals below above ports
         set pitchy [expr {(($pitchy + 9) / 10) * 10}]
     }
 
-    if {[cellname list exists $name] ni {0 {}}} {
-        cellname delete $name
-    }
-    cellname create $name
-    load $name -silent
-    snap internal
+    newcell $name
 
     # units
     set placed {}

@@ -187,6 +187,16 @@ proc dum::ring {kind x1 y1 x2 y2} {
         left $lx right $rx bottom $by top $ty]
 }
 
+# An empty cell of that name, loaded for editing
+proc dum::newcell {name} {
+    if {[cellname list exists $name] ni {0 {}}} {
+        cellname delete $name
+    }
+    cellname create $name
+    load $name -silent
+    snap internal
+}
+
 # Save a cell with its unit beside it, from inside the folder so that the
 # cell names its unit without a path
 proc dum::savecell {outdir name unitname} {

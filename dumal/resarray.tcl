@@ -261,12 +261,7 @@ proc dum::drawresarray {outdir name device wnm lnm slots counts tapcounts ports 
     set lowest [lindex [dict get $trackbox bottom B] 0]
     set highest [lindex [dict get $trackbox top B] 1]
 
-    if {[cellname list exists $name] ni {0 {}}} {
-        cellname delete $name
-    }
-    cellname create $name
-    load $name -silent
-    snap internal
+    newcell $name
 
     # units
     set placed {}
