@@ -650,8 +650,9 @@ proc checkpat::readext {path} {
     return [dict create ports $ports equivalent $equivalent devices $devices]
 }
 
-# Each extracted device inside exactly one unit's channel or body
-proc checkpat::owners {units extraction} {
+# Each extracted device inside exactly one unit's channel or body, of the
+# record's model
+proc checkpat::owners {units extraction class model} {
     variable grid
     set owner {}
     foreach device [dict get $extraction devices] {
@@ -677,6 +678,10 @@ proc checkpat::owners {units extraction} {
     dict for {instance unit} $units {
         if {![dict exists $owner $instance]} {
             fail groups "$instance has no extracted device"
+        }
+        set device [dict get $owner $instance]
+        if {[dict get $device class] ne $class || [dict get $device model] ne $model} {
+            fail groups "$instance extracts as a [dict get $device class] [dict get $device model], not a $model"
         }
     }
     return $owner
@@ -704,15 +709,11 @@ proc checkpat::provegroups {record expect units extraction tie} {
     variable source
     variable gate
     set ports [checkports $extraction [list $source $tie]]
-    set model sky130_fd_pr__[dict get $record device]
-    set owner [owners $units $extraction]
+    set owner [owners $units $extraction msubckt sky130_fd_pr__[dict get $record device]]
 
     set groups {}
     dict for {instance unit} $units {
         set device [dict get $owner $instance]
-        if {[dict get $device class] ne "msubckt" || [dict get $device model] ne $model} {
-            fail groups "$instance extracts as a [dict get $device class] [dict get $device model], not a $model"
-        }
         set parameters [dict get $device parameters]
         set w [expr {[dict get $parameters w] * $grid}]
         set l [expr {[dict get $parameters l] * $grid}]
@@ -774,17 +775,13 @@ proc checkpat::comparecounts {expect groups portformat} {
 # reach through the other units of its string
 proc checkpat::proveresgroups {record expect units extraction tie} {
     set ports [checkports $extraction [list $tie]]
-    set model sky130_fd_pr__[dict get $record device]
-    set owner [owners $units $extraction]
+    set owner [owners $units $extraction rsubckt sky130_fd_pr__[dict get $record device]]
 
     # units on each node, dummies apart
     set ends {}
     set onnode {}
     dict for {instance unit} $units {
         set device [dict get $owner $instance]
-        if {[dict get $device class] ne "rsubckt" || [dict get $device model] ne $model} {
-            fail groups "$instance extracts as a [dict get $device class] [dict get $device model], not a $model"
-        }
         set terminals [dict get $device diffusions]
         if {[llength $terminals] != 2} {
             fail groups "$instance extracts with [llength $terminals] ends, not two"
