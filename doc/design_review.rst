@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
 
-Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, and ``.ci/run`` timing ``make test``. Nothing of icsize or the reference exists yet.
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). Nothing of the reference exists yet.
 
 Findings of the first review
 ----------------------------
@@ -51,7 +51,7 @@ Findings of the first review
      - The icsize cross-check compared the equation's VDSAT with the BSIM4 ``vdsat``, which is a different quantity (104 mV against 40 to 46 mV for nfet_01v8 at 200 nA and IC 0.009), so a correct icsize failed the 25 % test.
      - medium
      - gm/ID is compared with ngspice (26.0 against 25.3 /V there). VDSAT is checked against a worked value (103.9 mV at IC 0.009, 27 C) and the knee of an ID-VDS sweep (113 mV), for one weak-inversion and one strong-inversion device.
-     - Not covered yet, because icsize is not built. Planned is the icsize tcltest suite.
+     - Covered by the ``icsize_sim`` suite, which sizes nfet_01v8 at 200 nA, IC 0.009, L 3 um and at 20 uA, IC 20, and pfet_01v8 at 150 nA, IC 0.25, from the kit table and compares gm/ID with the model's own gm in ngspice (25.44 against 25.00 /V, 5.42 against 4.39 /V, 16.27 against 16.88 /V, limit 25 %). VDSAT is 103.9 mV against a knee of 112.0 mV (limit 20 %), and the ``icsize`` suite checks the worked value of 103.9 mV. The knee measurement has its own cases in the ``extract`` suite.
    * - R8
      - One always-on pfet_01v8 of 0.42/20 um with its gate on VSS draws 0.96 uA at ff, 1.98 V and -40 C, and adds 0.62 uA at the supply-current conditions (2.54 uA in all). The cold corner is its worst case.
      - medium
@@ -61,12 +61,12 @@ Findings of the first review
      - pfet_01v8_lvt at L = 3 um moves its drain current by about 10 %/V and pfet_01v8 at L = 8 um by 6.3 %/V, against 1.2 %/V at L = 3 um and 0.9 %/V at L = 4 um. With VREF near 0.5 V, lvt output devices give 52 to 65 mV/V of line regulation.
      - high
      - Mirrors and output devices use pfet_01v8 at L = 3 to 4 um, with cascodes on M3, M5, M10 and M11. The kit table records gds/ID against L.
-     - Not covered yet. Planned are the ``line`` and ``psr`` benches and the kit table. The ``mirror`` bench holds its outputs at the diode's drain voltage, so it does not exercise output conductance.
+     - Partly covered. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um), and the ``icsize_sim`` suite compares the 3 um figures of pfet_01v8 and nfet_01v8 with the model's own gds. The same table shows nfet_01v8 at 12.3 %/V at 3 um. The ``line`` and ``psr`` benches are still to come. The ``mirror`` bench holds its outputs at the diode's drain voltage, so it does not exercise output conductance.
    * - R10
      - Some unit sizes stop the ss models (pfet_01v8 and nfet_01v8 at 0.42/20 um fail with "Pclm is not positive"), and one ngspice error voids every ss run of a bench.
      - medium
      - ``sizing/extract.tcl`` loads every tabulated size at tt, ss and ff and marks the failures, and icsize refuses those sizes.
-     - Not covered yet. Planned are the extraction run and an icsize case for a refused size.
+     - Covered. ``sizing/extract.tcl`` loads 80 unit sizes of each flavour at tt, ss and ff and splits a failing run in halves until each failing size stands alone. Its run of 2026-12-25 marks 18 units unusable, among them nfet_01v8 and pfet_01v8 at 0.42/20 um at ss. The ``icsize`` suite refuses both of those from the kit table, and the ``extract`` suite regenerates nfet_01v8 and compares it with the committed table line for line.
    * - R11
      - The CI estimate assumed about 10 s of model loading for each of about 217 runs, which would overrun 60 minutes.
      - medium

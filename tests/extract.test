@@ -1,0 +1,295 @@
+# tcltest suite: the kit extraction (sizing/extract.tcl) and the knee measurement
+# (sizing/knee.tcl).  The last case runs ngspice on one device and compares it with
+# the committed table.
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root $::testroot
+set extract [file join $root sizing extract.tcl]
+source $extract
+source [file join $root sizing knee.tcl]
+set scratch [file join $root build tests extract]
+file delete -force $scratch
+file mkdir $scratch
+
+proc near {value expected fraction} {
+    expr {abs($value / $expected - 1.0) <= $fraction}
+}
+
+# A transfer sweep that follows equation (8) exactly, from IC = 1e-6 to 1e3, with
+# |VGS| found by integrating d|VGS| = n UT sqrt(IC + 0.5 sqrt(IC) + 1) d(ln IC)
+proc ekvsweep {i0 n w l {top 1e3}} {
+    set ut [thermalvoltage 27]
+    set aspect [expr {double($w) / $l}]
+    set vgs {}
+    set ids {}
+    set voltage 0.2
+    set step 0.01
+    set lnic [expr {log(1e-6)}]
+    while {$lnic <= log($top) + 1e-9} {
+        set ic [expr {exp($lnic)}]
+        lappend vgs $voltage
+        lappend ids [expr {$ic * $i0 * $aspect}]
+        set middle [expr {exp($lnic + $step / 2)}]
+        set voltage [expr {$voltage + $n * $ut * sqrt($middle + 0.5 * sqrt($middle) + 1.0) * $step}]
+        set lnic [expr {$lnic + $step}]
+    }
+    return [list $vgs $ids]
+}
+
+# The same sweep with gm/ID pulled down by a fraction over a band of IC
+proc dentedsweep {i0 n w l iclow ichigh depth} {
+    set ut [thermalvoltage 27]
+    set aspect [expr {double($w) / $l}]
+    set vgs {}
+    set ids {}
+    set voltage 0.2
+    set step 0.01
+    set lnic [expr {log(1e-6)}]
+    while {$lnic <= log(1e3) + 1e-9} {
+        set ic [expr {exp($lnic)}]
+        lappend vgs $voltage
+        lappend ids [expr {$ic * $i0 * $aspect}]
+        set middle [expr {exp($lnic + $step / 2)}]
+        set slope [expr {$n * $ut * sqrt($middle + 0.5 * sqrt($middle) + 1.0)}]
+        if {$middle >= $iclow && $middle <= $ichigh} {
+            set slope [expr {$slope / (1.0 - $depth)}]
+        }
+        set voltage [expr {$voltage + $slope * $step}]
+        set lnic [expr {$lnic + $step}]
+    }
+    return [list $vgs $ids]
+}
+
+proc writefile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# fit against sweeps of known I0 and n
+test fit-recovers-nmos-like {a sweep of I0 0.63 uA and n 1.234 gives both back} -body {
+    lassign [ekvsweep 0.63e-6 1.234 10 3] vgs ids
+    lassign [fitrow $vgs $ids 10 3 [thermalvoltage 27]] i0 n worst
+    list [near $i0 0.63e-6 0.005] [near $n 1.234 0.005] [expr {$worst < 0.5}]
+} -result {1 1 1}
+
+test fit-recovers-pmos-like {a sweep of I0 0.12 uA and n 1.6 at another W/L gives both back} -body {
+    lassign [ekvsweep 0.12e-6 1.6 2 8] vgs ids
+    lassign [fitrow $vgs $ids 2 8 [thermalvoltage 27]] i0 n worst
+    list [near $i0 0.12e-6 0.005] [near $n 1.6 0.005] [expr {$worst < 0.5}]
+} -result {1 1 1}
+
+test fit-scale-is-per-square {the same sweep read as a device twice as wide halves I0} -body {
+    lassign [ekvsweep 0.63e-6 1.234 10 3] vgs ids
+    lassign [fitrow $vgs $ids 20 3 [thermalvoltage 27]] i0
+    near $i0 0.315e-6 0.005
+} -result 1
+
+# the worst error is found wherever the dent sits
+test fit-worst-dent-low {a 10 % dent in gm/ID at low IC shows in the worst error} -body {
+    lassign [dentedsweep 0.63e-6 1.3 10 3 0.003 0.01 0.10] vgs ids
+    lassign [fitrow $vgs $ids 10 3 [thermalvoltage 27]] i0 n worst
+    expr {$worst > 5 && $worst < 15}
+} -result 1
+
+test fit-worst-dent-high {a 10 % dent in gm/ID at high IC shows in the worst error} -body {
+    lassign [dentedsweep 0.63e-6 1.3 10 3 3 10 0.10] vgs ids
+    lassign [fitrow $vgs $ids 10 3 [thermalvoltage 27]] i0 n worst
+    expr {$worst > 5 && $worst < 15}
+} -result 1
+
+# the window's top, 10 uA a square: 10/3 squares at I0 = 0.63 uA reach it at IC = 15.87
+test fit-window-top-just-reached {a sweep that ends just above the window's top fits} -body {
+    lassign [ekvsweep 0.63e-6 1.234 10 3 16.5] vgs ids
+    lassign [fitrow $vgs $ids 10 3 [thermalvoltage 27]] i0
+    near $i0 0.63e-6 0.01
+} -result 1
+
+test fit-window-top-missed {a sweep that ends just below the window's top is refused} -body {
+    lassign [ekvsweep 0.63e-6 1.234 10 3 15.7] vgs ids
+    fitrow $vgs $ids 10 3 [thermalvoltage 27]
+} -returnCodes error -match glob -result {the sweep stops below 1e-05 A a square*}
+
+test fit-too-few-window-points {a coarse sweep with few points in the window is refused} -body {
+    set vgs {}
+    set ids {}
+    foreach voltage {0.1 0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.7} current {1e-12 1e-10 1e-8 1e-6 1e-5 4e-5 8e-5 1.2e-4 1.6e-4} {
+        lappend vgs $voltage
+        lappend ids $current
+    }
+    fitrow $vgs $ids 10 3 [thermalvoltage 27]
+} -returnCodes error -result {fewer than 20 points of the sweep fall inside the fitting window}
+
+test fit-not-ascending {a sweep whose VGS runs backwards is refused} -body {
+    lassign [ekvsweep 0.63e-6 1.234 10 3] vgs ids
+    fitrow [lreverse $vgs] [lreverse $ids] 10 3 [thermalvoltage 27]
+} -returnCodes error -result {the sweep is not ascending in VGS}
+
+test fit-zero-current {a sweep with a zero current is refused} -body {
+    lassign [ekvsweep 0.63e-6 1.234 10 3] vgs ids
+    fitrow $vgs [lreplace $ids 3 3 0.0] 10 3 [thermalvoltage 27]
+} -returnCodes error -result {the sweep holds a current that is not positive}
+
+test fit-short {a sweep of three points is refused} -body {
+    fitrow {0.1 0.2 0.3} {1e-9 1e-8 1e-7} 10 3 [thermalvoltage 27]
+} -returnCodes error -result {the sweep has too few points}
+
+# gate voltage for a current
+test vgsfor-interpolates {the gate voltage for 1e-7 A between 1e-8 at 0.4 V and 1e-6 at 0.6 V is 0.5 V} -body {
+    format %.6f [vgsfor {0.3 0.4 0.6 0.7} {1e-9 1e-8 1e-6 1e-5} 1e-7]
+} -result 0.500000
+
+test vgsfor-never-reached {a current above the sweep is refused} -body {
+    vgsfor {0.3 0.4} {1e-9 1e-8} 1e-7
+} -returnCodes error -result {the sweep never reaches 1e-07 A}
+
+# sweep files
+test readsweep-reads {a header and two rows of three columns} -body {
+    writefile $scratch/good.txt " v-sweep vgs id1\n 0 0 1e-12\n 1e-3 1e-3 1.1e-12\n"
+    readsweep $scratch/good.txt 3
+} -result {{0 0 1e-12} {1e-3 1e-3 1.1e-12}}
+
+test readsweep-missing {a missing file fails} -body {
+    readsweep $scratch/none.txt 3
+} -returnCodes error -match glob -result {no sweep data in *}
+
+test readsweep-garbled {a row with a word in it fails} -body {
+    writefile $scratch/garbled.txt " v-sweep vgs id1\n 0 0 1e-12\n 1e-3 nan? 1.1e-12\n"
+    readsweep $scratch/garbled.txt 3
+} -returnCodes error -match glob -result {*cannot read the line*}
+
+test readsweep-columns {a row with a column missing fails} -body {
+    writefile $scratch/short.txt " v-sweep vgs id1\n 0 0 1e-12\n 1e-3 1.1e-12\n"
+    readsweep $scratch/short.txt 3
+} -returnCodes error -match glob -result {*cannot read the line*}
+
+test readsweep-empty {a file with a header only fails} -body {
+    writefile $scratch/empty.txt " v-sweep vgs id1\n"
+    readsweep $scratch/empty.txt 3
+} -returnCodes error -match glob -result {*holds no sweep}
+
+# knee: 1 - exp(-VDS/UT) reaches 0.98 at UT ln 50 = 101.2 mV at 27 C
+proc kneecurve {lambda {glitch {}}} {
+    set ut [thermalvoltage 27]
+    set vds {}
+    set ids {}
+    for {set k 1} {$k <= 1000} {incr k} {
+        set voltage [expr {$k * 0.001}]
+        set current [expr {2e-7 * (1.0 - exp(-$voltage / $ut)) * (1.0 + $lambda * $voltage)}]
+        if {[dict exists $glitch $k]} {
+            set current [expr {$current * [dict get $glitch $k]}]
+        }
+        lappend vds $voltage
+        lappend ids $current
+    }
+    return [list $vds $ids]
+}
+
+test knee-hand-value {the knee of the ideal curve is UT ln 50 = 101.2 mV, the first 1 mV step above} -body {
+    lassign [kneecurve 0.0] vds ids
+    format %.3f [knee $vds $ids 0.4 0.9]
+} -result 0.102
+
+test knee-with-slope {a 5 %/V saturation slope leaves the knee where it was} -body {
+    lassign [kneecurve 0.05] vds ids
+    format %.3f [knee $vds $ids 0.4 0.9]
+} -result 0.102
+
+test knee-glitch-below {a point off the line below the knee does not move it} -body {
+    lassign [kneecurve 0.0 {50 1.5}] vds ids
+    format %.3f [knee $vds $ids 0.4 0.9]
+} -result 0.102
+
+test knee-glitch-above {a point 3 % off the line at 0.95 V moves the knee above it} -body {
+    lassign [kneecurve 0.0 {950 0.97}] vds ids
+    format %.3f [knee $vds $ids 0.4 0.9]
+} -result 0.951
+
+test knee-band-just-inside {a point 1.9 % off the line stays in the band} -body {
+    lassign [kneecurve 0.0 {950 0.981}] vds ids
+    format %.3f [knee $vds $ids 0.4 0.9]
+} -result 0.102
+
+test knee-band-just-past {a point 2.1 % off the line leaves the band} -body {
+    lassign [kneecurve 0.0 {950 0.979}] vds ids
+    format %.3f [knee $vds $ids 0.4 0.9]
+} -result 0.951
+
+test knee-unequal-lists {a current missing for one VDS fails} -body {
+    knee {0.1 0.2 0.3} {1e-9 1e-9} 0.1 0.3
+} -returnCodes error -match glob -result {knee: the sweep needs*}
+
+test knee-garbled {a current that is not a number fails} -body {
+    knee {0.1 0.2 0.3} {1e-9 x 1e-9} 0.1 0.3
+} -returnCodes error -result {knee: the sweep holds a value that is not a number}
+
+test knee-not-ascending {VDS running backwards fails} -body {
+    knee {0.3 0.2 0.1} {1e-9 1e-9 1e-9} 0.1 0.3
+} -returnCodes error -result {knee: VDS is not ascending}
+
+test knee-empty-fit {a saturation region holding one point fails} -body {
+    lassign [kneecurve 0.0] vds ids
+    knee $vds $ids 0.4 0.4005
+} -returnCodes error -result {knee: fewer than two points in the saturation region}
+
+test knee-flat-from-start {a sweep already saturated at its first point fails} -body {
+    knee {0.1 0.2 0.3 0.4} {1e-7 1e-7 1e-7 1e-7} 0.2 0.4
+} -returnCodes error -match glob -result {knee: the sweep never leaves*}
+
+# command line
+proc runextract {args} {
+    set status [catch {exec tclsh $::extract {*}$args 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+}
+
+test cli-unknown-device {an unknown device is refused} -body {
+    runextract -dev nokit -out $scratch/x.tcl
+} -result {1 {extract: unknown device nokit (the table holds nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt)}}
+
+test cli-unknown-option {an unknown option is refused} -body {
+    runextract -corner ss
+} -result {1 {extract: unknown option -corner}}
+
+test cli-missing-value {an option without its value is refused} -body {
+    runextract -jobs
+} -result {1 {extract: -jobs needs a value}}
+
+test cli-jobs-zero {no jobs at a time is refused} -body {
+    runextract -jobs 0
+} -result {1 {extract: -jobs must be a whole number of at least 1}}
+
+test cli-part-needs-out {a table of one device without -out is refused} -body {
+    runextract -dev nfet_01v8
+} -result {1 {extract: a table of some devices needs -out, so that it never replaces the whole table}}
+
+# the committed table is what the extraction writes
+proc tablelines {path device} {
+    set channel [open $path]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -inline -all {\S+} $line]
+        if {[lindex $words 0] in {row nofit unusable device} && [lindex $words 1] ne $device} {
+            continue
+        }
+        lappend lines $line
+    }
+    close $channel
+    return $lines
+}
+
+test regenerate-nfet {nfet_01v8 extracted again matches the committed table line for line} -body {
+    set out [file join $scratch nfet_01v8.tcl]
+    exec tclsh $extract -dev nfet_01v8 -out $out -work [file join $scratch work] 2>@1
+    set fresh [tablelines $out nfet_01v8]
+    set committed [tablelines [file join $root sizing kit sky130A.tcl] nfet_01v8]
+    if {$fresh ne $committed} {
+        error "differs:\nfresh:\n[join $fresh \n]\ncommitted:\n[join $committed \n]"
+    }
+    expr {[llength [lsearch -all $fresh "row nfet_01v8 *"]] >= 7}
+} -result 1
+

@@ -2,7 +2,7 @@
 
 DUMAL (Device Unit Matched Analog Layout) is a Magic Tcl library of matched layout primitives for the SKY130 1.8 V devices. Each primitive draws unit devices from Magic's sky130A device generator on one pitch, in a common-centroid order, with dummies at the row ends and a guard ring, and writes a SPICE netlist and a placement record beside the cell. The first block built from it will be a sub-microampere threshold-based voltage reference for our DACs.
 
-This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, and checkpat, which proves each cell's centroids, dummies and ring from its own layout. The sizing tool and the reference are still open, and `signoff/pending` lists every item that is not built or not met.
+This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, checkpat, which proves each cell's centroids, dummies and ring from its own layout, and the sizing tool `sizing/icsize.tcl` with its sky130A kit table. The reference is still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
@@ -42,12 +42,21 @@ dum::guard -cell mirror_nfet_01v8_w2_l1_r11_ABBA -ring pwell -tie B
 
 The Primitives note in `doc/` gives the options, the layouts and the signed-off figures, and the checkpat note the proof of a cell.
 
+## Sizing a device
+
+```
+tclsh sizing/icsize.tcl -dev nfet_01v8 -id 200n -ic 0.009 -l 3
+```
+
+prints W, W*L, gm/ID, VDSAT, VEFF and gds/ID from the inversion-coefficient equations, with I0 and n from `sizing/kit/sky130A.tcl`. That table is written by `tclsh sizing/extract.tcl` from ngspice runs of the kit's own models (about six minutes with two runs at a time), and `make test` extracts nfet_01v8 again and compares it with the committed table. The Sizing note in `doc/` gives the method, the table and the checks against ngspice.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `dumal/` | The Tcl package, the kit size table and its generator, the schematics of the signed-off cells |
 | `checkpat/` | The proof of a cell's centroids, dummies and ring from its layout |
+| `sizing/` | icsize, the kit extraction and the kit table it writes |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | Configurations, the locked limits files and the pending list |
 | `tests/` | tcltest suites, `tests/cases/` for inputs we write, `tests/faults/` for planted patches |
