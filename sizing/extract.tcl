@@ -23,6 +23,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here icsize.tcl]
 
 set kitname sky130A
 set temp 27
@@ -46,10 +47,6 @@ set window(high) 10e-6
 proc fail {message} {
     puts stderr "extract: $message"
     exit 1
-}
-
-proc thermalvoltage {celsius} {
-    expr {8.617333262e-5 * ($celsius + 273.15)}
 }
 
 # Sweep data as written by wrdata: a header line, the sweep's own scale, then the vectors
@@ -78,17 +75,12 @@ proc readsweep {path columns} {
     return $data
 }
 
-# gm/ID of equation (8) for an inversion coefficient
-proc gmid {ic n ut} {
-    expr {1.0 / ($n * $ut * sqrt($ic + 0.5 * sqrt($ic) + 1.0))}
-}
-
 # Residual of equation (8) against the sweep for one I0, and the best n for that I0,
 # which has a closed form because ln n only shifts ln(gm/ID)
 proc residual {i0 densities slopes ut} {
     set shifts {}
     foreach density $densities slope $slopes {
-        lappend shifts [expr {log([gmid [expr {$density / $i0}] 1.0 $ut]) - log($slope)}]
+        lappend shifts [expr {log([icsize::gmid [expr {$density / $i0}] 1.0 $ut]) - log($slope)}]
     }
     set mean [expr {[tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
     set sum 0.0
@@ -166,7 +158,7 @@ proc fitrow {vgs ids w l ut} {
     # worst error of the fitted curve against the sweep
     set worst 0.0
     foreach density $densities slope $slopes {
-        set error [expr {abs([gmid [expr {$density / $i0}] $n $ut] / $slope - 1.0) * 100.0}]
+        set error [expr {abs([icsize::gmid [expr {$density / $i0}] $n $ut] / $slope - 1.0) * 100.0}]
         set worst [expr {max($worst, $error)}]
     }
     return [list $i0 $n $worst]
@@ -384,7 +376,7 @@ proc sweepdone {device type lengths folder problem} {
     }
     set data [readsweep $datafile [expr {[llength $lengths] + 2}]]
     set vgs [lmap point $data {lindex $point 1}]
-    set ut [thermalvoltage $::temp]
+    set ut [icsize::thermalvoltage $::temp]
     set gates {}
     set fitted {}
     set column 1

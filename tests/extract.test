@@ -20,7 +20,7 @@ proc near {value expected fraction} {
 # A transfer sweep that follows equation (8) exactly, from IC = 1e-6 to 1e3, with
 # |VGS| found by integrating d|VGS| = n UT sqrt(IC + 0.5 sqrt(IC) + 1) d(ln IC)
 proc ekvsweep {i0 n w l {top 1e3}} {
-    set ut [thermalvoltage 27]
+    set ut [icsize::thermalvoltage 27]
     set aspect [expr {double($w) / $l}]
     set vgs {}
     set ids {}
@@ -40,7 +40,7 @@ proc ekvsweep {i0 n w l {top 1e3}} {
 
 # The same sweep with gm/ID pulled down by a fraction over a band of IC
 proc dentedsweep {i0 n w l iclow ichigh depth} {
-    set ut [thermalvoltage 27]
+    set ut [icsize::thermalvoltage 27]
     set aspect [expr {double($w) / $l}]
     set vgs {}
     set ids {}
@@ -71,45 +71,45 @@ proc writefile {path text} {
 # fit against sweeps of known I0 and n
 test fit-recovers-nmos-like {a sweep of I0 0.63 uA and n 1.234 gives both back} -body {
     lassign [ekvsweep 0.63e-6 1.234 10 3] vgs ids
-    lassign [fitrow $vgs $ids 10 3 [thermalvoltage 27]] i0 n worst
+    lassign [fitrow $vgs $ids 10 3 [icsize::thermalvoltage 27]] i0 n worst
     list [near $i0 0.63e-6 0.005] [near $n 1.234 0.005] [expr {$worst < 0.5}]
 } -result {1 1 1}
 
 test fit-recovers-pmos-like {a sweep of I0 0.12 uA and n 1.6 at another W/L gives both back} -body {
     lassign [ekvsweep 0.12e-6 1.6 2 8] vgs ids
-    lassign [fitrow $vgs $ids 2 8 [thermalvoltage 27]] i0 n worst
+    lassign [fitrow $vgs $ids 2 8 [icsize::thermalvoltage 27]] i0 n worst
     list [near $i0 0.12e-6 0.005] [near $n 1.6 0.005] [expr {$worst < 0.5}]
 } -result {1 1 1}
 
 test fit-scale-is-per-square {the same sweep read as a device twice as wide halves I0} -body {
     lassign [ekvsweep 0.63e-6 1.234 10 3] vgs ids
-    lassign [fitrow $vgs $ids 20 3 [thermalvoltage 27]] i0
+    lassign [fitrow $vgs $ids 20 3 [icsize::thermalvoltage 27]] i0
     near $i0 0.315e-6 0.005
 } -result 1
 
 # the worst error is found wherever the dent sits
 test fit-worst-dent-low {a 10 % dent in gm/ID at low IC shows in the worst error} -body {
     lassign [dentedsweep 0.63e-6 1.3 10 3 0.003 0.01 0.10] vgs ids
-    lassign [fitrow $vgs $ids 10 3 [thermalvoltage 27]] i0 n worst
+    lassign [fitrow $vgs $ids 10 3 [icsize::thermalvoltage 27]] i0 n worst
     expr {$worst > 5 && $worst < 15}
 } -result 1
 
 test fit-worst-dent-high {a 10 % dent in gm/ID at high IC shows in the worst error} -body {
     lassign [dentedsweep 0.63e-6 1.3 10 3 3 10 0.10] vgs ids
-    lassign [fitrow $vgs $ids 10 3 [thermalvoltage 27]] i0 n worst
+    lassign [fitrow $vgs $ids 10 3 [icsize::thermalvoltage 27]] i0 n worst
     expr {$worst > 5 && $worst < 15}
 } -result 1
 
 # the window's top, 10 uA a square: 10/3 squares at I0 = 0.63 uA reach it at IC = 15.87
 test fit-window-top-just-reached {a sweep that ends just above the window's top fits} -body {
     lassign [ekvsweep 0.63e-6 1.234 10 3 16.5] vgs ids
-    lassign [fitrow $vgs $ids 10 3 [thermalvoltage 27]] i0
+    lassign [fitrow $vgs $ids 10 3 [icsize::thermalvoltage 27]] i0
     near $i0 0.63e-6 0.01
 } -result 1
 
 test fit-window-top-missed {a sweep that ends just below the window's top is refused} -body {
     lassign [ekvsweep 0.63e-6 1.234 10 3 15.7] vgs ids
-    fitrow $vgs $ids 10 3 [thermalvoltage 27]
+    fitrow $vgs $ids 10 3 [icsize::thermalvoltage 27]
 } -returnCodes error -match glob -result {the sweep stops below 1e-05 A a square*}
 
 test fit-too-few-window-points {a coarse sweep with few points in the window is refused} -body {
@@ -119,21 +119,21 @@ test fit-too-few-window-points {a coarse sweep with few points in the window is 
         lappend vgs $voltage
         lappend ids $current
     }
-    fitrow $vgs $ids 10 3 [thermalvoltage 27]
+    fitrow $vgs $ids 10 3 [icsize::thermalvoltage 27]
 } -returnCodes error -result {fewer than 20 points of the sweep fall inside the fitting window}
 
 test fit-not-ascending {a sweep whose VGS runs backwards is refused} -body {
     lassign [ekvsweep 0.63e-6 1.234 10 3] vgs ids
-    fitrow [lreverse $vgs] [lreverse $ids] 10 3 [thermalvoltage 27]
+    fitrow [lreverse $vgs] [lreverse $ids] 10 3 [icsize::thermalvoltage 27]
 } -returnCodes error -result {the sweep is not ascending in VGS}
 
 test fit-zero-current {a sweep with a zero current is refused} -body {
     lassign [ekvsweep 0.63e-6 1.234 10 3] vgs ids
-    fitrow $vgs [lreplace $ids 3 3 0.0] 10 3 [thermalvoltage 27]
+    fitrow $vgs [lreplace $ids 3 3 0.0] 10 3 [icsize::thermalvoltage 27]
 } -returnCodes error -result {the sweep holds a current that is not positive}
 
 test fit-short {a sweep of three points is refused} -body {
-    fitrow {0.1 0.2 0.3} {1e-9 1e-8 1e-7} 10 3 [thermalvoltage 27]
+    fitrow {0.1 0.2 0.3} {1e-9 1e-8 1e-7} 10 3 [icsize::thermalvoltage 27]
 } -returnCodes error -result {the sweep has too few points}
 
 # gate voltage for a current
@@ -172,7 +172,7 @@ test readsweep-empty {a file with a header only fails} -body {
 
 # knee: 1 - exp(-VDS/UT) reaches 0.98 at UT ln 50 = 101.2 mV at 27 C
 proc kneecurve {lambda {glitch {}}} {
-    set ut [thermalvoltage 27]
+    set ut [icsize::thermalvoltage 27]
     set vds {}
     set ids {}
     for {set k 1} {$k <= 1000} {incr k} {
