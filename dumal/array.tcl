@@ -7,7 +7,7 @@ namespace eval dum {}
 # to the tracks of its drain, gate and source. Below holds the source and
 # drain tracks under every row with the tie last, above the gate tracks over
 # it. Every unit has its source on the left contact and its drain on the right.
-proc dum::drawarray {outdir name device wnm lnm rows terminals below above ports guard} {
+proc dum::drawarray {command outdir name device wnm lnm rows terminals below above ports guard} {
     variable rule
     set unit [unitcell $device $wnm $lnm]
     lassign [dict get $unit diff] dx1 dy1 dx2 dy2
@@ -46,7 +46,7 @@ proc dum::drawarray {outdir name device wnm lnm rows terminals below above ports
         set pitchy [expr {(($pitchy + 9) / 10) * 10}]
     }
 
-    newcell $name
+    newcell $command $name
 
     # units
     set placed {}

@@ -187,14 +187,24 @@ proc dum::ring {kind x1 y1 x2 y2} {
         left $lx right $rx bottom $by top $ty]
 }
 
-# An empty cell of that name, loaded for editing
-proc dum::newcell {name} {
+# An empty cell of that name, loaded for editing. Magic cannot delete a
+# cell that another loaded cell places, and would draw over the old one.
+proc dum::newcell {command name} {
+    drop $name
     if {[cellname list exists $name] ni {0 {}}} {
-        cellname delete $name
+        fail $command "$name is placed in [join [cellname list parents $name] {, }], which Magic holds, so it cannot be drawn afresh"
     }
     cellname create $name
     load $name -silent
     snap internal
+}
+
+# Drop a cell from Magic. There is no prompt, because a DRC run alone marks
+# a cell as modified. A cell placed in another loaded cell stays.
+proc dum::drop {cell} {
+    if {[cellname list exists $cell] ni {0 {}}} {
+        cellname delete $cell -noprompt
+    }
 }
 
 # Save a cell with its unit beside it, from inside the folder so that the

@@ -145,14 +145,6 @@ proc dum::guard {args} {
     return $name
 }
 
-# Drop a cell from Magic. There is no prompt, because a DRC run alone marks
-# a cell as modified. A cell placed in another loaded cell stays.
-proc dum::drop {cell} {
-    if {[cellname list exists $cell] ni {0 {}}} {
-        cellname delete $cell -noprompt
-    }
-}
-
 # A whole Magic file of the loaded technology. It is read before Magic sees
 # it, because Magic loads a broken file as an empty or partial cell.
 proc dum::checklayout {command outdir cell} {

@@ -47,7 +47,7 @@ proc dum::mirror {args} {
     }
 
     file mkdir $outdir
-    set built [drawarray $outdir $name $dev $wnm $lnm [list $slots] $terminals \
+    set built [drawarray $command $outdir $name $dev $wnm $lnm [list $slots] $terminals \
         [concat S $drains B] G $ports $guard]
     savearray $command $outdir $name mirror $dev $wnm $lnm $built $terminals $ports $dummies 0
     return $name

@@ -58,7 +58,7 @@ proc dum::pair {args} {
     }
 
     file mkdir $outdir
-    set built [drawarray $outdir $name $dev $wnm $lnm $rows $terminals \
+    set built [drawarray $command $outdir $name $dev $wnm $lnm $rows $terminals \
         [concat S $drains B] $gates $ports $guard]
     savearray $command $outdir $name pair $dev $wnm $lnm $built $terminals $ports $dummies $dummyrows
     return $name

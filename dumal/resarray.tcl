@@ -66,7 +66,7 @@ proc dum::resarray {args} {
 
     set slots [concat [lrepeat $dummies dummy] $order [lrepeat $dummies dummy]]
     file mkdir $outdir
-    set built [drawresarray $outdir $name $dev $wnm $lnm $slots $counts $tapcounts $ports $guard]
+    set built [drawresarray $command $outdir $name $dev $wnm $lnm $slots $counts $tapcounts $ports $guard]
     saveresarray $command $outdir $name $dev $wnm $lnm $built $counts $tapcounts $ports $dummies
     return $name
 }
@@ -233,7 +233,7 @@ proc dum::reschain {slots counts tapcounts} {
     return [list $ends $series $highs]
 }
 
-proc dum::drawresarray {outdir name device wnm lnm slots counts tapcounts ports guard} {
+proc dum::drawresarray {command outdir name device wnm lnm slots counts tapcounts ports guard} {
     variable rule
     set unit [resunit $device $wnm $lnm]
     lassign [dict get $unit body] ux1 uy1 ux2 uy2
@@ -261,7 +261,7 @@ proc dum::drawresarray {outdir name device wnm lnm slots counts tapcounts ports 
     set lowest [lindex [dict get $trackbox bottom B] 0]
     set highest [lindex [dict get $trackbox top B] 1]
 
-    newcell $name
+    newcell $command $name
 
     # units
     set placed {}

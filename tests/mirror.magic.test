@@ -217,3 +217,37 @@ test outdir-kept {a call with -outdir leaves the default folder as it was} -body
     build -dev nfet_01v8 -w 1 -l 0.5 -ratio {1 1} -pattern AB -force 1
     set dum::outdir
 } -result build/dumal
+
+# a block cell that places the mirror keeps Magic from deleting it
+proc placedin {parent cell} {
+    cellname create $parent
+    load $parent -silent
+    box values 0 0 0 0
+    getcell $cell
+}
+
+proc unplace {parent} {
+    load $parent -silent
+    select top cell
+    select area
+    delete
+    cellname delete $parent -noprompt
+}
+
+test placed-refused {a rebuild of a cell that another loaded cell places is refused, naming it} -body {
+    lassign [build -dev nfet_01v8 -w 1 -l 0.5 -ratio {1 1} -pattern ABBA] dir cell
+    placedin mirror_holder $cell
+    try {
+        refused -dev nfet_01v8 -w 1 -l 0.5 -ratio {1 1} -pattern ABBA
+    } finally {
+        unplace mirror_holder
+    }
+} -result {dum::mirror: mirror_nfet_01v8_w1_l0p5_r11_ABBA is placed in mirror_holder, which Magic holds, so it cannot be drawn afresh}
+
+test placed-released {once its parent is gone the cell builds again} -body {
+    lassign [build -dev nfet_01v8 -w 1 -l 0.5 -ratio {1 1} -pattern ABBA] dir cell
+    placedin mirror_holder $cell
+    unplace mirror_holder
+    lassign [build -dev nfet_01v8 -w 1 -l 0.5 -ratio {1 1} -pattern ABBA] again
+    file exists [file join $again $cell.mag]
+} -result 1

@@ -314,3 +314,20 @@ test outdir-kept {a call with -outdir leaves the default folder as it was} -body
     build {*}$small
     set dum::outdir
 } -result build/dumal
+
+test placed-refused {a rebuild of an array that another loaded cell places is refused, naming it} -body {
+    lassign [build {*}$small] dir cell
+    cellname create resarray_holder
+    load resarray_holder -silent
+    box values 0 0 0 0
+    getcell $cell
+    try {
+        refused {*}$small
+    } finally {
+        load resarray_holder -silent
+        select top cell
+        select area
+        delete
+        cellname delete resarray_holder -noprompt
+    }
+} -match glob -result {dum::resarray: * is placed in resarray_holder, which Magic holds, so it cannot be drawn afresh}
