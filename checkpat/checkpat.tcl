@@ -28,7 +28,57 @@ proc checkpat::say {text} {
 }
 
 proc checkpat::fail {proof text} {
-    return -code error -errorcode CHECKPAT "$proof: $text"
+    return -code error -errorcode [list CHECKPAT $proof] "$proof: $text"
+}
+
+# what each input of a proof is called when it did not come through
+namespace eval checkpat {
+    variable inputs {
+        record "the record" stated "the expectation" loaded "the layout"
+        found "the layout's units" extraction "the extraction" flatpath "the extraction"
+        arecord "the array's record" astated "the array's expectation" kind "the expected ring"
+        tie "the expected ring" wrappedat "the wrapped cell" units "the units"
+        owner "the extracted devices" assigned "the groups" groups "the groups"
+    }
+    variable failed {}
+    variable notrun {}
+}
+
+# Run one proof when the inputs it needs, variables of the caller, came
+# through. A failure is printed and the run goes on, so that every proof
+# the inputs allow is made and the last line lists every failure.
+proc checkpat::prove {proof needs script} {
+    variable inputs
+    variable failed
+    variable notrun
+    set missing {}
+    foreach name $needs {
+        if {![uplevel 1 [list info exists $name]]} {
+            dict set missing [dict get $inputs $name] 1
+        }
+    }
+    if {[dict size $missing] > 0} {
+        if {$proof ni $failed && $proof ni $notrun} {
+            lappend notrun $proof
+            say "not run $proof: needs [join [dict keys $missing] {, }]"
+        }
+        return
+    }
+    try {
+        uplevel 1 $script
+    } trap CHECKPAT {message options} {
+        say "failed $message"
+        set name [lindex [dict get $options -errorcode] 1]
+        if {$name ni $failed} {
+            lappend failed $name
+        }
+    } on error {message} {
+        puts stderr $::errorInfo
+        say "failed $proof: internal error: $message"
+        if {$proof ni $failed} {
+            lappend failed $proof
+        }
+    }
 }
 
 proc checkpat::pass {proof text} {
@@ -198,10 +248,27 @@ proc checkpat::readrecord {path cell} {
     if {[catch {dict get $guard kind} kind] || $kind ni {none nwell pwell}} {
         fail record "$path has a guard without a kind of none, nwell or pwell"
     }
-    if {$kind ne "none" && (![dict exists $guard tie] || ![isname [dict get $guard tie]])} {
-        fail record "$path has a $kind guard without a tie net"
+    if {$kind ne "none"} {
+        if {![dict exists $guard tie] || ![isname [dict get $guard tie]]} {
+            fail record "$path has a $kind guard without a tie net"
+        }
+        readboxes $path $guard
     }
     return $record
+}
+
+# a ring's outer and inner boxes, four integers each
+proc checkpat::readboxes {path guard} {
+    foreach key {outer_nm inner_nm} {
+        if {![dict exists $guard $key] || [llength [dict get $guard $key]] != 4} {
+            fail record "$path has a guard without its $key box"
+        }
+        foreach value [dict get $guard $key] {
+            if {![isinteger $value]} {
+                fail record "$path has a guard $key of \"[dict get $guard $key]\", not four integers"
+            }
+        }
+    }
 }
 
 # A guard cell's record names the cell it wraps and its ring
@@ -224,16 +291,7 @@ proc checkpat::readguardrecord {path cell record} {
     if {![dict exists $guard tie] || ![isname [dict get $guard tie]]} {
         fail record "$path has a $kind guard without a tie net"
     }
-    foreach key {outer_nm inner_nm} {
-        if {![dict exists $guard $key] || [llength [dict get $guard $key]] != 4} {
-            fail record "$path has a guard without its $key box"
-        }
-        foreach value [dict get $guard $key] {
-            if {![isinteger $value]} {
-                fail record "$path has a guard $key of \"[dict get $guard $key]\", not four integers"
-            }
-        }
-    }
+    readboxes $path $guard
     return $record
 }
 
@@ -392,6 +450,7 @@ proc checkpat::loadlayout {dir cell} {
 
 # Instances of the top cell with their bounding boxes and kit parameters
 proc checkpat::instances {cell} {
+    load $cell -silent
     set found {}
     set defs {}
     foreach instance [cellname list childinst] {
@@ -449,9 +508,11 @@ proc checkpat::channel {layer bbox} {
     return $found
 }
 
-# Proof 1: every slot is a unit of the recorded device at its recorded place
-proc checkpat::proveunits {record found dir} {
+# Proof 1: every slot is a unit of the recorded device at its recorded
+# place, moved by the offset in nm of an array placed in a guard cell
+proc checkpat::proveunits {record found dir {offset {0 0}}} {
     variable grid
+    lassign $offset offsetx offsety
     set device [dict get $record device]
     set wnm [dict get $record w_nm]
     set lnm [dict get $record l_nm]
@@ -512,11 +573,12 @@ proc checkpat::proveunits {record found dir} {
         # doubled nm, exact; the record rounds down to the grid
         set doublex [expr {($x1 + $x2) * $grid}]
         set doubley [expr {($y1 + $y2) * $grid}]
-        set roundx [expr {(($x1 + $x2) / 2) * $grid}]
-        set roundy [expr {(($y1 + $y2) / 2) * $grid}]
+        set roundx [expr {(($x1 + $x2) / 2) * $grid - $offsetx}]
+        set roundy [expr {(($y1 + $y2) / 2) * $grid - $offsety}]
         if {$roundx != [dict get $slot x_nm] || $roundy != [dict get $slot y_nm]} {
             fail units [format "%s has its channel centre at x %s nm, y %s nm, which the record would give as %d, %d, but it says %d, %d" \
-                $instance [half $doublex] [half $doubley] $roundx $roundy [dict get $slot x_nm] [dict get $slot y_nm]]
+                $instance [half [expr {$doublex - 2 * $offsetx}]] [half [expr {$doubley - 2 * $offsety}]] \
+                $roundx $roundy [dict get $slot x_nm] [dict get $slot y_nm]]
         }
         dict set units $instance [dict create row [dict get $slot row] column [dict get $slot column] \
             channel $box doublex $doublex doubley $doubley recorded [dict get $slot group]]
@@ -704,13 +766,10 @@ proc checkpat::checkports {extraction needed} {
 }
 
 # Proof 2: groups from the extracted drains, then their centroids
-proc checkpat::provegroups {record expect units extraction tie} {
+proc checkpat::provegroups {record units owner ports tie} {
     variable grid
     variable source
     variable gate
-    set ports [checkports $extraction [list $source $tie]]
-    set owner [owners $units $extraction msubckt sky130_fd_pr__[dict get $record device]]
-
     set groups {}
     dict for {instance unit} $units {
         set device [dict get $owner $instance]
@@ -745,11 +804,14 @@ proc checkpat::provegroups {record expect units extraction tie} {
         dict set units $instance group $group
         dict lappend groups $group $instance
     }
-
-    set counts [comparecounts $expect $groups {port D%s}]
-    set dummies [llength [lsearch -all -exact [lmap {instance unit} $units {dict get $unit group}] dummy]]
-    pass groups "from the extracted drains, [join $counts {, }] and [counted $dummies dummy dummies], as expected"
     return [list $units $groups]
+}
+
+# Group counts against the expectation, once every unit has its group
+proc checkpat::countgroups {expect units groups portformat origin} {
+    set counts [comparecounts $expect $groups $portformat]
+    set dummies [llength [lsearch -all -exact [lmap {instance unit} $units {dict get $unit group}] dummy]]
+    pass groups "from $origin, [join $counts {, }] and [counted $dummies dummy dummies], as expected"
 }
 
 # counts against the expectation
@@ -773,10 +835,7 @@ proc checkpat::comparecounts {expect groups portformat} {
 
 # Proof 2 for resistors: a unit belongs to the group whose ports its ends
 # reach through the other units of its string
-proc checkpat::proveresgroups {record expect units extraction tie} {
-    set ports [checkports $extraction [list $tie]]
-    set owner [owners $units $extraction rsubckt sky130_fd_pr__[dict get $record device]]
-
+proc checkpat::proveresgroups {units owner ports tie} {
     # units on each node, dummies apart
     set ends {}
     set onnode {}
@@ -834,10 +893,6 @@ proc checkpat::proveresgroups {record expect units extraction tie} {
         dict set units $instance group $group
         dict lappend groups $group $instance
     }
-
-    set counts [comparecounts $expect $groups {ports %s_*}]
-    set dummies [llength [lsearch -all -exact [lmap {instance unit} $units {dict get $unit group}] dummy]]
-    pass groups "from the ports each string reaches, [join $counts {, }] and [counted $dummies dummy dummies], as expected"
     return [list $units $groups]
 }
 
@@ -896,13 +951,28 @@ proc checkpat::readtaps {path kind} {
     return $found
 }
 
+# bounding box of two boxes, either of which may be empty
+proc checkpat::merge {first second} {
+    if {$first eq ""} {
+        return [lrange $second 0 3]
+    }
+    if {$second eq ""} {
+        return $first
+    }
+    lassign $first x1 y1 x2 y2
+    lassign $second u1 v1 u2 v2
+    return [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
+}
+
 # Flood the outside of the tap rectangles on a compressed grid. Diagonal
 # steps are allowed, so two rectangles that only touch at a corner leak.
-# Returns the first unit the outside reaches and the rectangles it touches.
-proc checkpat::flood {rectangles units} {
+# Enclosed maps names to boxes that the tap must enclose. Returns the names
+# the outside reaches, the rectangles it touches, and the bounding box of
+# the space the tap encloses (empty when it encloses none).
+proc checkpat::flood {rectangles enclosed} {
     set xs {}
     set ys {}
-    foreach box [concat $rectangles [lmap {instance unit} $units {dict get $unit channel}]] {
+    foreach box [concat $rectangles [dict values $enclosed]] {
         lassign $box x1 y1 x2 y2
         lappend xs $x1 $x2
         lappend ys $y1 $y2
@@ -961,17 +1031,35 @@ proc checkpat::flood {rectangles units} {
         set queue $next
     }
 
-    dict for {instance unit} $units {
-        lassign [dict get $unit channel] x1 y1 x2 y2
-        for {set i $xat($x1)} {$i < $xat($x2)} {incr i} {
+    set reached {}
+    dict for {name box} $enclosed {
+        lassign $box x1 y1 x2 y2
+        set hit 0
+        for {set i $xat($x1)} {$i < $xat($x2) && !$hit} {incr i} {
             for {set j $yat($y1)} {$j < $yat($y2)} {incr j} {
                 if {[info exists outside($i,$j)]} {
-                    return [list $instance {}]
+                    set hit 1
+                    break
                 }
             }
         }
+        if {$hit} {
+            lappend reached $name
+        }
     }
-    return [list {} [lmap index [lsort -integer [dict keys $touched]] {lindex $rectangles $index}]]
+
+    # the enclosed space is every free grid cell the outside never reached
+    set inside {}
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            if {[info exists outside($i,$j)] || [info exists blocked($i,$j)]} {
+                continue
+            }
+            set inside [merge $inside [list [lindex $xs $i] [lindex $ys $j] [lindex $xs $i+1] [lindex $ys $j+1]]]
+        }
+    }
+    set outer [lmap index [lsort -integer [dict keys $touched]] {lindex $rectangles $index}]
+    return [list $reached $outer $inside]
 }
 
 proc checkpat::nodeat {layer x y} {
@@ -1020,28 +1108,107 @@ proc checkpat::ringtie {outer name tie} {
     }
 }
 
-proc checkpat::provering {flatpath kind tie units} {
-    variable taps
+proc checkpat::channels {units} {
+    return [dict map {instance unit} $units {dict get $unit channel}]
+}
+
+# every unit's body on the tie, where the extracted devices came through
+proc checkpat::bodiesontie {units owner tie} {
+    if {$owner eq ""} {
+        return ", bodies not read because the extracted devices did not come through"
+    }
+    dict for {instance unit} $units {
+        set body [dict get $owner $instance body]
+        if {$body ne $tie} {
+            fail ring "$instance has its body on $body, not on $tie"
+        }
+    }
+    return ", with every body on $tie"
+}
+
+proc checkpat::provering {flatpath kind tie units owner} {
     variable tapnames
     set name [dict get $tapnames $kind]
     set rectangles [readtaps $flatpath $kind]
     if {[llength $rectangles] == 0} {
         fail ring "the layout has no $name, so no $kind ring"
     }
-
     sametaps $flatpath $kind $rectangles
 
-    lassign [flood $rectangles $units] reached outer
-    if {$reached ne ""} {
-        fail ring "no closed $name loop around the units, the outside reaches $reached"
+    lassign [flood $rectangles [channels $units]] reached outer
+    if {[llength $reached] > 0} {
+        fail ring "no closed $name loop around the units, the outside reaches [lindex $reached 0]"
     }
     ringtie $outer $name $tie
-    dict for {instance unit} $units {
-        if {[dict get $unit body] ne $tie} {
-            fail ring "$instance has its body on [dict get $unit body], not on $tie"
+    set bodies [bodiesontie $units $owner $tie]
+    pass ring "a closed $name loop around all [dict size $units] units, on $tie$bodies"
+}
+
+# only taps clear of the wrapped cell can be the guard ring
+proc checkpat::guardtaps {flatpath kind bbox} {
+    set all [readtaps $flatpath $kind]
+    if {[llength $all] > 0} {
+        sametaps $flatpath $kind $all
+    }
+    lassign $bbox wx1 wy1 wx2 wy2
+    set rectangles {}
+    foreach box $all {
+        lassign $box x1 y1 x2 y2
+        if {$x2 <= $wx1 || $x1 >= $wx2 || $y2 <= $wy1 || $y1 >= $wy2} {
+            lappend rectangles $box
         }
     }
-    pass ring "a closed $name loop around all [dict size $units] units, on $tie, with every body on $tie"
+    return $rectangles
+}
+
+proc checkpat::proveguardring {flatpath kind tie wrappedat extraction units owner} {
+    variable tapnames
+    set name [dict get $tapnames $kind]
+    set wrapped [dict get $wrappedat cell]
+    if {$tie ni [dict get $extraction ports]} {
+        fail ring "the layout has no port $tie"
+    }
+    set rectangles [guardtaps $flatpath $kind [dict get $wrappedat bbox]]
+    if {[llength $rectangles] == 0} {
+        fail ring "the layout has no $name outside $wrapped, so no $kind ring around it"
+    }
+    lassign [flood $rectangles [dict create $wrapped [dict get $wrappedat bbox]]] reached outer
+    if {[llength $reached] > 0} {
+        fail ring "no closed $name loop around $wrapped, the outside reaches it"
+    }
+    ringtie $outer $name $tie
+    set bodies ", bodies not read because the units did not come through"
+    if {$units ne ""} {
+        set bodies [bodiesontie $units $owner $tie]
+    }
+    pass ring "a closed $name loop around the whole of $wrapped, on $tie$bodies"
+}
+
+# The ring's outer and inner edges in nm. The outer edge bounds the tap
+# that faces the outside, the inner edge the space the tap encloses.
+proc checkpat::ringedges {rectangles enclosed} {
+    variable grid
+    lassign [flood $rectangles $enclosed] reached outer inside
+    set box {}
+    foreach rectangle $outer {
+        set box [merge $box $rectangle]
+    }
+    return [list [lmap value $box {expr {$value * $grid}}] [lmap value $inside {expr {$value * $grid}}]]
+}
+
+proc checkpat::compareedges {guard rectangles enclosed} {
+    variable tapnames
+    set kind [dict get $guard kind]
+    if {[llength $rectangles] == 0} {
+        fail record "the record gives a $kind ring, but the layout has no [dict get $tapnames $kind] to compare its edges with"
+    }
+    lassign [ringedges $rectangles $enclosed] outer inner
+    foreach side {outer inner} {
+        set drawn [expr {[set $side] eq "" ? "nothing" : "[set $side] nm"}]
+        if {[set $side] ne [dict get $guard ${side}_nm]} {
+            fail record "the ring's $side edge spans $drawn in the layout, the record says [dict get $guard ${side}_nm]"
+        }
+    }
 }
 
 # Proof 3b: dummies at every row end, and dummy rows above and below
@@ -1070,7 +1237,7 @@ proc checkpat::provedummies {units ends tie {terminals "gate, diffusions and bod
     pass dummies "at least $ends at each row end ([join $counts {, }]), $terminals on $tie"
 }
 
-proc checkpat::proverows {units dummyrows} {
+proc checkpat::proverows {units expect} {
     set rows [rowsof $units]
     set order [lsort -integer [dict keys $rows]]
     set active {}
@@ -1080,8 +1247,10 @@ proc checkpat::proverows {units dummyrows} {
             lappend active $row
         }
     }
-    if {$dummyrows eq ""} {
-        set dummyrows [expr {[llength $active] > 1 ? 1 : 0}]
+    # an expectation can ask for more dummy rows than the house rule, never fewer
+    set dummyrows [expr {[llength $active] > 1 ? 1 : 0}]
+    if {[dict exists $expect dummyrows]} {
+        set dummyrows [expr {max($dummyrows, [dict get $expect dummyrows])}]
     }
     if {$dummyrows == 0} {
         pass rows "[counted [llength $active] row] of units, no dummy rows required"
@@ -1097,8 +1266,28 @@ proc checkpat::proverows {units dummyrows} {
     pass rows "[counted [llength $active] row] of units with [counted $below {dummy row}] below and $above above, at least $dummyrows expected"
 }
 
-# The record must say what the layout holds
-proc checkpat::proverecord {record units groups kind tie} {
+# rows of the record that hold units
+proc checkpat::recordrows {record} {
+    set rows {}
+    foreach slot [dict get $record slots] {
+        if {[dict get $slot group] ne "dummy"} {
+            dict set rows [dict get $slot row] 1
+        }
+    }
+    return [dict size $rows]
+}
+
+# The house rule of a dummy row below and above an array of two or more rows
+# of units holds whatever the expectation says
+proc checkpat::checkdummyrows {record expect path} {
+    set rows [recordrows $record]
+    if {[dict exists $expect dummyrows] && [dict get $expect dummyrows] < 1 && $rows > 1} {
+        fail expectation "$path asks for [dict get $expect dummyrows] dummy rows, below the house rule of one below and one above an array of $rows rows of units"
+    }
+}
+
+# The record's groups and counts must be what the layout holds
+proc checkpat::compareslots {record units groups} {
     dict for {instance unit} $units {
         if {[dict get $unit group] ne [dict get $unit recorded]} {
             fail record "$instance is [dict get $unit group] in the layout, the record says [dict get $unit recorded]"
@@ -1116,71 +1305,33 @@ proc checkpat::proverecord {record units groups kind tie} {
             fail record "the record's group $group is not in the layout"
         }
     }
+    pass record "the record's groups and counts agree with the layout"
+}
+
+# An array's record names the ring that the expectation asks for, with the
+# edges of the tap in the layout
+proc checkpat::comparering {record kind tie flatpath units} {
     set guard [dict get $record guard]
     set said [dict get $guard kind]
     if {$said ne "none"} {
         append said " on [dict get $guard tie]"
     }
     if {$said ne "$kind on $tie"} {
-        fail record "the record says the ring is $said, the layout has $kind on $tie"
+        fail record "the record says the ring is $said, the expectation asks for $kind on $tie"
     }
-    pass record "the record's groups, counts and ring agree with the layout"
+    compareedges $guard [readtaps $flatpath $kind] [channels $units]
+    pass record "the record's ring agrees with the layout: $said, outer edge [dict get $guard outer_nm] nm, inner edge [dict get $guard inner_nm] nm"
 }
 
-proc checkpat::run {options} {
-    dict with options {}
-    say "cell $cell from $dir, expectation $expect"
-    set record [readrecord [file join $dir $cell.place.json] $cell]
-    set expectfile [file join $expect $cell.tcl]
-    set stated [readexpect $expectfile]
-    loadlayout $dir $cell
-    if {[dict exists $record wrapped]} {
-        runguard $dir $cell $record $stated $expectfile
-        return
-    }
-    if {[dict exists $stated wraps]} {
-        fail expectation "$expectfile states a wrapped cell, but $cell is an array"
-    }
-    set resistor [isresistor [dict get $record device]]
-
-    # house rules where the expectation is silent
-    set ends [expr {[dict exists $stated dummies] ? [dict get $stated dummies] : 1}]
-    set dummyrows [expr {[dict exists $stated dummyrows] ? [dict get $stated dummyrows] : ""}]
-    if {[dict exists $stated ring]} {
-        lassign [dict get $stated ring] kind tie
-    } else {
-        set kind [expr {[string match p* [dict get $record device]] && !$resistor ? "nwell" : "pwell"}]
-        set tie B
-        say "$expectfile states no ring, the house rule asks for $kind on $tie"
-    }
-
-    set scratch [file join build checkpat $cell]
-    file delete -force $scratch
-    file mkdir $scratch
-
-    set found [instances $cell]
-    if {[dict size $found] == 0} {
-        fail units "the layout has no unit instances"
-    }
-    set flat [extractflat $cell $scratch]
-    set units [proveunits $record $found $dir]
-    set extraction [readext [file join $scratch $flat.ext]]
-    if {$resistor} {
-        lassign [proveresgroups $record $stated $units $extraction $tie] units groups
-    } else {
-        lassign [provegroups $record $stated $units $extraction $tie] units groups
-    }
-    provecentroids $units $groups
-    provering [file join $scratch $flat.mag] $kind $tie $units
-    provedummies $units $ends $tie [expr {$resistor ? "both ends and substrate" : "gate, diffusions and body"}]
-    proverows $units $dummyrows
-    proverecord $record $units $groups $kind $tie
+proc checkpat::compareguardring {record flatpath wrappedat} {
+    set guard [dict get $record guard]
+    set rectangles [guardtaps $flatpath [dict get $guard kind] [dict get $wrappedat bbox]]
+    compareedges $guard $rectangles [dict create [dict get $wrappedat cell] [dict get $wrappedat bbox]]
+    pass record "the record's ring agrees with the layout: outer edge [dict get $guard outer_nm] nm, inner edge [dict get $guard inner_nm] nm"
 }
 
-# A guard cell: the wrapped cell inside a closed tap loop on the tie
-proc checkpat::runguard {dir cell record stated expectfile} {
-    variable grid
-    variable tapnames
+# A guard cell's record and expectation must name the same wrapped cell and ring
+proc checkpat::matchguard {record stated expectfile cell} {
     set wrapped [dict get $record wrapped]
     if {![dict exists $stated wraps]} {
         fail expectation "$expectfile states no wrapped cell, but $cell is a guard cell"
@@ -1193,7 +1344,13 @@ proc checkpat::runguard {dir cell record stated expectfile} {
     if {[dict get $guard kind] ne $kind || [dict get $guard tie] ne $tie} {
         fail record "the record says the ring is [dict get $guard kind] on [dict get $guard tie], the expectation $kind on $tie"
     }
+}
 
+# The wrapped cell of a guard cell: its file, its one instance and nothing
+# else, moved but never turned or mirrored
+proc checkpat::provewrapped {dir cell record} {
+    variable grid
+    set wrapped [dict get $record wrapped]
     # Magic places a missing cell as an empty one
     if {![file isfile [file join $dir $wrapped.mag]]} {
         fail wrapped "[file join $dir $wrapped.mag] is missing"
@@ -1210,55 +1367,187 @@ proc checkpat::runguard {dir cell record stated expectfile} {
     }
     set instance [lindex $inside 0]
     set bbox [dict get $found $instance bbox]
-    pass wrapped "$wrapped as $instance, spanning [join [lmap value $bbox {expr {$value * $grid}}] { }] nm"
+    set offset [placement [file join $dir $cell.mag] $wrapped $instance]
+    set nm [lmap value $offset {expr {$value * $grid}}]
+    pass wrapped "$wrapped as $instance, spanning [join [lmap value $bbox {expr {$value * $grid}}] { }] nm, moved by [join $nm { }] nm"
+    return [dict create cell $wrapped instance $instance bbox $bbox offset $offset]
+}
 
-    set scratch [file join build checkpat $cell]
-    file delete -force $scratch
-    file mkdir $scratch
-    set flat [extractflat $cell $scratch]
-    set extraction [readext [file join $scratch $flat.ext]]
-    if {$tie ni [dict get $extraction ports]} {
-        fail ring "the layout has no port $tie"
+# The translation of an instance, in internal units, from its use in the
+# saved layout
+proc checkpat::placement {path wrapped instance} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set start [lsearch -regexp $lines "^use\\s+[string map {. \\.} $wrapped]\\s+[string map {. \\.} $instance](\\s|\$)"]
+    if {$start < 0} {
+        fail wrapped "$path has no use of $wrapped as $instance"
     }
-
-    # only taps clear of the wrapped cell can be the guard ring
-    set name [dict get $tapnames $kind]
-    lassign $bbox wx1 wy1 wx2 wy2
-    set flatpath [file join $scratch $flat.mag]
-    set all [readtaps $flatpath $kind]
-    if {[llength $all] > 0} {
-        sametaps $flatpath $kind $all
-    }
-    set rectangles {}
-    foreach box $all {
-        lassign $box x1 y1 x2 y2
-        if {$x2 <= $wx1 || $x1 >= $wx2 || $y2 <= $wy1 || $y1 >= $wy2} {
-            lappend rectangles $box
+    foreach line [lrange $lines $start+1 end] {
+        if {[regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d e f]} {
+            if {$a != 1 || $b != 0 || $d != 0 || $e != 1} {
+                fail wrapped "$instance is turned or mirrored (transform $a $b $c $d $e $f), checkpat proves a wrapped cell that is only moved"
+            }
+            return [list $c $f]
+        }
+        if {[regexp {^(use|<<) } $line]} {
+            break
         }
     }
-    if {[llength $rectangles] == 0} {
-        fail ring "the layout has no $name outside $wrapped, so no $kind ring around it"
-    }
-    lassign [flood $rectangles [dict create $wrapped [dict create channel $bbox]]] reached outer
-    if {$reached ne ""} {
-        fail ring "no closed $name loop around $wrapped, the outside reaches it"
-    }
-    ringtie $outer $name $tie
-    pass ring "a closed $name loop around the whole of $wrapped, on $tie"
+    fail wrapped "$path gives no transform for $instance"
+}
 
-    set xs {}
-    set ys {}
-    foreach box $rectangles {
-        lassign $box x1 y1 x2 y2
-        lappend xs [expr {$x1 * $grid}] [expr {$x2 * $grid}]
-        lappend ys [expr {$y1 * $grid}] [expr {$y2 * $grid}]
+# The wrapped cell's units, with their boxes in the guard cell
+proc checkpat::wrappedunits {cell wrappedat} {
+    set found [instances [dict get $wrappedat cell]]
+    load $cell -silent
+    if {[dict size $found] == 0} {
+        fail units "[dict get $wrappedat cell] has no unit instances"
     }
-    set outer [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-    if {$outer ne [dict get $guard outer_nm]} {
-        fail record "the ring spans $outer nm in the layout, the record says [dict get $guard outer_nm]"
+    lassign [dict get $wrappedat offset] offsetx offsety
+    dict for {instance unit} $found {
+        lassign [dict get $unit bbox] x1 y1 x2 y2
+        dict set found $instance bbox [list [expr {$x1 + $offsetx}] [expr {$y1 + $offsety}] \
+            [expr {$x2 + $offsetx}] [expr {$y2 + $offsety}]]
     }
-    pass record "the record's wrapped cell and ring agree with the layout"
+    return $found
+}
+
+# Every proof that its inputs allow, for an array or for the array inside a
+# guard cell. The a-prefixed variables describe the array.
+proc checkpat::run {options} {
+    variable grid
+    dict with options {}
+    say "cell $cell from $dir, expectation $expect"
+    set expectfile [file join $expect $cell.tcl]
+    prove record {} {set record [readrecord [file join $dir $cell.place.json] $cell]}
+    prove expectation {} {set stated [readexpect $expectfile]}
+    prove layout {} {
+        loadlayout $dir $cell
+        set loaded 1
+    }
+
+    # the record decides what the cell is, the expectation where the record failed
+    if {[info exists record]} {
+        set guarded [dict exists $record wrapped]
+    } else {
+        set guarded [expr {[info exists stated] && [dict exists $stated wraps]}]
+    }
+
+    if {$guarded} {
+        if {[info exists stated] && [dict exists $stated ring]} {
+            lassign [dict get $stated ring] kind tie
+        }
+        prove record {record stated} {matchguard $record $stated $expectfile $cell}
+        prove wrapped {record loaded} {set wrappedat [provewrapped $dir $cell $record]}
+        prove record {record} {
+            set wrapped [dict get $record wrapped]
+            set read [readrecord [file join $dir $wrapped.place.json] $wrapped]
+            if {[dict exists $read wrapped]} {
+                fail record "$wrapped is a guard cell itself, and checkpat proves one array inside a guard cell"
+            }
+            set arecord $read
+        }
+        prove expectation {record} {
+            set wrapped [dict get $record wrapped]
+            set path [file join $expect $wrapped.tcl]
+            set read [readexpect $path]
+            if {[dict exists $read wraps]} {
+                fail expectation "$path states a wrapped cell, but $wrapped is the array inside $cell"
+            }
+            if {[dict exists $read ring] && [info exists kind] && [dict get $read ring] ne [list $kind $tie]} {
+                fail expectation "$path asks for [join [dict get $read ring] { on }], but $cell is a $kind ring on $tie"
+            }
+            set astated $read
+        }
+        prove units {wrappedat} {
+            set found [wrappedunits $cell $wrappedat]
+            set offset [lmap value [dict get $wrappedat offset] {expr {$value * $grid}}]
+        }
+    } else {
+        if {[info exists record]} {
+            set arecord $record
+        }
+        prove expectation {stated} {
+            if {[dict exists $stated wraps]} {
+                fail expectation "$expectfile states a wrapped cell, but $cell is an array"
+            }
+            set astated $stated
+        }
+        # house rules where the expectation is silent
+        if {[info exists astated] && [dict exists $astated ring]} {
+            lassign [dict get $astated ring] kind tie
+        } elseif {[info exists astated] && [info exists arecord]} {
+            set device [dict get $arecord device]
+            set kind [expr {[string match p* $device] && ![isresistor $device] ? "nwell" : "pwell"}]
+            set tie B
+            say "$expectfile states no ring, the house rule asks for $kind on $tie"
+        }
+        prove units {loaded} {
+            set found [instances $cell]
+            if {[dict size $found] == 0} {
+                fail units "the layout has no unit instances"
+            }
+            set offset {0 0}
+        }
+    }
+    prove expectation {arecord astated} {checkdummyrows $arecord $astated $expectfile}
+
+    set scratch [file join build checkpat $cell]
+    prove extraction {loaded} {
+        file delete -force $scratch
+        file mkdir $scratch
+        load $cell -silent
+        set flat [extractflat $cell $scratch]
+        set extraction [readext [file join $scratch $flat.ext]]
+        set flatpath [file join $scratch $flat.mag]
+    }
+    prove units {arecord found flatpath} {set units [proveunits $arecord $found $dir $offset]}
+
+    # units keep their groups in assigned, so a wrong count still leaves them
+    # for the proofs that follow
+    prove groups {arecord units extraction tie} {
+        set model sky130_fd_pr__[dict get $arecord device]
+        if {[isresistor [dict get $arecord device]]} {
+            set owner [owners $units $extraction rsubckt $model]
+            set ports [checkports $extraction [list $tie]]
+            lassign [proveresgroups $units $owner $ports $tie] assigned groups
+            set origin "the ports each string reaches"
+            set portformat {ports %s_*}
+        } else {
+            set owner [owners $units $extraction msubckt $model]
+            set ports [checkports $extraction [list $checkpat::source $tie]]
+            lassign [provegroups $arecord $units $owner $ports $tie] assigned groups
+            set origin "the extracted drains"
+            set portformat {port D%s}
+        }
+    }
+    prove groups {astated assigned groups} {countgroups $astated $assigned $groups $portformat $origin}
+    prove centroids {assigned groups} {provecentroids $assigned $groups}
+
+    # bodies are checked where the extracted devices came through
+    set bodies [expr {[info exists owner] ? $owner : ""}]
+    if {$guarded} {
+        prove ring {flatpath kind tie wrappedat extraction} {
+            proveguardring $flatpath $kind $tie $wrappedat $extraction \
+                [expr {[info exists units] ? $units : ""}] $bodies
+        }
+    } else {
+        prove ring {flatpath kind tie units} {provering $flatpath $kind $tie $units $bodies}
+    }
+
+    prove dummies {assigned astated arecord tie} {
+        set ends [expr {[dict exists $astated dummies] ? [dict get $astated dummies] : 1}]
+        set terminals [expr {[isresistor [dict get $arecord device]] ? "both ends and substrate" : "gate, diffusions and body"}]
+        provedummies $assigned $ends $tie $terminals
+    }
+    prove rows {assigned astated} {proverows $assigned $astated}
+    prove record {arecord assigned groups} {compareslots $arecord $assigned $groups}
+    if {$guarded} {
+        prove record {record flatpath wrappedat} {compareguardring $record $flatpath $wrappedat}
+    } else {
+        prove record {arecord flatpath kind tie units} {comparering $arecord $kind $tie $flatpath $units}
+    }
 }
 
 # arguments follow this script's own path on Magic's command line
@@ -1269,19 +1558,31 @@ if {$checkpat::index >= 0} {
     set checkpat::words [lrange $argv [expr {$checkpat::index + 1}] end]
 }
 
-set checkpat::status 1
-try {
+checkpat::prove usage {} {
     if {$checkpat::index < 0} {
         checkpat::fail usage "cannot find [info script] on the command line \"$argv\""
     }
-    checkpat::run [checkpat::arguments $checkpat::words]
+    set checkpat::options [checkpat::arguments $checkpat::words]
+}
+if {[info exists checkpat::options]} {
+    checkpat::prove run {} {checkpat::run $checkpat::options}
+}
+
+set checkpat::status 1
+if {[llength $checkpat::failed] == 0 && [llength $checkpat::notrun] == 0} {
     checkpat::say PASS
     set checkpat::status 0
-} trap CHECKPAT {message} {
-    checkpat::say "FAIL $message"
-} on error {message} {
-    puts stderr $::errorInfo
-    checkpat::say "FAIL internal error: $message"
+} else {
+    set checkpat::verdict "FAIL [join $checkpat::failed {, }]"
+    # a name that failed in one part and was not run in another counts as failed
+    set checkpat::notrun [lmap proof $checkpat::notrun {
+        if {$proof in $checkpat::failed} continue
+        set proof
+    }]
+    if {[llength $checkpat::notrun] > 0} {
+        append checkpat::verdict "; not run: [join $checkpat::notrun {, }]"
+    }
+    checkpat::say $checkpat::verdict
 }
 flush stdout
 exit $checkpat::status

@@ -41,12 +41,12 @@ Findings of the first review
      - checkpat compared the ring and dummies only with the record of the same build, so a patch that drops ``-guard pwell`` or sets ``-dummies 0`` also drops them from the record and passes.
      - medium
      - checkpat reads an expectation file per cell in ``tests/cases/expect/`` and enforces the house rules (a dummy at each row end, and a ring on the one substrate tie around every array of a signed-off cell).
-     - Covered for the mirror, pair, resistor array and guard cells. checkpat reads ``tests/cases/expect/CELL.tcl`` and applies the house rules where it is silent. The fault ``guard_ring_removed_option`` builds the user's mirror and pair without ``-guard`` and the resistor array with ``-guard none``, and ``guard_ring_removed_drawing`` skips the ring's paint while the record still names it. Both fail ``make checkpat`` in the ``faults`` check of ``signoff run signoff/dumal.toml``. The checkpat suite also fails a cell built without ``-guard`` against a silent expectation, a ring with one cut missing, a ring with its vias to ``B`` removed, and a dummy short at either row end. For a guard cell only tap outside the wrapped cell counts, and the suite erases the guard ring around a pair that keeps its own ring.
+     - Covered for the mirror, pair, resistor array and guard cells. checkpat reads ``tests/cases/expect/CELL.tcl`` and applies the house rules where it is silent. The fault ``guard_ring_removed_option`` builds the user's mirror and pair without ``-guard`` and the resistor array with ``-guard none``, and ``guard_ring_removed_drawing`` skips the ring's paint while the record still names it. Each fault's entry in ``signoff/dumal.toml`` names the cell and the proof that must catch it (``ring:`` of the user's mirror, with further entries for the pair, the resistor array and the guard cell), so a catch by another cell or proof does not count. Every entry was caught as named in the ``faults`` check of ``signoff run signoff/dumal.toml``, run by ``.ci/run`` on a fresh clone of the commit that added the entries. The record's ring boxes are compared with the tap's edges, and ``dummyrows 0`` is refused for an array of two or more rows of units. The checkpat suite also fails a cell built without ``-guard`` against a silent expectation, a ring with one cut missing, a ring with its vias to ``B`` removed, a dummy short at either row end and ring boxes one grid step off. For a guard cell only tap outside the wrapped cell counts, the suite erases the guard ring around a pair that keeps its own ring, and the wrapped array's groups, centroids and dummies are proven from the guard cell's own layout.
    * - R6
      - Exchanging two drain vias between columns 1 and 2 of ``D A B C C C C B A D`` moves the centroid of A to 5.0 and of B to 4.0, yet LVS still counts two units on DA and on DB. A record-based checkpat passes, and a swap planted in the pattern is refused by the primitive, which is a crash rather than a catch.
      - high
      - checkpat takes each unit's group from connectivity extracted in Magic. The swap is planted as two drain vias exchanged in the drawing code.
-     - Covered. checkpat takes each unit's group from the drain port of its device in Magic's extraction of a flattened copy. The ``unit_swapped`` fault exchanges the drain and gate tracks of columns 1 and 2 in the drawing code, with the record left as the pattern says. LVS passed all five cells in a copy with the fault, and checkpat failed the user's mirror with A at x 19900 nm and B at 15920 nm against C at 17910 nm. The checkpat suite compares the centroids of a record written out in ``tests/cases/checkpat/`` with values worked out in the test, and moves one unit by one 5 nm grid step in x and, separately, in y.
+     - Covered. checkpat takes each unit's group from the drain port of its device in Magic's extraction of a flattened copy. The ``unit_swapped`` fault exchanges the drain and gate tracks of columns 1 and 2 in the drawing code, with the record left as the pattern says. LVS passed all five cells in a copy with the fault, and checkpat failed the user's mirror with A at x 19900 nm and B at 15920 nm against C at 17910 nm. The checkpat suite compares the centroids of a record written out in ``tests/cases/checkpat/`` with values worked out in the test, and moves one unit by one 5 nm grid step in x and, separately, in y. The fault has a second entry, ``unit_swapped_guarded``, caught by the centroids of the guard cell's wrapped mirror, and the suite builds the guard cell from a patched copy of the package as well.
    * - R7
      - The icsize cross-check compared the equation's VDSAT with the BSIM4 ``vdsat``, which is a different quantity (104 mV against 40 to 46 mV for nfet_01v8 at 200 nA and IC 0.009), so a correct icsize failed the 25 % test.
      - medium
