@@ -16,8 +16,10 @@
 #   gds/ID is (ID(0.95 V) - ID(0.85 V)) / (0.1 V ID(0.9 V)) with |VGS| set for 150 nA,
 #        because the output conductance of these models does not fall with length.
 # Every unit size of the table (each width of `widths` at each length) is then loaded at
-# tt, ss and ff in an operating point.  A size that any corner's models stop on is
-# written as unusable with the simulator's own message, and icsize refuses it.
+# tt, ss and ff in an operating point.  A size that any corner's models refuse with their
+# Pclm check is written as unusable with the simulator's own message, and icsize refuses
+# it.  Any other failure of a run stops the extraction, which then names each failed run
+# folder, writes no table and exits 1.
 #
 #   tclsh sizing/extract.tcl ?-dev DEVICE -out FILE? ?-work DIR? ?-jobs N?
 
@@ -44,6 +46,10 @@ set vstep 0.002
 set window(low) 1e-9
 set window(high) 10e-6
 
+# The one refusal of the models that marks a unit unusable.  ngspice prints it from the
+# BSIM4 parameter check of a few narrow or long units at ss and ff, and exits 1.
+set refusal {^Fatal: Pclm = \S+ is not positive\.$}
+
 proc fail {message} {
     puts stderr "extract: $message"
     exit 1
@@ -65,8 +71,9 @@ proc readsweep {path columns} {
         if {[llength $fields] != $columns} {
             error "$path: cannot read the line \"$line\""
         }
+        # a plain decimal only, because string is double also takes nan and inf
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $field]} {
                 error "$path: cannot read the line \"$line\""
             }
         }
@@ -178,6 +185,30 @@ proc vgsfor {vgs ids current} {
     error "the sweep never reaches [format %.3g $current] A"
 }
 
+# gds/ID of each device of an output sweep at three drain voltages, as read by readsweep
+proc gdsratios {data count} {
+    if {[llength $data] != 3} {
+        error "the output sweep holds [llength $data] drain voltages, not three"
+    }
+    set step [expr {[lindex $data 2 1] - [lindex $data 0 1]}]
+    if {$step <= 0} {
+        error "the output sweep is not ascending in VDS"
+    }
+    set ratios {}
+    for {set column 2} {$column < $count + 2} {incr column} {
+        lassign [lmap point $data {lindex $point $column}] low middle high
+        if {min($low, $middle, $high) <= 0} {
+            error "the output sweep holds a current that is not positive"
+        }
+        set ratio [expr {($high - $low) / ($step * $middle)}]
+        if {$ratio <= 0} {
+            error "gds/ID of device [expr {$column - 1}] is not positive"
+        }
+        lappend ratios $ratio
+    }
+    return $ratios
+}
+
 proc modelname {device} {
     return sky130_fd_pr__$device
 }
@@ -286,11 +317,56 @@ proc loaddeck {device type corner sizes} {
     return [join $deck \n]\n
 }
 
+# How a run ended, from the error code of closing its pipe ({} after a clean exit) and
+# its output: {done {}}, {refused LINE} when the first error line is the refusal, or
+# {failed REASON}
+proc runoutcome {errorcode output} {
+    set first ""
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(Fatal|Error|.*could not find a valid modelname)} $line]} {
+            set first [string trim $line]
+            break
+        }
+    }
+    set ended ""
+    switch -- [lindex $errorcode 0] {
+        "" {}
+        CHILDSTATUS {
+            set ended "ngspice exited with status [lindex $errorcode 2]"
+        }
+        CHILDKILLED {
+            return [list failed "ngspice was killed by [lindex $errorcode 2]"]
+        }
+        default {
+            return [list failed "ngspice ended abnormally ($errorcode)"]
+        }
+    }
+    if {[regexp $::refusal $first]} {
+        return [list refused $first]
+    }
+    if {$first ne ""} {
+        return [list failed $first]
+    }
+    if {$ended ne ""} {
+        return [list failed $ended]
+    }
+    if {![regexp -line {^dumal-done} $output]} {
+        return [list failed "the run ended before its analysis finished"]
+    }
+    return {done {}}
+}
+
 # Job queue: each ngspice run in its own folder, at most -jobs at a time
 set queue {}
 set finished 0
 set running 0
 set serial 0
+set failures {}
+set dropped 0
+
+proc failed {folder reason} {
+    lappend ::failures [list $folder $reason]
+}
 
 proc submit {name deck callback} {
     global queue
@@ -298,9 +374,11 @@ proc submit {name deck callback} {
     startjobs
 }
 
+# Nothing new starts after the first failure.  Otherwise a simulator that fails every run
+# would split each load run down to its 80 single units at every corner.
 proc startjobs {} {
-    global queue running jobs work serial
-    while {$running < $jobs && [llength $queue] > 0} {
+    global queue running jobs work serial failures dropped
+    while {$running < $jobs && [llength $queue] > 0 && [llength $failures] == 0} {
         set queue [lassign $queue job]
         lassign $job name deck callback
         incr serial
@@ -312,12 +390,20 @@ proc startjobs {} {
         close $channel
         set here [pwd]
         cd $folder
-        set pipe [open [list | ngspice -b deck.sp 2>@1] r]
+        set status [catch {open [list | ngspice -b deck.sp 2>@1] r} pipe]
         cd $here
+        if {$status} {
+            failed $folder "ngspice could not be started: $pipe"
+            continue
+        }
         set log [open [file join $folder run.out] w]
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list jobread $pipe $log $folder $callback]
         incr running
+    }
+    if {[llength $failures] > 0} {
+        incr dropped [llength $queue]
+        set queue {}
     }
     if {$running == 0 && [llength $queue] == 0} {
         set ::finished 1
@@ -331,109 +417,97 @@ proc jobread {pipe log folder callback} {
         return
     }
     fconfigure $pipe -blocking 1
-    set status [catch {close $pipe} message]
+    set errorcode {}
+    if {[catch {close $pipe} message options]} {
+        set errorcode [dict get $options -errorcode]
+    }
     close $log
     incr ::running -1
     set channel [open [file join $folder run.out]]
     set output [read $channel]
     close $channel
-    set problem ""
-    if {$status} {
-        set problem "ngspice exited with an error"
-    }
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(Fatal|Error|.*could not find a valid modelname)} $line]} {
-            set problem [string trim $line]
-            break
-        }
-    }
-    if {$problem eq "" && ![regexp -line {^dumal-done} $output]} {
-        set problem "the run ended before its analysis finished"
-    }
-    if {[catch {{*}$callback $folder $problem} message]} {
-        lappend ::errors "$folder: $message"
+    if {[catch {{*}$callback $folder {*}[runoutcome $errorcode $output]} message]} {
+        failed $folder $message
     }
     startjobs
 }
 
-# Results
-proc sweepdone {device type lengths folder problem} {
-    if {$problem ne ""} {
-        if {[llength $lengths] == 1} {
-            set ::nofit($device,[lindex $lengths 0]) $problem
-            return
-        }
-        foreach length $lengths {
-            submit sweep_${device}_l$length [sweepdeck $device $type [list $length] [file join $::work data_${device}_l$length.txt]] \
-                [list sweepdone $device $type [list $length]]
-        }
+# Results, each from the data file that its deck writes into its own run folder
+proc sweepdone {device type lengths folder state reason} {
+    if {$state ne "done"} {
+        failed $folder $reason
         return
     }
-    if {[llength $lengths] == 1} {
-        set datafile [file join $::work data_${device}_l[lindex $lengths 0].txt]
-    } else {
-        set datafile [file join $::work data_${device}.txt]
-    }
-    set data [readsweep $datafile [expr {[llength $lengths] + 2}]]
+    set data [readsweep [file join $folder data.txt] [expr {[llength $lengths] + 2}]]
     set vgs [lmap point $data {lindex $point 1}]
     set ut [icsize::thermalvoltage $::temp]
     set gates {}
-    set fitted {}
     set column 1
     foreach length $lengths {
         incr column
         set ids [lmap point $data {lindex $point $column}]
         if {[catch {fitrow $vgs $ids $::wextract $length $ut} fit]} {
-            set ::nofit($device,$length) $fit
+            failed $folder "no fit for $device at L = $length um: $fit"
             continue
         }
         if {[catch {vgsfor $vgs $ids $::idgds} gate]} {
-            set ::nofit($device,$length) $gate
+            failed $folder "no fit for $device at L = $length um: $gate"
             continue
         }
         set ::fit($device,$length) $fit
-        lappend fitted $length
         lappend gates $gate
     }
-    if {[llength $fitted] > 0} {
-        set datafile [file join $::work gds_${device}_[join $fitted _].txt]
-        submit gds_$device [gdsdeck $device $type $fitted $gates $datafile] [list gdsdone $device $fitted $datafile]
+    if {[llength $gates] == [llength $lengths]} {
+        submit gds_$device [gdsdeck $device $type $lengths $gates data.txt] [list gdsdone $device $lengths]
     }
 }
 
-proc gdsdone {device lengths datafile folder problem} {
-    if {$problem ne ""} {
-        foreach length $lengths {
-            set ::nofit($device,$length) "output sweep: $problem"
-            unset -nocomplain ::fit($device,$length)
+proc gdsdone {device lengths folder state reason} {
+    if {$state ne "done"} {
+        failed $folder $reason
+        return
+    }
+    set data [readsweep [file join $folder data.txt] [expr {[llength $lengths] + 2}]]
+    foreach length $lengths ratio [gdsratios $data [llength $lengths]] {
+        set ::gdsid($device,$length) $ratio
+    }
+}
+
+# A failed run of several units is split in halves whatever its message, and only the
+# message of a lone unit decides between a refused unit and a failed extraction.
+proc loaddone {device type corner sizes folder state reason} {
+    if {$state eq "done"} {
+        return
+    }
+    if {[llength $sizes] > 1} {
+        set half [expr {[llength $sizes] / 2}]
+        foreach part [list [lrange $sizes 0 [expr {$half - 1}]] [lrange $sizes $half end]] {
+            submit load_${device}_$corner [loaddeck $device $type $corner $part] [list loaddone $device $type $corner $part]
         }
         return
     }
-    set data [readsweep $datafile [expr {[llength $lengths] + 2}]]
-    if {[llength $data] != 3} {
-        error "$datafile: expected three drain voltages"
+    if {$state eq "refused"} {
+        set ::unusable($device,[join [lindex $sizes 0] ,],$corner) $reason
+        return
     }
-    set column 1
-    foreach length $lengths {
-        incr column
-        lassign [lmap point $data {lindex $point $column}] low middle high
-        set step [expr {[lindex $data 2 1] - [lindex $data 0 1]}]
-        set ::gdsid($device,$length) [expr {($high - $low) / ($step * $middle)}]
-    }
+    failed $folder $reason
 }
 
-proc loaddone {device type corner sizes folder problem} {
-    if {$problem eq ""} {
-        return
+proc report {out} {
+    global failures dropped
+    puts stderr "extract: [llength $failures] of the runs failed, so $out was not written"
+    foreach failure $failures {
+        lassign $failure folder reason
+        if {$folder eq ""} {
+            puts stderr "extract: $reason"
+        } else {
+            puts stderr "extract: $folder: $reason"
+        }
     }
-    if {[llength $sizes] == 1} {
-        set ::unusable($device,[join [lindex $sizes 0] ,],$corner) $problem
-        return
+    if {$dropped > 0} {
+        puts stderr "extract: $dropped queued runs were not started after the first failure"
     }
-    set half [expr {[llength $sizes] / 2}]
-    foreach part [list [lrange $sizes 0 [expr {$half - 1}]] [lrange $sizes $half end]] {
-        submit load_${device}_$corner [loaddeck $device $type $corner $part] [list loaddone $device $type $corner $part]
-    }
+    exit 1
 }
 
 # The procedures above are also sourced by the tests, which never run what follows
@@ -486,14 +560,21 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not on the PATH"
     }
+    if {[catch {exec ngspice -v} version] || ![regexp {ngspice-\S+} $version simulator]} {
+        fail "cannot read the version of ngspice from \"ngspice -v\""
+    }
     set work [file normalize $work]
     file mkdir $work
-    set errors {}
+
+    # An error outside the callbacks leaves its run counted as running, so it ends the wait
+    proc bgerror {message} {
+        failed "" $message
+        set ::finished 1
+    }
 
     foreach device $chosen {
         lassign [dict get $devices $device] type
-        submit sweep_$device [sweepdeck $device $type $lengths [file join $work data_$device.txt]] \
-            [list sweepdone $device $type $lengths]
+        submit sweep_$device [sweepdeck $device $type $lengths data.txt] [list sweepdone $device $type $lengths]
         set sizes {}
         foreach length $lengths {
             foreach width $widths {
@@ -507,14 +588,13 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     if {!$finished} {
         vwait finished
     }
-    if {[llength $errors] > 0} {
-        fail "the extraction did not finish:\n[join $errors \n]"
+    if {[llength $failures] > 0} {
+        report $out
     }
 
     # Table
     set text {}
     lappend text "# $kitname kit table for sizing/icsize.tcl"
-    regexp {ngspice-\S+} [exec ngspice -v] simulator
     lappend text "# Generated by sizing/extract.tcl from $simulator sweeps of the $kitname models. Regenerate it, never edit it."
     lappend text "# I0 in A, lengths and widths in um, gds/ID in 1/V at idgds, W = wextract and |VDS| = vds, tt,"
     lappend text "# fiterr the worst gm/ID error in per cent of the fitted equation between the window's current densities in A."
@@ -527,10 +607,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             if {[info exists fit($device,$length)] && [info exists gdsid($device,$length)]} {
                 lassign $fit($device,$length) i0 n worst
                 lappend text [format "row %s %s -i0 %.4e -n %.4f -gdsid %.4e -fiterr %.1f" $device $length $i0 $n $gdsid($device,$length) $worst]
-            } elseif {[info exists nofit($device,$length)]} {
-                lappend text [list nofit $device $length $nofit($device,$length)]
             } else {
-                lappend text [list nofit $device $length "no result"]
+                failed "" "no result for $device at L = $length um"
             }
         }
         foreach length $lengths {
@@ -543,9 +621,16 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             }
         }
     }
+    if {[llength $failures] > 0} {
+        report $out
+    }
+
+    # written beside -out and renamed, so that a failed write leaves the old table whole
     file mkdir [file dirname $out]
-    set channel [open $out w]
+    set partial $out.partial
+    set channel [open $partial w]
     puts $channel [join $text \n]
     close $channel
+    file rename -force $partial $out
     puts "extract: wrote $out"
 }

@@ -1,5 +1,6 @@
 # tcltest suite: the kit extraction (sizing/extract.tcl) and the knee measurement
-# (sizing/knee.tcl).  The last case runs ngspice on one device and compares it with
+# (sizing/knee.tcl).  The extract- cases run the script on a stand-in ngspice that fails
+# one run on purpose, and the last case runs ngspice on one device and compares it with
 # the committed table.
 
 package require tcltest
@@ -170,6 +171,21 @@ test readsweep-empty {a file with a header only fails} -body {
     readsweep $scratch/empty.txt 3
 } -returnCodes error -match glob -result {*holds no sweep}
 
+test readsweep-nan {a nan that ngspice can write is refused, though string is double takes it} -body {
+    writefile $scratch/nan.txt " v-sweep vgs id1\n 0 0 1e-12\n 1e-3 1e-3 nan\n"
+    readsweep $scratch/nan.txt 3
+} -returnCodes error -match glob -result {*cannot read the line " 1e-3 1e-3 nan"}
+
+test readsweep-inf {an infinite current is refused} -body {
+    writefile $scratch/inf.txt " v-sweep vgs id1\n 0 0 1e-12\n 1e-3 1e-3 -Inf\n"
+    readsweep $scratch/inf.txt 3
+} -returnCodes error -match glob -result {*cannot read the line*}
+
+test readsweep-exponent {a value with a signed exponent is read} -body {
+    writefile $scratch/exponent.txt " v-sweep vgs id1\n 0 0 1.5E-12\n +2e-3 .002 -3.0e+01\n"
+    readsweep $scratch/exponent.txt 3
+} -result {{0 0 1.5E-12} {+2e-3 .002 -3.0e+01}}
+
 # knee: 1 - exp(-VDS/UT) reaches 0.98 at UT ln 50 = 101.2 mV at 27 C
 proc kneecurve {lambda {glitch {}}} {
     set ut [icsize::thermalvoltage 27]
@@ -263,6 +279,167 @@ test cli-jobs-zero {no jobs at a time is refused} -body {
 test cli-part-needs-out {a table of one device without -out is refused} -body {
     runextract -dev nfet_01v8
 } -result {1 {extract: a table of some devices needs -out, so that it never replaces the whole table}}
+
+# how a run ended
+set refusedoutput {Circuit: * icsize load of nfet_01v8 units at ss
+Checking parameters for BSIM 4.5 model xm1:nshort_model.41
+Fatal: Pclm = -0.00432268 is not positive.
+Fatal error: detected during BSIM4v5.5.0 parameter checking for
+op simulation(s) aborted
+Error: RHS "abs(i(vd))" invalid
+dumal-done 
+}
+
+test outcome-done {a clean exit with the marker is done} -body {
+    runoutcome {} "Circuit: * icsize load\ndumal-done 8.000000e-04\n"
+} -result {done {}}
+
+test outcome-refused {the models' Pclm refusal with exit status 1 is a refused unit} -body {
+    runoutcome {CHILDSTATUS 4242 1} $refusedoutput
+} -result {refused {Fatal: Pclm = -0.00432268 is not positive.}}
+
+test outcome-error-then-refusal {an error line ahead of the refusal fails the run} -body {
+    runoutcome {CHILDSTATUS 4242 1} "Error: unknown subckt\n$refusedoutput"
+} -result {failed {Error: unknown subckt}}
+
+test outcome-other-check {another parameter check of the models fails the run} -body {
+    runoutcome {CHILDSTATUS 4242 1} "Fatal: Toxe = -1e-09 is not positive.\ndumal-done \n"
+} -result {failed {Fatal: Toxe = -1e-09 is not positive.}}
+
+test outcome-killed {a run killed after printing the refusal fails} -body {
+    runoutcome {CHILDKILLED 4242 SIGSEGV {segmentation violation}} $refusedoutput
+} -result {failed {ngspice was killed by SIGSEGV}}
+
+test outcome-status {a non-zero exit without an error line fails, marker or not} -body {
+    runoutcome {CHILDSTATUS 4242 2} "dumal-done\n"
+} -result {failed {ngspice exited with status 2}}
+
+test outcome-no-marker {a clean exit without the marker fails} -body {
+    runoutcome {} "Doing analysis at TEMP = 27.000000\n"
+} -result {failed {the run ended before its analysis finished}}
+
+test outcome-marker-inside-line {the marker counts only at the start of a line} -body {
+    runoutcome {} "echo dumal-done\n"
+} -result {failed {the run ended before its analysis finished}}
+
+test outcome-empty {a run that printed nothing fails} -body {
+    runoutcome {} ""
+} -result {failed {the run ended before its analysis finished}}
+
+# output conductance: (1.02 - 1.00) / (0.1 V * 1.01) = 0.19802 /V
+test gds-hand-value {two devices, each from its own column} -body {
+    lmap ratio [gdsratios {{0.85 0.85 1.00e-7 2e-7} {0.9 0.9 1.01e-7 2e-7} {0.95 0.95 1.02e-7 2.001e-7}} 2] {format %.5f $ratio}
+} -result {0.19802 0.00500}
+
+test gds-flat {a current that does not rise with VDS is refused} -body {
+    gdsratios {{0.85 0.85 1e-7} {0.9 0.9 1e-7} {0.95 0.95 1e-7}} 1
+} -returnCodes error -result {gds/ID of device 1 is not positive}
+
+test gds-zero-current {a zero current is refused} -body {
+    gdsratios {{0.85 0.85 0.0} {0.9 0.9 1e-7} {0.95 0.95 1.1e-7}} 1
+} -returnCodes error -result {the output sweep holds a current that is not positive}
+
+test gds-zero-current-last {a zero current at the highest VDS is refused} -body {
+    gdsratios {{0.85 0.85 1e-7} {0.9 0.9 1.05e-7} {0.95 0.95 0.0}} 1
+} -returnCodes error -result {the output sweep holds a current that is not positive}
+
+test gds-two-points {an output sweep of two drain voltages is refused} -body {
+    gdsratios {{0.85 0.85 1e-7} {0.95 0.95 1.1e-7}} 1
+} -returnCodes error -result {the output sweep holds 2 drain voltages, not three}
+
+test gds-descending {an output sweep running down in VDS is refused} -body {
+    gdsratios {{0.95 0.95 1.1e-7} {0.9 0.9 1.05e-7} {0.85 0.85 1e-7}} 1
+} -returnCodes error -result {the output sweep is not ascending in VDS}
+
+# extraction runs against the stand-in ngspice of tests/cases/extract, on nfet_01v8
+set realspice [auto_execok ngspice]
+set fakespice [file join $root tests cases extract ngspice.tcl]
+
+# -out starts as one placeholder line, so that a failed run can be seen to leave it alone.
+# With path "none" the PATH holds an empty folder only, and with "broken" an ngspice
+# whose interpreter does not exist.
+proc fakeextract {name fault {path fake}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir [file join $folder bin]
+    set stand [file join $folder bin ngspice]
+    set search "[file join $folder bin]:$::env(PATH)"
+    switch -- $path {
+        fake {
+            writefile $stand "#!/bin/sh\nexec [info nameofexecutable] $::fakespice \"\$@\"\n"
+            file attributes $stand -permissions 0755
+        }
+        broken {
+            # alone on the PATH, because execvp goes on to the next folder on ENOENT
+            writefile $stand "#!/nonexistent/sh\n"
+            file attributes $stand -permissions 0755
+            set search [file join $folder bin]
+        }
+        none {
+            set search [file join $folder bin]
+        }
+    }
+    set out [file join $folder table.tcl]
+    writefile $out "placeholder\n"
+    set saved $::env(PATH)
+    try {
+        set ::env(PATH) $search
+        set ::env(DUMAL_FAKE_SPICE) $fault
+        set ::env(DUMAL_REAL_NGSPICE) $::realspice
+        set status [catch {exec [info nameofexecutable] $::extract -dev nfet_01v8 -out $out -work [file join $folder work] 2>@1} output]
+    } finally {
+        set ::env(PATH) $saved
+        unset -nocomplain ::env(DUMAL_FAKE_SPICE) ::env(DUMAL_REAL_NGSPICE)
+    }
+    set channel [open $out]
+    set table [read $channel]
+    close $channel
+    return [list $status [split $output \n] $table]
+}
+
+# exit status, whether a line names the run and its reason, and whether -out was left alone
+proc failedrun {result pattern} {
+    lassign $result status lines table
+    list $status [expr {[llength [lsearch -all -glob $lines "extract: $pattern"]] > 0}] [expr {$table eq "placeholder\n"}]
+}
+
+test extract-refused-unit {a unit the models refuse at ss is an unusable row and the table is written} -body {
+    lassign [fakeextract refused {refuse ss 0.42 20}] status lines table
+    set table [split $table \n]
+    list $status [llength [lsearch -all $table "row nfet_01v8 *"]] [lsearch -all -inline $table "unusable *"]
+} -result {0 10 {{unusable nfet_01v8 0.42 20 ss {Fatal: Pclm = -0.00432268 is not positive.}}}}
+
+test extract-crashed-unit {a load run killed by SIGSEGV fails the extraction and is named} -body {
+    failedrun [fakeextract crashed {crash ss 0.42 20}] "*/\[0-9]*_load_nfet_01v8_ss: ngspice was killed by SIGSEGV"
+} -result {1 1 1}
+
+test extract-error-unit {a load run that exits 1 with another error fails the extraction} -body {
+    failedrun [fakeextract error {error ff 7 10}] "*/\[0-9]*_load_nfet_01v8_ff: Error: no such device or model name nshort_model.41"
+} -result {1 1 1}
+
+test extract-unfinished-load {a load run that stops before its marker fails the extraction} -body {
+    failedrun [fakeextract unfinished {nodone tt}] "*/\[0-9]*_load_nfet_01v8_tt: the run ended before its analysis finished"
+} -result {1 1 1}
+
+test extract-garbled-sweep {a transfer sweep with a garbled line fails the extraction} -body {
+    failedrun [fakeextract garbled {garbled}] "*/\[0-9]*_sweep_nfet_01v8: *cannot read the line*"
+} -result {1 1 1}
+
+test extract-sweep-no-fit {a tt sweep with no fit at one length fails the extraction} -body {
+    failedrun [fakeextract nofit {nofit 20}] "*/\[0-9]*_sweep_nfet_01v8: no fit for nfet_01v8 at L = 20 um: the sweep stops below*"
+} -result {1 1 1}
+
+test extract-unfinished-gds {an output sweep that stops before its marker fails the extraction} -body {
+    failedrun [fakeextract gds {gdsnone}] "*/\[0-9]*_gds_nfet_01v8: the run ended before its analysis finished"
+} -result {1 1 1}
+
+test extract-no-ngspice {no ngspice on the PATH fails before any run} -body {
+    failedrun [fakeextract missing {} none] "ngspice is not on the PATH"
+} -result {1 1 1}
+
+test extract-broken-ngspice {an ngspice on the PATH that cannot run fails before any run} -body {
+    failedrun [fakeextract broken {} broken] "cannot read the version of ngspice from \"ngspice -v\""
+} -result {1 1 1}
 
 # the committed table is what the extraction writes
 proc tablelines {path device} {

@@ -16,7 +16,9 @@ The extraction sweeps |VGS| from 0 to 1.8 V in 2 mV steps on a 10 um wide device
 
 We fit a window because the textbook route fails on pfet_01v8. There, gm/ID peaks at 28.8 /V near 37 pA (W/L = 10/3 um) and then sits on a shoulder at about 17.4 /V from 50 to 200 nA. n taken from the peak and I0 taken where gm/ID falls to its IC = 1 value gave an I0 of 4.6 nA, which would have made every pMOS of the reference about 90 times too wide. The fit gives 0.42 uA with n = 1.94, and icsize then predicts a 150 nA pfet_01v8 mirror device within 4 % of ngspice (see the checks below). The fitted n is an effective slope over the window and is larger than the deep weak-inversion slope of the models, most of all for the pMOS flavours.
 
-The same run records gds/ID at 150 nA (W = 10 um, |VDS| = 0.9 V), because output conductance in these models does not fall steadily with length, and it loads every unit size of the table (widths 0.42, 0.55, 1, 2, 3, 5, 7 and 10 um at every tabulated length) in an operating point at tt, ss and ff. A size on which any corner's models stop is written as unusable with the simulator's own message. One ngspice error voids every ss run of a bench (design review R10), so icsize refuses such a unit.
+The same run records gds/ID at 150 nA (W = 10 um, |VDS| = 0.9 V), because output conductance in these models does not fall steadily with length, and it loads every unit size of the table (widths 0.42, 0.55, 1, 2, 3, 5, 7 and 10 um at every tabulated length) in an operating point at tt, ss and ff. A size that any corner's models refuse is written as unusable with the simulator's own message. One ngspice error voids every ss run of a bench (design review R10), so icsize refuses such a unit.
+
+Only one message counts as a refusal, the BSIM4 parameter check "Fatal: Pclm = -0.00432268 is not positive." (the value differs from unit to unit), which ngspice prints for a few narrow or long units at ss and ff before it exits with status 1. A load run of several units that fails is split in halves until the failing units run alone, whatever its message was, and the message of the lone unit then decides. Any other failure stops the extraction. That covers ngspice missing from the PATH or failing to start, a run that is killed or exits with any other error, a run that ends without printing its `dumal-done` marker, sweep data that cannot be read (a word, a nan or a missing column), and a length whose tt sweep or output sweep gives no fit. No new run is started after the first failure. The script then prints one line per failed run, with the run's folder under `-work` and the reason, leaves the file at `-out` as it was and exits with status 1. The table is written to a file beside `-out` and renamed over it only once every run has passed.
 
 ## The kit table
 
