@@ -35,10 +35,11 @@ let err2 = abs(r2 / (8 * unit) - 1)
 let err3 = abs(r3 / (8 * unit) - 1)
 let ratio_err = max(max(err1, err2), err3) * 100
 
-* R3 taps against k / 8
+* R3 taps against k / 8, starting from tap 1 so that a string with no span
+* prints no figure rather than a zero
 let span = v(t8) - v(r3n)
-let tap_err = 0
-foreach k 1 2 3 4 5 6 7 8
+let tap_err = abs((v(t1) - v(r3n)) / span - 1 / 8)
+foreach k 2 3 4 5 6 7 8
   let err = abs((v(t$k) - v(r3n)) / span - $k / 8)
   let tap_err = max(tap_err, err)
 end

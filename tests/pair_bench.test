@@ -5,8 +5,8 @@ namespace import ::tcltest::*
 
 source [file join $::testroot tests benchrun.tcl]
 
-proc bench {offseta offsetb {withcell 1}} {
-    runbench pair.sp pair_standin.spice "offseta=$offseta offsetb=$offsetb" {offset_mv offset_abs_mv} $withcell
+proc bench {offseta offsetb args} {
+    runbench pair.sp pair_standin.spice "offseta=$offseta offsetb=$offsetb" {offset_mv offset_abs_mv} {*}$args
 }
 
 test equal {equal sides give no offset} -body {
@@ -25,6 +25,14 @@ test past-limit {an offset of 0.501 mV reads just past the 0.5 mV row} -body {
     bench 0.1m 0.601m
 } -result {offset_mv -0.5010 offset_abs_mv 0.5010}
 
-test missing-cell {without the cell the run fails and prints no figure} -body {
-    bench 0 0 0
-} -match regexp -result {^(ngspice failed|)$}
+test missing-cell {without the cell ngspice stops on the unknown subcircuit} -body {
+    bench 0 0 -nocell
+} -returnCodes error -result {pair.sp: ngspice exited with status 1: Error: unknown subckt: xdut da db da db 0 0 pair_nfet_01v8_w10_l3_abba_baab}
+
+test figure-unit {a figure printed with its unit after the number fails} -body {
+    bench 0.3m 0 -edit {echo "offset_mv = $&offset"} {{echo "offset_mv = $&offset mV"}}
+} -returnCodes error -result {pair.sp: offset_mv is not a number: "0.3 mV"}
+
+test figure-renamed {a deck that prints offset_abs_mv under another name fails} -body {
+    bench 0.3m 0 -edit {echo "offset_abs_mv = $&offset_abs"} {{echo "abs_offset_mv = $&offset_abs"}}
+} -returnCodes error -result {pair.sp: offset_abs_mv is missing from the output}

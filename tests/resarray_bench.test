@@ -6,9 +6,9 @@ namespace import ::tcltest::*
 source [file join $::testroot tests benchrun.tcl]
 
 # units in ohms, with R3 unit oddunit (from R3_N) oddohm high
-proc bench {unit1 unit2 unit3 {oddunit 0} {oddohm 0} {names {ratio_err_pct tap_err_pct r1_r3_dev_pct}} {withcell 1}} {
+proc bench {unit1 unit2 unit3 {oddunit 0} {oddohm 0} {names {ratio_err_pct tap_err_pct r1_r3_dev_pct}} args} {
     set params "unit1=$unit1 unit2=$unit2 unit3=$unit3 oddunit=$oddunit oddohm=$oddohm"
-    runbench resarray.sp resarray_standin.spice $params $names $withcell
+    runbench resarray.sp resarray_standin.spice $params $names {*}$args
 }
 
 test exact {equal units give no error} -body {
@@ -59,6 +59,26 @@ test tap-past-limit {tap 0.501 % off, just past the 0.5 % limit} -body {
     dict get [bench 10k 10k 10k 1 460.7] tap_err_pct
 } -result 0.5010
 
-test missing-cell {no cell, so no figures} -body {
-    bench 10k 10k 10k 0 0 {ratio_err_pct tap_err_pct r1_r3_dev_pct} 0
-} -match regexp -result {^(ngspice failed|)$}
+test missing-cell {without the cell ngspice stops on the unknown subcircuit} -body {
+    bench 10k 10k 10k 0 0 {ratio_err_pct tap_err_pct r1_r3_dev_pct} -nocell
+} -returnCodes error -result {resarray.sp: ngspice exited with status 1: Error: unknown subckt: xdut r1p r1n r2p r2n r3n t1 t2 t3 t4 t5 t6 t7 t8 0 resarray_res_xhigh_po_0p35_l10_r1x8_r2x8_r3x8_r3t8}
+
+# R3 reads 0 ohm, so the deck divides by zero over the taps' span and in
+# R1 / R3, and prints tap_err_pct and r1_r3_dev_pct with nothing after the =
+test r3-shorted {a shorted R3 fails on the empty tap_err_pct} -body {
+    runbench resarray.sp resarray_standin_r3_shorted.spice "" {ratio_err_pct tap_err_pct r1_r3_dev_pct}
+} -returnCodes error -result {resarray.sp: tap_err_pct is not a number: "" (ngspice: Error: argument out of range for divide)}
+
+test r3-shorted-dev {the shorted R3 leaves r1_r3_dev_pct empty as well} -body {
+    runbench resarray.sp resarray_standin_r3_shorted.spice "" {r1_r3_dev_pct}
+} -returnCodes error -result {resarray.sp: r1_r3_dev_pct is not a number: "" (ngspice: Error: argument out of range for divide)}
+
+test figure-missing {a deck that leaves out the tap_err_pct line fails} -body {
+    bench 10k 10k 10k 0 0 {ratio_err_pct tap_err_pct r1_r3_dev_pct} -edit {echo "tap_err_pct = $&tap_err"} {}
+} -returnCodes error -result {resarray.sp: tap_err_pct is missing from the output}
+
+# v(t9) does not exist, and ngspice goes on with the err of tap 8, so every figure
+# still reads right and only the error line shows the slip
+test tap-loop-past-t8 {an error line from ngspice fails the run though every figure is a number} -body {
+    bench 10k 10k 10k 0 0 {ratio_err_pct tap_err_pct r1_r3_dev_pct} -edit {foreach k 2 3 4 5 6 7 8} {{foreach k 2 3 4 5 6 7 8 9}}
+} -returnCodes error -result {resarray.sp: ngspice printed an error: Error: RHS "abs((v(t9) - v(r3n)) / span - 9 / 8)" invalid}
