@@ -1459,6 +1459,7 @@ proc checkpat::run {options} {
                 fail expectation "$path asks for [join [dict get $read ring] { on }], but $cell is a $kind ring on $tie"
             }
             set astated $read
+            set aexpectfile $path
         }
         prove units {wrappedat} {
             set found [wrappedunits $cell $wrappedat]
@@ -1473,6 +1474,7 @@ proc checkpat::run {options} {
                 fail expectation "$expectfile states a wrapped cell, but $cell is an array"
             }
             set astated $stated
+            set aexpectfile $expectfile
         }
         # house rules where the expectation is silent
         if {[info exists astated] && [dict exists $astated ring]} {
@@ -1491,7 +1493,7 @@ proc checkpat::run {options} {
             set offset {0 0}
         }
     }
-    prove expectation {arecord astated} {checkdummyrows $arecord $astated $expectfile}
+    prove expectation {arecord astated} {checkdummyrows $arecord $astated $aexpectfile}
 
     set scratch [file join build checkpat $cell]
     prove extraction {loaded} {

@@ -685,6 +685,17 @@ test guard-inner-ring {a guard ring erased around a pair that keeps its own ring
     list $clean [checkpat inner_pair_guard $dir $expect]
 } -result {{0 {}} {1 {{ring: the layout has no p-tap outside inner_pair, so no pwell ring around it} {record: the record gives a pwell ring, but the layout has no p-tap to compare its edges with}}}}
 
+test guard-wrapped-rows-zero {dummyrows 0 in the expectation of a two-row pair inside a guard cell} -body {
+    set dir [file join $scratch guard-rows-zero]
+    dum::pair -dev nfet_01v8 -w 1 -l 0.5 -centroid {AB BA} -name rows_pair -outdir $dir
+    dum::guard -cell rows_pair -ring pwell -tie B -outdir $dir
+    set expect [expectation guard-rows-zero rows_pair_guard "wraps rows_pair\nring pwell B\n"]
+    writefile [file join $expect rows_pair.tcl] "group A 2\ngroup B 2\n"
+    set clean [checkpat rows_pair_guard $dir $expect]
+    writefile [file join $expect rows_pair.tcl] "group A 2\ngroup B 2\ndummyrows 0\n"
+    list $clean [checkpat rows_pair_guard $dir $expect]
+} -result {{0 {}} {1 {{expectation: guard-rows-zero-expect/rows_pair.tcl asks for 0 dummy rows, below the house rule of one below and one above an array of 2 rows of units}}}}
+
 test guard-wraps-other {an expectation that names another wrapped cell} -body {
     checkpat $guarded $cells [expectation guard-other $guarded "wraps $user\nring pwell B\n"]
 } -result {1 {{record: the record wraps mirror_nfet_01v8_w2_l1_r11_ABBA, the expectation says mirror_pfet_01v8_w5_l3_r112_ABCCBA}}}
