@@ -218,22 +218,6 @@ test outdir-kept {a call with -outdir leaves the default folder as it was} -body
     set dum::outdir
 } -result build/dumal
 
-# a block cell that places the mirror keeps Magic from deleting it
-proc placedin {parent cell} {
-    cellname create $parent
-    load $parent -silent
-    box values 0 0 0 0
-    getcell $cell
-}
-
-proc unplace {parent} {
-    load $parent -silent
-    select top cell
-    select area
-    delete
-    cellname delete $parent -noprompt
-}
-
 test placed-refused {a rebuild of a cell that another loaded cell places is refused, naming it} -body {
     lassign [build -dev nfet_01v8 -w 1 -l 0.5 -ratio {1 1} -pattern ABBA] dir cell
     placedin mirror_holder $cell

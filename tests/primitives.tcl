@@ -73,3 +73,19 @@ proc slotrows {record} {
     }
     return [lmap row [lsort -integer [dict keys $rows]] {dict get $rows $row}]
 }
+
+# A block cell that places a built cell, which keeps Magic from deleting it
+proc placedin {parent cell} {
+    cellname create $parent
+    load $parent -silent
+    box values 0 0 0 0
+    getcell $cell
+}
+
+proc unplace {parent} {
+    load $parent -silent
+    select top cell
+    select area
+    delete
+    cellname delete $parent -noprompt
+}

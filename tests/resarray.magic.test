@@ -317,17 +317,10 @@ test outdir-kept {a call with -outdir leaves the default folder as it was} -body
 
 test placed-refused {a rebuild of an array that another loaded cell places is refused, naming it} -body {
     lassign [build {*}$small] dir cell
-    cellname create resarray_holder
-    load resarray_holder -silent
-    box values 0 0 0 0
-    getcell $cell
+    placedin resarray_holder $cell
     try {
         refused {*}$small
     } finally {
-        load resarray_holder -silent
-        select top cell
-        select area
-        delete
-        cellname delete resarray_holder -noprompt
+        unplace resarray_holder
     }
 } -match glob -result {dum::resarray: * is placed in resarray_holder, which Magic holds, so it cannot be drawn afresh}
