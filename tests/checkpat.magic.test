@@ -966,3 +966,14 @@ test usage {no cell name} -body {
     list [lindex [dict get $options -errorcode] 2] {*}[lsearch -all -inline -glob [split $text \n] {checkpat: *}]
 } -result {1 {checkpat: failed usage: no cell given, run as checkpat.tcl CELL [-dir DIR] [-expect DIR]} {checkpat: FAIL usage}}
 
+
+test part-missing {a copy of checkpat without the file of one proof} -body {
+    set copy [file join $scratch part-missing]
+    file delete -force $copy
+    file copy [file dirname $script] $copy
+    file delete [file join $copy ring.tcl]
+    catch {exec {*}$magic [file join $copy checkpat.tcl] $user < /dev/null 2>@1} text options
+    set lines [lsearch -all -inline -glob [split $text \n] {checkpat: *}]
+    set lines [string map [list [file normalize $copy]/ {}] $lines]
+    list [lindex [dict get $options -errorcode] 2] [regsub {: couldn't read .*} [lindex $lines 0] {}] [lindex $lines end] [llength $lines]
+} -result {1 {checkpat: failed setup: cannot load ring.tcl} {checkpat: FAIL setup} 2}

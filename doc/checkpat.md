@@ -19,6 +19,21 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 
 It prints one line for each proof, each starting with `checkpat:`. A proof that holds prints `ok <proof>:`, one that fails prints `failed <proof>: <reason>`, and one whose inputs did not come through prints `not run <proof>:` with what it needed. The last line is `checkpat: PASS`, or `checkpat: FAIL` with every failed proof and, after `not run:`, every proof that could not run. The exit code is 0 on a pass and 1 on any failure, including a missing file, a file it cannot read and an internal error. `make checkpat` runs it on every signed-off cell. Scratch files (the flattened copy, its `.mag` and `.ext`) go to `build/checkpat/CELL/` under the current folder and are rewritten on every run.
 
+## Source files
+
+`checkpat/checkpat.tcl` holds the reporting and the command line, and loads the parts below from its own folder. A part that is missing or cannot be read stops the run with `failed setup:` and exit code 1.
+
+| File | Contents |
+|---|---|
+| `record.tcl` | Arguments, the placement record and a guard cell's record |
+| `expect.tcl` | The expectation files, read in a safe interpreter, and their match with a guard cell's record |
+| `layout.tcl` | Loading the layout, the unit instances, the extraction of a flattened copy, and the placement of a guard cell's wrapped cell |
+| `units.tcl` | The `units` proof |
+| `groups.tcl` | The `groups` and `centroids` proofs and the record's groups |
+| `ring.tcl` | The `ring` proof, its flood, and the record's ring boxes |
+| `dummies.tcl` | The `dummies` and `rows` proofs and the dummy-row house rule |
+| `run.tcl` | The order of the proofs for an array or a guard cell |
+
 ## What it proves
 
 checkpat makes every proof that its inputs allow, so one run shows every fault it can see. The record, the expectation and the layout are read first, and each that fails is reported on its own. A proof then runs when what it needs came through: the centroids, dummies, rows and the record's groups need every unit's group, and the ring needs the units and the extraction. A wrong group count is reported under `groups`, but the groups it found still go to the proofs that follow.
@@ -114,4 +129,4 @@ The three checkpat faults of `signoff/dumal.toml` each name, in their `says`, th
 
 checkpat knows the one-finger MOS units of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and `pfet_01v8_lvt`, the straight units of the `res_xhigh_po_*` and `res_high_po_*` resistors, placed as direct instances of the cell, and guard cells that hold one instance. It relies on the port names of our primitives (`S`, `G` or `G<letter>`, `D<letter>`, `GROUP_P`, `GROUP_N`, `GROUP_T<k>`), and on the record giving each slot's channel centre rounded down to 5 nm. It does not check a resistor string's order or its taps' places, which LVS compares with the schematic. A guard cell must wrap one array, moved but not turned or mirrored.
 
-The suite is `tests/checkpat.magic.test`. It builds the signed-off cells into `build/tests/checkpat/`, checks a record written out in `tests/cases/checkpat/` whose centroids are worked out in the test's comments, and edits copies of the layouts in Magic for the cases one grid step past each limit, the exchanged drain vias, the rings that are missing, open or on the wrong net, and the missing and garbled inputs. For the resistor array it adds a dummy short at the ends, the array without its ring, two strings shorted at their ends, a unit strapped into a second string, and records whose groups are garbled or exchanged. For the guard cell it adds a ring erased, a ring with a gap, a pair whose own ring is left when the guard ring is erased, a second instance of the wrapped cell, the wrapped cell's file missing, and expectations and records that disagree with the layout, including ring boxes one grid step off. For the array inside the guard cell it moves the instance by one grid step (which passes), mirrors it, drops a dummy, builds the guard cell from a copy of the package with the `unit_swapped` patch applied, and gives the wrapped cell a wrong record, count, ring or no expectation file. The test helper checks every run's last line against its `failed` and `not run` lines, and one case plants two faults in one layout and expects both.
+The suite is `tests/checkpat.magic.test`. It builds the signed-off cells into `build/tests/checkpat/`, checks a record written out in `tests/cases/checkpat/` whose centroids are worked out in the test's comments, and edits copies of the layouts in Magic for the cases one grid step past each limit, the exchanged drain vias, the rings that are missing, open or on the wrong net, and the missing and garbled inputs. For the resistor array it adds a dummy short at the ends, the array without its ring, two strings shorted at their ends, a unit strapped into a second string, and records whose groups are garbled or exchanged. For the guard cell it adds a ring erased, a ring with a gap, a pair whose own ring is left when the guard ring is erased, a second instance of the wrapped cell, the wrapped cell's file missing, and expectations and records that disagree with the layout, including ring boxes one grid step off. For the array inside the guard cell it moves the instance by one grid step (which passes), mirrors it, drops a dummy, builds the guard cell from a copy of the package with the `unit_swapped` patch applied, and gives the wrapped cell a wrong record, count, ring or no expectation file. A copy of checkpat without `ring.tcl` must stop with `failed setup:`. The test helper checks every run's last line against its `failed` and `not run` lines, and one case plants two faults in one layout and expects both.
