@@ -39,6 +39,14 @@ The units sit in one row with their sources on the left contact and their drains
 
 The first is the user's call and the one the mirror bench measures. The other three cover the remaining flavours, the substrate ring and the smallest unit, and are checked by DRC, LVS and extraction only.
 
+The area in this table and in the cell tables of the other primitives is the figure `CELL.area_um2` of `signoff run signoff/dumal.toml`, which is the outline of the cell's GDS. That outline is not always Magic's bounding box. Around a p-tap ring the GDS output adds the p+ implant 125 nm beyond the tap, and that implant is the outermost layer, so for the nMOS mirrors, the pair, the resistor array and the guard cell the outline is the Magic box grown by 125 nm on each side. For the pair, 29.520 by 60.160 um grows to 29.770 by 60.410 um, or 1798.4 um2. In the two pMOS mirrors the n-well, which Magic draws itself, reaches 200 nm beyond the n-tap ring and covers the 125 nm of n+ implant around it, so their outline is the Magic box itself. After `make ref`, the command
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc doc/primitives/area.tcl
+```
+
+prints the Magic box of each of the seven cells and its area both as drawn and grown by 125 nm a side. Every sign-off figure equals one of the two to the fourth decimal, the drawn area for the pMOS mirrors and the grown area for the other five.
+
 ### Sign-off figures
 
 The mirror bench (`benches/mirror.sp`) feeds A, diode-connected, from a 5 uA source and holds B and C at A's drain voltage through unity-gain sources. It prints the worst ratio error of B and C and the deviation of I(B)/I(A). The figures below are from `signoff run signoff/dumal.toml` on the extracted netlist with wire resistance (`parasitics = "rc"`).
@@ -84,6 +92,8 @@ The source straps carry the current of both groups, so each row sees a small dro
 |---|---|---|
 | `pair_nfet_01v8_w10_l3_ABBA_BAAB` | `-dev nfet_01v8 -w 10 -l 3 -centroid {ABBA BAAB} -guard pwell` | 1798.4 |
 
+The area is the sign-off run's `area_um2` figure, as described for the mirrors.
+
 The pair bench (`benches/pair.sp`) diode-connects both groups (GA on DA, GB on DB), feeds each drain 5 uA from VDD with S and B at ground, and prints VGS(A) - VGS(B) as `offset_mv` and its magnitude as `offset_abs_mv`. The figures below come from `signoff run signoff/dumal.toml` in `make test` on the extracted netlist with wire resistance.
 
 | Row | Limit | tt | ss | ff |
@@ -93,7 +103,7 @@ The pair bench (`benches/pair.sp`) diode-connects both groups (GA on DA, GB on D
 | pair_offset at 125 C (mV) | at most 0.5 | 3.1e-6 | 3.1e-6 | 3.1e-6 |
 | pair_match, sigma of 30 samples (mV) | at most 1.5 (stretch) | 0.483 | | |
 
-The nominal offset is a few nanovolts, which is what is left of the wiring once the rows cancel. We checked the mismatch figure against a Pelgrom estimate. The kit gives nfet_01v8 a threshold mismatch of 3.356 mV um (`sw_mm_vth0_sky130_fd_pr__nfet_01v8`), applied as 1/sqrt(W L) per device, so one 10/3 um unit has 3.356/sqrt(30) = 0.613 mV and four units 0.306 mV. The difference of two groups has sqrt(2) times that, 0.433 mV, or 0.435 mV with the kit's small geometry factor at 10/3 um. The kit varies only the threshold in these samples, so no current-factor term enters. The operating point (`ngspice -b doc/primitives/pair_gm.sp`, tt, 27 C) puts a unit at gm/ID = 20.9 per volt, near weak inversion, where VGS moves with the threshold one for one. The 30 samples of the sign-off run gave 0.483 mV, and 200 samples of the schematic run directly in ngspice (`tt_mm`, seeds 1 to 200) gave 0.463 mV.
+The nominal offset is a few nanovolts, which is what is left of the wiring once the rows cancel. We checked the mismatch figure against a Pelgrom estimate. The kit gives nfet_01v8 a threshold mismatch of 3.356 mV um (`sw_mm_vth0_sky130_fd_pr__nfet_01v8`), applied as 1/sqrt(W L) per device, so one 10/3 um unit has 3.356/sqrt(30) = 0.613 mV and four units 0.306 mV. The difference of two groups has sqrt(2) times that, 0.433 mV, or 0.435 mV with the kit's small geometry factor at 10/3 um. The kit varies only the threshold in these samples, so no current-factor term enters. The operating point (`ngspice -b doc/primitives/pair_gm.sp`, tt, 27 C) puts a unit at gm/ID = 20.9 per volt, near weak inversion, where VGS moves with the threshold one for one. The 30 samples of the sign-off run gave 0.483 mV, and 200 samples of the schematic under the bench's conditions (`ngspice -b doc/primitives/pair_mc.sp`, `tt_mm`, seeds 1 to 200) gave 0.463 mV.
 
 ## dum::resarray
 
@@ -127,6 +137,8 @@ The pitch is the body width plus 480 nm, the kit generator's own spacing, which 
 |---|---|---|
 | `resarray_res_xhigh_po_0p35_l10_R1x8_R2x8_R3x8_R3t8` | `-dev res_xhigh_po_0p35 -units 24 -groups {R1 R2 R3} -dummies 2 -taps R3:8` | 601.9 |
 
+The area is the sign-off run's `area_um2` figure, as described for the mirrors.
+
 The resarray bench (`benches/resarray.sp`) feeds each group 1 uA into its top end with its N end at ground. Every string then runs over the same voltages, so the kit's voltage coefficients are common to the three groups. It prints the largest error of a group against the mean unit of the array (`ratio_err_pct`), the largest error of a tap against k/8 of the R3 voltage (`tap_err_pct`) and R1/R3 - 1 (`r1_r3_dev_pct`). The figures below come from `signoff run signoff/dumal.toml` in `make test` on the extracted netlist with wire resistance.
 
 | Row | Limit | tt | ss | ff |
@@ -141,9 +153,9 @@ The resarray bench (`benches/resarray.sp`) feeds each group 1 uA into its top en
 
 The ratio error is what the extracted wiring leaves, and the tap error comes from the kit's voltage coefficients, because the units along R3 sit at different voltages. Both rows hold at every corner with more than a hundred times margin. The planted fault `resistor_unit_opened` leaves the top end of the unit in column 5 without its strap, and LVS fails with one unit and two nets more in the layout than in the schematic.
 
-The stretch row `res_match` is missed, and it cannot be met with this unit. The kit varies each body by 4.64 %/sqrt(W L) (`sw_mm_sky130_fd_pr__res_xhigh_po`, W and L in um), which is 2.48 % for a 0.35/10 um unit. A string of eight units has 2.48/sqrt(8) = 0.88 %, and the ratio of two strings sqrt(2) times that, 1.24 %. The head term adds almost nothing at 73.5 kohm a unit. We ran 200 samples of the schematic directly in ngspice (`tt_mm`, seeds 1 to 200, the same bench), which gave a sigma of 1.240 %. The sign-off run's 30 samples gave 1.50 %, which is within the spread that 30 samples allow. Reaching 0.5 % would take about 21 um2 a unit instead of 3.5, for example L = 62 um at W = 0.35 um, so the user's call with its default 10 um unit stays where it is and the row is printed as missed.
+The stretch row `res_match` is missed, and it cannot be met with this unit. The kit varies each body by 4.64 %/sqrt(W L) (`sw_mm_sky130_fd_pr__res_xhigh_po`, W and L in um), which is 2.48 % for a 0.35/10 um unit. A string of eight units has 2.48/sqrt(8) = 0.88 %, and the ratio of two strings sqrt(2) times that, 1.24 %. The head term adds almost nothing at 73.5 kohm a unit. A run of 200 samples of the schematic under the bench's conditions (`ngspice -b doc/primitives/resarray_mc.sp`, `tt_mm`, seeds 1 to 200) gave a sigma of 1.240 %. The sign-off run's 30 samples gave 1.50 %, which is within the spread that 30 samples allow. Reaching 0.5 % would take about 21 um2 a unit instead of 3.5, for example L = 62 um at W = 0.35 um, so the user's call with its default 10 um unit stays where it is and the row is printed as missed.
 
-The kit's xhigh poly shows almost no temperature coefficient in ngspice here. One 0.35/10 um unit at 1 uA reads 73.540, 73.546 and 73.508 kohm at -40, 27 and 125 C (tt, `ngspice -b` with `.temp`), although the model file gives its body and head models a tc1 of about -2.47e-3 and -0.43e-3 per kelvin. We have not found why those terms do not show. The ratio rows do not depend on it, but the reference does, because its currents are set by R1 and R2.
+The kit's xhigh poly shows almost no temperature coefficient in ngspice here. One 0.35/10 um unit at 1 uA reads 73.540, 73.546 and 73.508 kohm at -40, 27 and 125 C (`ngspice -b doc/primitives/xhigh_temp.sp`, tt), although the model file gives its body and head models a tc1 of about -2.47e-3 and -0.43e-3 per kelvin. The cause is finding R18 of the design review of the architecture: in the kit's continuous models, which the sign-off decks load, the xhigh body is a resistor whose value is an expression of its own voltage, and ngspice 45 does not apply the model card's tc1 and tc2 to such a resistor. The ratio rows do not depend on it, but the reference does, because its currents are set by R1 and R2, so the reference uses res_high_po_0p35, whose coefficient both of the kit's model sets apply.
 
 ## dum::guard
 
@@ -171,7 +183,7 @@ The netlist of the new cell instantiates the wrapped cell by name, and its recor
 |---|---|---|
 | `mirror_nfet_01v8_w2_l1_r11_ABBA_guard` | `dum::guard` around `dum::mirror -dev nfet_01v8 -w 2 -l 1 -ratio {1 1} -pattern ABBA` (no ring of its own), `-ring pwell -tie B` | 105.2 |
 
-Only the guard cell is signed off. The mirror inside has no tap, so its bodies reach `B` only through the ring, and LVS of the guard cell shows that they do.
+The area is the sign-off run's `area_um2` figure, as described for the mirrors. Only the guard cell is signed off. The mirror inside has no tap, so its bodies reach `B` only through the ring, and LVS of the guard cell shows that they do.
 
 ## checkpat
 
