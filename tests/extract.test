@@ -459,14 +459,167 @@ proc tablelines {path device} {
     return $lines
 }
 
-test regenerate-nfet {nfet_01v8 extracted again matches the committed table line for line} -body {
+# Tolerances of a fresh row against the committed one. I0 and n are held to 0.5 %.
+# gds/ID is the difference of two currents 0.1 V apart, which differ by only 0.7 to
+# 2 % for nfet_01v8, so it carries up to 145 times their error. 1 % on it still holds
+# the currents to 7e-5, seventy times the runs' reltol. The fit error is held to 0.5
+# points, as much as a 0.5 % move of n shifts the fitted curve. Every other line,
+# unusable marks and their messages among them, must match exactly.
+set relative {-i0 0.005 -n 0.005 -gdsid 0.01}
+set fitpoints 0.5
+
+proc rowfigures {line} {
+    set words [regexp -inline -all {\S+} $line]
+    if {[llength $words] != 11 || [lindex $words 0] ne "row"
+            || [lmap {name value} [lrange $words 3 end] {set name}] ne {-i0 -n -gdsid -fiterr}} {
+        error "cannot read the row \"$line\""
+    }
+    foreach {name value} [lrange $words 3 end] {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}] || $value <= 0} {
+            error "cannot read the row \"$line\""
+        }
+    }
+    return [lrange $words 1 end]
+}
+
+# Differences of a fresh table from the committed one, one message each
+proc tablediff {fresh committed} {
+    if {[llength $fresh] != [llength $committed]} {
+        return [list "the fresh table has [llength $fresh] lines and the committed one [llength $committed]"]
+    }
+    set differences {}
+    foreach new $fresh old $committed {
+        if {![string match "row *" $new] || ![string match "row *" $old]} {
+            if {$new ne $old} {
+                lappend differences "\"$new\" against \"$old\" committed"
+            }
+            continue
+        }
+        if {[catch {rowfigures $new} newfigures]} {
+            lappend differences "fresh table: $newfigures"
+            continue
+        }
+        if {[catch {rowfigures $old} oldfigures]} {
+            lappend differences "committed table: $oldfigures"
+            continue
+        }
+        set where "row [lrange $oldfigures 0 1]"
+        if {[lrange $newfigures 0 1] ne [lrange $oldfigures 0 1]} {
+            lappend differences "$where: the fresh row is for [lrange $newfigures 0 1]"
+            continue
+        }
+        set newvalues [lrange $newfigures 2 end]
+        set oldvalues [lrange $oldfigures 2 end]
+        dict for {name limit} $::relative {
+            set value [dict get $newvalues $name]
+            set reference [dict get $oldvalues $name]
+            set off [expr {abs($value / $reference - 1.0)}]
+            if {$off > $limit} {
+                lappend differences [format "%s: %s %s against %s committed, %.2f %% off, above %g %%" \
+                    $where $name $value $reference [expr {100.0 * $off}] [expr {100.0 * $limit}]]
+            }
+        }
+        set value [dict get $newvalues -fiterr]
+        set reference [dict get $oldvalues -fiterr]
+        if {abs($value - $reference) > $::fitpoints + 1e-9} {
+            lappend differences "$where: -fiterr $value against $reference committed, more than $::fitpoints points apart"
+        }
+    }
+    return $differences
+}
+
+set committedlines [tablelines [file join $root sizing kit sky130A.tcl] nfet_01v8]
+
+# The committed nfet_01v8 lines with one figure of the L = 3 um row scaled, or moved
+# by a step for the fit error
+proc retouched {name change} {
+    lmap line $::committedlines {
+        if {[string match "row nfet_01v8 3 *" $line]} {
+            set words [regexp -inline -all {\S+} $line]
+            set index [expr {[lsearch -exact $words $name] + 1}]
+            set value [lindex $words $index]
+            if {$name eq "-fiterr"} {
+                set value [format %.1f [expr {$value + $change}]]
+            } else {
+                set value [format %.4e [expr {$value * $change}]]
+            }
+            set line [join [lreplace $words $index $index $value]]
+        }
+        set line
+    }
+}
+
+proc comparisons {name args} {
+    lmap change $args {
+        expr {[llength [tablediff [retouched $name $change] $::committedlines]] == 0 ? "pass" : "fail"}
+    }
+}
+
+test tablediff-same {the committed lines match themselves} -body {
+    list [llength $committedlines] [tablediff $committedlines $committedlines]
+} -result {18 {}}
+
+test tablediff-i0 {I0 0.51 % above or below fails, 0.49 % above or below passes} -body {
+    comparisons -i0 1.0051 0.9949 1.0049 0.9951
+} -result {fail fail pass pass}
+
+test tablediff-n {n 0.51 % above or below fails, 0.49 % above or below passes} -body {
+    comparisons -n 1.0051 0.9949 1.0049 0.9951
+} -result {fail fail pass pass}
+
+test tablediff-gdsid {gds/ID 1.01 % above or below fails, 0.99 % above or below passes} -body {
+    comparisons -gdsid 1.0101 0.9899 1.0099 0.9901
+} -result {fail fail pass pass}
+
+test tablediff-fiterr {a fit error 0.6 points above or below fails, 0.5 points passes} -body {
+    comparisons -fiterr 0.6 -0.6 0.5 -0.5
+} -result {fail fail pass pass}
+
+test tablediff-message {a figure past its tolerance is named with both values} -body {
+    tablediff [retouched -i0 1.0051] $committedlines
+} -result {{row nfet_01v8 3: -i0 1.0447e-06 against 1.0394e-06 committed, 0.51 % off, above 0.5 %}}
+
+test tablediff-missing-row {a row missing from the fresh table fails} -body {
+    tablediff [lsearch -all -inline -not $committedlines "row nfet_01v8 3 *"] $committedlines
+} -result {{the fresh table has 17 lines and the committed one 18}}
+
+test tablediff-garbled-row {a row with a figure that is no number fails} -body {
+    set garbled [lmap line $committedlines {string map {"-n 1.4786" "-n 1.47x6"} $line}]
+    tablediff $garbled $committedlines
+} -match glob -result {{fresh table: cannot read the row "row nfet_01v8 3 -i0 1.0394e-06 -n 1.47x6 *}}
+
+test tablediff-garbled-committed {a garbled committed row fails as well} -body {
+    set garbled [lmap line $committedlines {string map {"-fiterr 9.2" "-fiterr nan"} $line}]
+    tablediff $committedlines $garbled
+} -match glob -result {{committed table: cannot read the row "row nfet_01v8 3 * -fiterr nan"}}
+
+test tablediff-short-row {a row that lost its fit error fails} -body {
+    set short [lmap line $committedlines {string map {" -fiterr 9.2" ""} $line}]
+    tablediff $short $committedlines
+} -match glob -result {{fresh table: cannot read the row "row nfet_01v8 3 * -gdsid 1.2286e-01"}}
+
+test tablediff-other-length {a row for another length fails} -body {
+    set moved [lmap line $committedlines {string map {"row nfet_01v8 3 " "row nfet_01v8 3.0 "} $line}]
+    tablediff $moved $committedlines
+} -result {{row nfet_01v8 3: the fresh row is for nfet_01v8 3.0}}
+
+test tablediff-unusable {an unusable mark whose message differs by one digit fails} -body {
+    set changed [lmap line $committedlines {string map {-0.00432268 -0.00432269} $line}]
+    tablediff $changed $committedlines
+} -result {{"unusable nfet_01v8 0.42 20 ss {Fatal: Pclm = -0.00432269 is not positive.}" against "unusable nfet_01v8 0.42 20 ss {Fatal: Pclm = -0.00432268 is not positive.}" committed}}
+
+test tablediff-header {a bias line that differs fails} -body {
+    set changed [lmap line $committedlines {string map {"-vds 0.9" "-vds 0.90"} $line}]
+    llength [tablediff $changed $committedlines]
+} -result 1
+
+test regenerate-nfet {nfet_01v8 extracted again matches the committed table within its tolerances} -body {
     set out [file join $scratch nfet_01v8.tcl]
     exec tclsh $extract -dev nfet_01v8 -out $out -work [file join $scratch work] 2>@1
     set fresh [tablelines $out nfet_01v8]
-    set committed [tablelines [file join $root sizing kit sky130A.tcl] nfet_01v8]
-    if {$fresh ne $committed} {
-        error "differs:\nfresh:\n[join $fresh \n]\ncommitted:\n[join $committed \n]"
+    set differences [tablediff $fresh $committedlines]
+    if {[llength $differences] > 0} {
+        error "the fresh nfet_01v8 table differs:\n[join $differences \n]"
     }
-    expr {[llength [lsearch -all $fresh "row nfet_01v8 *"]] >= 7}
-} -result 1
-
+    llength [lsearch -all $fresh "row nfet_01v8 *"]
+} -result 10

@@ -143,6 +143,12 @@ test vdsat-weak {VDSAT at IC 0.009 and 27 C is 103.9 mV} -body {
     list [nearabs [figure $out VDSAT] 103.9 0.1] [outline $out UT*]
 } -result {ok {UT = 25.86 mV}}
 
+# 2 UT sqrt(20.25) + 3 UT is exactly 12 UT, 310.38 mV at 27 C
+test vdsat-strong {VDSAT at IC 20 and 27 C is 310.4 mV} -body {
+    set out [smallsize -dev nfet_01v8 -id 20u -ic 20 -l 4]
+    list [nearabs [figure $out VDSAT] 310.38 0.1] [outline $out UT*]
+} -result {ok {UT = 25.86 mV}}
+
 # Expected values from equations (8) and (10) at n = 1.234 and UT = 25.865 mV
 test veff-weak {VEFF at IC 0.009 and n 1.234 is -147.3 mV} -body {
     near [figure [smallsize -dev nfet_01v8 -id 200n -ic 0.009 -l 4 -n 1.234] VEFF] -147.30 0.01
@@ -255,7 +261,7 @@ test interpolate-quarter {L = 4.5 um takes a quarter of the step from 4 to 6 um}
 test row-order {rows listed in reverse give the same lookups} -body {
     set reversed [file join $cases reversed.tcl]
     set differ {}
-    foreach length {1 1.5 2 4 5 6 10} {
+    foreach length {1 1.5 2 3 3.9 4 5 6 10} {
         set args [list -dev nfet_01v8 -id 200n -ic 0.009 -l $length]
         if {[sized {*}$args -table $reversed] ne [smallsize {*}$args]} {
             lappend differ $length
@@ -275,6 +281,31 @@ test nofit-below {a length just below a row without a fit is refused} -body {
 test nofit-above {a length just above a row without a fit is refused} -body {
     smallrefused -dev nfet_01v8 -id 200n -ic 0.009 -l 9
 } -match glob -result {exit 1, stdout empty, icsize: L = 9 um lies next to L = 8 um, where nfet_01v8 has no fit*}
+
+# Fit error: the larger of the two rows around an interpolated length
+proc fiterror {device length} {
+    set line [outline [smallsize -dev $device -id 200n -ic 0.1 -l $length] fit:*]
+    if {[regexp {^fit: equation \(8\) with the table's I0 and n is within (\S+) % of the models' gm/ID from 1 nA to 10 uA a square$} $line -> percent]} {
+        return $percent
+    }
+    return $line
+}
+
+test fit-row {at a row's own length the fit line gives that row's error} -body {
+    list [fiterror nfet_01v8 1] [fiterror nfet_01v8 2] [fiterror nfet_01v8 6]
+} -result {6 9 7.5}
+
+test fit-rising {where the error rises with L (6 % at 1 um, 9 % at 2 um) the upper row's is printed} -body {
+    list [fiterror nfet_01v8 1.5] [fiterror nfet_01v8 1.1]
+} -result {9 9}
+
+test fit-falling {where the error falls with L (9 % at 2 um, 5 % at 4 um) the lower row's is printed} -body {
+    list [fiterror nfet_01v8 3] [fiterror nfet_01v8 3.9]
+} -result {9 9}
+
+test fit-other-device {pfet_01v8 between 4 % at 1 um and 11.5 % at 10 um prints 11.5 %} -body {
+    fiterror pfet_01v8 1.5
+} -result 11.5
 
 test other-device {each device has its own rows} -body {
     outline [smallsize -dev pfet_01v8 -id 20n -ic 0.1 -l 10] I0*

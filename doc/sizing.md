@@ -76,21 +76,26 @@ gds/ID    0.1229   1/V   kit table at 150 nA, W = 10 um, |VDS| = 0.9 V
 | `-wunit` | unit width in um: adds the unit count and the IC of the drawn width, and refuses a unit marked unusable |
 | `-table` | another kit table |
 
-A length between two rows is interpolated linearly and the output says so. A length outside the table, a row without a fit, a width below 0.42 um and any unusable unit are refused with a message and exit code 1. With `-wunit`, the length must be a row of the table and the width one of its loaded widths, because only those sizes were loaded at the corners.
+A length between two rows is interpolated linearly and the output says so. Its fit line gives the larger fit error of the two rows. A length outside the table, a row without a fit, a width below 0.42 um and any unusable unit are refused with a message and exit code 1. With `-wunit`, the length must be a row of the table and the width one of its loaded widths, because only those sizes were loaded at the corners.
 
 ## Checks
 
 The figures below are from `DUMAL_SUITE=tests/icsize_sim.test tclsh tests/harness.tcl` on the table above, which sizes each device with icsize and simulates it in ngspice at its current, diode-connected, reading the model's own gm and gds.
 
-| Case | icsize | ngspice | Limit |
-|---|---|---|---|
-| gm/ID, nfet_01v8, 200 nA, IC 0.009, L 3 um (W 64.14 um) | 25.44 /V | 25.00 /V | 25 % |
-| gm/ID, nfet_01v8, 20 uA, IC 20, L 3 um (W 2.89 um) | 5.42 /V | 4.39 /V | 25 % |
-| gm/ID, pfet_01v8, 150 nA, IC 0.25, L 3 um (W 4.30 um) | 16.27 /V | 16.88 /V | 25 % |
-| VDSAT against the knee of ID-VDS, nfet_01v8 at 200 nA, IC 0.009 | 103.9 mV | 112.0 mV | 20 % |
-| gds/ID of the table, pfet_01v8, L 3 um | 1.28 %/V | 1.28 %/V | 10 % |
-| gds/ID of the table, nfet_01v8, L 3 um | 12.29 %/V | 12.23 %/V | 10 % |
+| Case | icsize | ngspice | Off | Limit |
+|---|---|---|---|---|
+| gm/ID, nfet_01v8, 200 nA, IC 0.009, L 3 um (W 64.14 um) | 25.44 /V | 25.00 /V | 1.8 % | 3 % |
+| gm/ID, nfet_01v8, 20 uA, IC 20, L 3 um (W 2.89 um) | 5.42 /V | 4.39 /V | 23.6 % | 25 % |
+| gm/ID, pfet_01v8, 150 nA, IC 0.25, L 3 um (W 4.30 um) | 16.27 /V | 16.88 /V | 3.6 % | 5 % |
+| VDSAT against the knee of ID-VDS, nfet_01v8 at 200 nA, IC 0.009 | 103.9 mV | 112.0 mV | 7.2 % | 20 % |
+| VDSAT against the knee of ID-VDS, nfet_01v8 at 20 uA, IC 20 | 310.4 mV | 428.0 mV | 27.5 % | 25 %, fails |
+| gds/ID of the table, pfet_01v8, L 3 um | 1.28 %/V | 1.28 %/V | 0.1 % | 10 % |
+| gds/ID of the table, nfet_01v8, L 3 um | 12.29 %/V | 12.23 %/V | 0.5 % | 10 % |
 
-The strong-inversion case lies above the fitting window (IC 20 is 21 uA a square) and is 23.5 % off, close to its limit, because the equation leaves out mobility reduction and velocity saturation. The knee is the lowest VDS from which the sweep stays within 2 % of the line fitted between 0.4 and 0.9 V. VDSAT is not compared with BSIM4's own vdsat, which is a different quantity (design review R7).
+The Off column is |icsize / ngspice - 1|. The two gm/ID cases inside the fitting window are held to their error rounded up to a whole per cent, plus one point. That point covers a fresh table whose I0 and n have moved by up to the 0.5 % that the extraction check allows, which moves these figures by about as much, and a different ngspice build. The strong-inversion case lies above the fitting window (IC 20 is 21 uA a square) and is 23.6 % off, because the equation leaves out mobility reduction and velocity saturation. Its limit follows the same rule, but it measures the form of the equation rather than the fit.
 
-With the paper's I0 and n (0.630 uA and 1.234 for nMOS, 0.120 uA and 1.211 for pMOS), icsize gives the sub-circuit B widths of the paper's Table V as 20.3, 40.6, 3.867 and 105.8 um against 20.31, 40.62, 3.87 and 105.77 um. The committed table is checked against a fresh extraction of nfet_01v8 in every `make test`, line for line.
+The knee is the lowest VDS from which the sweep stays within 2 % of a straight line fitted to its saturated part. For the weak-inversion device the sweep runs to 1.0 V and the line is fitted between 0.4 and 0.9 V. The strong-inversion device is not yet saturated at 0.4 V, so its sweep runs to 1.8 V and the line is fitted between 1.0 and 1.8 V. Its limit is that of the gm/ID case at the same bias, because equation (9) rests on the same sqrt(IC) that equation (8) misses by 23.6 % there. The knee lies at 428.0 mV against 310.4 mV from the equation, 27.5 % off, so the case fails and is carried as a listed miss of the test suites. Note that for this device icsize's VDSAT falls 118 mV short of the knee. VDSAT is not compared with BSIM4's own vdsat, which is a different quantity (design review R7).
+
+Every limit also has a case with figures just past it on both sides, which must fail, and just inside it, which must pass. The worked value of equation (9) is checked without ngspice in the `icsize` suite, 103.9 mV at IC 0.009 and 12 UT = 310.4 mV at IC 20, both at 27 C.
+
+With the paper's I0 and n (0.630 uA and 1.234 for nMOS, 0.120 uA and 1.211 for pMOS), icsize gives the sub-circuit B widths of the paper's Table V as 20.3, 40.6, 3.867 and 105.8 um against 20.31, 40.62, 3.87 and 105.77 um. The committed table is checked against a fresh extraction of nfet_01v8 in every `make test`. I0 and n must agree within 0.5 %, gds/ID within 1 % and the fit error within 0.5 points, and every other line, the unusable units and their messages among them, must match exactly. gds/ID gets more room because it is the difference of two currents 0.1 V apart, which for nfet_01v8 differ by only 0.7 to 2 %.
