@@ -46,12 +46,12 @@ Findings of the first review
      - Exchanging two drain vias between columns 1 and 2 of ``D A B C C C C B A D`` moves the centroid of A to 5.0 and of B to 4.0, yet LVS still counts two units on DA and on DB. A record-based checkpat passes, and a swap planted in the pattern is refused by the primitive, which is a crash rather than a catch.
      - high
      - checkpat takes each unit's group from connectivity extracted in Magic. The swap is planted as two drain vias exchanged in the drawing code.
-     - Covered. checkpat takes each unit's group from the drain port of its device in Magic's extraction of a flattened copy. The ``unit_swapped`` fault exchanges the drain and gate tracks of columns 1 and 2 in the drawing code, with the record left as the pattern says. LVS passed all five cells in a copy with the fault, and checkpat failed the user's mirror with A at x 19900 nm and B at 15920 nm against C at 17910 nm. The checkpat suite compares the centroids of a record written out in ``tests/cases/checkpat/`` with values worked out in the test, and moves one unit by one 5 nm grid step in x and, separately, in y. The fault has a second entry, ``unit_swapped_guarded``, caught by the centroids of the guard cell's wrapped mirror, and the suite builds the guard cell from a patched copy of the package as well.
+     - Covered. checkpat takes each unit's group from the drain port of its device in Magic's extraction of a flattened copy. The ``unit_swapped`` fault exchanges the drain and gate tracks of columns 1 and 2 in the drawing code, with the record left as the pattern says. In a clone of main at commit abe3755 with the fault's patch applied, ``make ref`` and ``signoff run signoff/dumal.toml --only lvs`` passed LVS on all seven signed-off cells (14 of 14 items), and ``make checkpat`` in the same clone failed the centroids of the user's mirror with A at x 19900 nm and B at 15920 nm against C at 17910 nm, of the pair with A at x 10945 nm and B at 8955 nm, and of the guard cell's wrapped mirror with A at x 5940 nm and B at 3960 nm. The checkpat suite compares the centroids of a record written out in ``tests/cases/checkpat/`` with values worked out in the test, and moves one unit by one 5 nm grid step in x and, separately, in y. The fault has a second entry, ``unit_swapped_guarded``, caught by the centroids of the guard cell's wrapped mirror, and the suite builds the guard cell from a patched copy of the package as well.
    * - R7
      - The icsize cross-check compared the equation's VDSAT with the BSIM4 ``vdsat``, which is a different quantity (104 mV against 40 to 46 mV for nfet_01v8 at 200 nA and IC 0.009), so a correct icsize failed the 25 % test.
      - medium
      - gm/ID is compared with ngspice (26.0 against 25.3 /V there). VDSAT is checked against a worked value (103.9 mV at IC 0.009, 27 C) and the knee of an ID-VDS sweep (113 mV), for one weak-inversion and one strong-inversion device.
-     - Covered by the ``icsize_sim`` suite, which sizes nfet_01v8 at 200 nA, IC 0.009, L 3 um and at 20 uA, IC 20, and pfet_01v8 at 150 nA, IC 0.25, from the kit table and compares gm/ID with the model's own gm in ngspice (25.44 against 25.00 /V, 5.42 against 4.39 /V, 16.27 against 16.88 /V, limit 25 %). VDSAT is 103.9 mV against a knee of 112.0 mV (limit 20 %), and the ``icsize`` suite checks the worked value of 103.9 mV. The knee measurement has its own cases in the ``extract`` suite.
+     - Partly covered. The ``icsize_sim`` suite sizes nfet_01v8 at 200 nA, IC 0.009, L 3 um and at 20 uA, IC 20, and pfet_01v8 at 150 nA, IC 0.25, from the kit table and compares gm/ID with the model's own gm in ngspice (25.44 against 25.00 /V with a limit of 3 %, 5.42 against 4.39 /V with 25 %, 16.27 against 16.88 /V with 5 %). It compares VDSAT with the knee of an ID-VDS sweep of both nfet_01v8 devices. The weak-inversion one gives 103.9 mV against a knee of 112.0 mV (limit 20 %). The strong-inversion one gives 310.4 mV against 428.0 mV, 27.5 % off with a limit of 25 %, so that case fails and is a listed miss in ``tests/misses.txt``. Figures from ``DUMAL_SUITE=tests/icsize_sim.test tclsh tests/harness.tcl``. The ``icsize`` suite checks the worked values of 103.9 mV at IC 0.009 and 310.4 mV at IC 20, and the knee measurement has its own cases in the ``extract`` suite.
    * - R8
      - One always-on pfet_01v8 of 0.42/20 um with its gate on VSS draws 0.96 uA at ff, 1.98 V and -40 C, and adds 0.62 uA at the supply-current conditions (2.54 uA in all). The cold corner is its worst case.
      - medium
@@ -66,7 +66,7 @@ Findings of the first review
      - Some unit sizes stop the ss models (pfet_01v8 and nfet_01v8 at 0.42/20 um fail with "Pclm is not positive"), and one ngspice error voids every ss run of a bench.
      - medium
      - ``sizing/extract.tcl`` loads every tabulated size at tt, ss and ff and marks the failures, and icsize refuses those sizes.
-     - Covered. ``sizing/extract.tcl`` loads 80 unit sizes of each flavour at tt, ss and ff and splits a failing run in halves until each failing size stands alone. Its run of 2026-12-25 marks 18 units unusable, among them nfet_01v8 and pfet_01v8 at 0.42/20 um at ss. The ``icsize`` suite refuses both of those from the kit table, and the ``extract`` suite regenerates nfet_01v8 and compares it with the committed table line for line.
+     - Covered. ``sizing/extract.tcl`` loads 80 unit sizes of each flavour at tt, ss and ff and splits a failing run in halves until each failing size stands alone. Its run of 2026-12-25 marks 18 units unusable, among them nfet_01v8 and pfet_01v8 at 0.42/20 um at ss. The ``icsize`` suite refuses both of those from the kit table, and the ``extract`` suite regenerates nfet_01v8 and compares it with the committed table, I0 and n within 0.5 %, gds/ID within 1 %, the fit error within 0.5 points and the unusable units with their messages exactly.
    * - R11
      - The CI estimate assumed about 10 s of model loading for each of about 217 runs, which would overrun 60 minutes.
      - medium
@@ -76,7 +76,7 @@ Findings of the first review
      - The plan gave -1.47e-3 per kelvin for the body TC of xhigh poly, where the model gives -2.47e-3 at 2 kohm/sq.
      - low
      - The figure was corrected. The argument for one unit in every resistor stands.
-     - None needed for the figure. In ngspice here a 0.35/10 um xhigh unit reads 73.540, 73.546 and 73.508 kohm at -40, 27 and 125 C (tt), so neither temperature coefficient shows in simulation. The reference must be designed against what the models do, and its ``tc`` bench will show it. Recorded in the Primitives note.
+     - None needed for the figure. In ngspice here a 0.35/10 um xhigh unit reads 73.540, 73.546 and 73.508 kohm at -40, 27 and 125 C (tt, ``ngspice -b doc/primitives/xhigh_temp.sp``), so neither temperature coefficient shows in simulation. The cause is finding R18 of the design review of the architecture, and the reference uses high poly. The reference must be designed against what the models do, and its ``tc`` bench will show it. Recorded in the Primitives note.
 
 Second review of the plan
 -------------------------
