@@ -71,7 +71,7 @@ Findings of the first review
      - The CI estimate assumed about 10 s of model loading for each of about 217 runs, which would overrun 60 minutes.
      - medium
      - ``signoff`` shares one run among rows with the same bench and conditions (eight small runs took 2.3 s). The budget is kept by counting runs, the two configurations run side by side, each fault rebuilds only its cell, and ``make test`` is timed on a two-core machine.
-     - Partly covered. ``.ci/run`` runs and times ``make test``, but that run holds only the mirror and pair cells and their five faults. The ``vref`` configuration, its faults and the short CACE run are not in it yet, so the 60-minute budget of the full run is not confirmed.
+     - Partly covered. ``.ci/run`` runs and times ``make test``, which holds the seven signed-off cells of the primitives and the eleven fault entries of their six planted faults. On a fresh clone of commit 0f5d49f with an empty HOME and the run held to two cores (``taskset -c 0,1 bash .ci/run``), ``make test`` took 313 s. The ``vref`` configuration, its faults and the short CACE run are not in it yet, so the 60-minute budget of the full run is not confirmed.
    * - R12
      - The plan gave -1.47e-3 per kelvin for the body TC of xhigh poly, where the model gives -2.47e-3 at 2 kohm/sq.
      - low
