@@ -10,6 +10,7 @@ set root $::testroot
 set extract [file join $root sizing extract.tcl]
 source $extract
 source [file join $root sizing knee.tcl]
+source [file join $root sizing icsize.tcl]
 set scratch [file join $root build tests extract]
 file delete -force $scratch
 file mkdir $scratch
@@ -468,18 +469,17 @@ proc tablelines {path device} {
 set relative {-i0 0.005 -n 0.005 -gdsid 0.01}
 set fitpoints 0.5
 
+# A row checked with icsize's own option and number readers, every figure
+# positive, and returned as written
 proc rowfigures {line} {
     set words [regexp -inline -all {\S+} $line]
-    if {[llength $words] != 11 || [lindex $words 0] ne "row"
-            || [lmap {name value} [lrange $words 3 end] {set name}] ne {-i0 -n -gdsid -fiterr}} {
+    if {[lindex $words 0] ne "row" || [llength $words] < 3 || [catch {
+        set given [icsize::tableoptions row [lrange $words 3 end] {-i0 -n -gdsid -fiterr}]
+        dict for {name value} $given {icsize::tablenumber $value $name 1}
+    }]} {
         error "cannot read the row \"$line\""
     }
-    foreach {name value} [lrange $words 3 end] {
-        if {![string is double -strict $value] || [catch {expr {double($value)}}] || $value <= 0} {
-            error "cannot read the row \"$line\""
-        }
-    }
-    return [lrange $words 1 end]
+    return [list {*}[lrange $words 1 2] {*}$given]
 }
 
 # Differences of a fresh table from the committed one, one message each
