@@ -4,7 +4,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS = signoff/dumal.toml
+CONFIGS = signoff/dumal.toml signoff/vref.toml
 CONFIG ?= signoff/dumal.toml
 CHECKPAT_CELLS = \
 	mirror_pfet_01v8_w5_l3_r112_ABCCBA \
@@ -18,9 +18,14 @@ CHECKPAT_CELLS = \
 .PHONY: ref drc lvs pex checkpat signoff check test clean
 
 ref:
-	mkdir -p build/dumal
+	mkdir -p build/dumal build/ref/sheets
 	$(MAGIC) dumal/cells.tcl > build/dumal/cells.out 2>&1 || { cat build/dumal/cells.out; exit 1; }
 	grep '^built ' build/dumal/cells.out
+	tclsh ref/schematic.tcl build/ref/sheets
+	rm -f build/ref/vref.spice
+	cd ref && xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1" -o ../build/ref vref.sch > ../build/ref/xschem.out 2>&1 || { cat ../build/ref/xschem.out; exit 1; }
+	grep -q '^\.subckt vref VDD VSS VREF TRIM0 TRIM1 TRIM2$$' build/ref/vref.spice || { cat build/ref/xschem.out; echo "make ref: xschem wrote no vref subcircuit"; exit 1; }
+	echo "netlisted build/ref/vref.spice"
 
 drc lvs pex:
 	signoff run $(CONFIG) --only $@
@@ -37,10 +42,17 @@ checkpat:
 	done; \
 	exit $$status
 
-# every configuration runs whole; the pending list is printed either way
+# every configuration runs whole, side by side; the pending list is printed either way
 signoff:
-	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build
+	status=0; runs=""; \
+	for config in $(CONFIGS); do \
+		out=build/$$(basename $$config .toml).signoff.out; \
+		signoff run $$config > $$out 2>&1 & runs="$$runs $$!:$$out"; \
+	done; \
+	for run in $$runs; do \
+		wait $${run%%:*} || status=1; cat $${run#*:}; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
