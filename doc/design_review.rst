@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
 
-Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). Nothing of the reference exists yet.
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, and described in the Reference note. Its dynamic benches, trim bench and layout do not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
 
 Findings of the first review
 ----------------------------
@@ -26,7 +26,7 @@ Findings of the first review
      - Splitting the summed current as 150 nA in M10 and 350 nA in M11 gives a box TC of 1,090 to 1,450 ppm/C at tt, ss and ff. The CTAT term is about half of VREF at the null, so the two currents must be nearly equal.
      - high
      - I10 is budgeted close to I11, and the ``tc`` bench sets S11/S3 at its best value.
-     - Not covered yet. Planned are the ``tc`` bench (``tc_box`` at tt, ss and ff) and a note in ``doc/`` that works out the null ratio from the two slopes.
+     - Covered on the schematic. The ``tc`` bench holds ``tc_box`` at tt, ss and ff: 65.6, 76.5 and 75.0 ppm/C, with I10 and I11 at 128 and 130 nA at tt. The Reference note works out the null from the slopes of one unit of M11 and of M10 (``doc/vref/slopes.sh``): the PTAT term must be 0.93 of the VGS term, and as drawn both are 302 mV of VREF. The layout's run comes with Reference IV.
    * - R3
      - Shrinking M9 to a quarter of its width on a well-compensated design raises the box TC from about 35 to only 200 to 240 ppm/C, under the 250 ppm/C limit, so the planted fault would pass. M9 alone at 150 nA tilts by about 232 ppm/K (nfet_01v8) or 219 ppm/K (nfet_01v8_lvt), almost whatever the rest of the design is.
      - high
@@ -56,12 +56,12 @@ Findings of the first review
      - One always-on pfet_01v8 of 0.42/20 um with its gate on VSS draws 0.96 uA at ff, 1.98 V and -40 C, and adds 0.62 uA at the supply-current conditions (2.54 uA in all). The cold corner is its worst case.
      - medium
      - The start-up device is sized at ff, 1.98 V and -40 C, either biased from the core or as a long series stack of units, and its area and current are carried in the budgets.
-     - Not covered yet. Planned are the ``op`` bench at ff and the crossings run. Note that ``supply_current`` runs ff at 1.8 V and 27 C only, so the cold worst case is seen only in the crossings run, which is outside CI.
+     - Covered for the DC part on the schematic. The start-up branch senses the core (M13 copies M1 through its own cascode into a diode stack) and has no device biased from a rail. At ff, 1.98 V and -40 C it draws 8.5 pA (``cd doc/vref && ngspice -b startup_dc.sp``, the sign-off corner's model files), and the block draws 0.879 uA there. ``supply_current`` runs ff at 1.8 V and 27 C only, so this figure comes from the deck and not from CI.
    * - R9
      - pfet_01v8_lvt at L = 3 um moves its drain current by about 10 %/V and pfet_01v8 at L = 8 um by 6.3 %/V, against 1.2 %/V at L = 3 um and 0.9 %/V at L = 4 um. With VREF near 0.5 V, lvt output devices give 52 to 65 mV/V of line regulation.
      - high
      - Mirrors and output devices use pfet_01v8 at L = 3 to 4 um, with cascodes on M3, M5, M10 and M11. The kit table records gds/ID against L.
-     - Partly covered. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um), and the ``icsize_sim`` suite compares the 3 um figures of pfet_01v8 and nfet_01v8 with the model's own gds. The same table shows nfet_01v8 at 12.3 %/V at 3 um. The ``line`` and ``psr`` benches are still to come. The ``mirror`` bench holds its outputs at the diode's drain voltage, so it does not exercise output conductance.
+     - Covered for the DC part on the schematic. The mirrors and outputs are pfet_01v8 at L = 4 um with cascodes on M3, M5, M7, M10 and M11, and NMOS cascodes on M2 and M4, which the nfet_01v8 figure of the kit table (about 10 %/V at 150 nA) called for. The ``line`` bench holds ``line_regulation`` at tt, ss and ff and -40, 27 and 125 C: 2.45 to 4.80 mV/V, the worst at ss and 125 C, and ``low_supply`` from 1.4 V at 2.60 to 5.18 mV/V. M1 feeds M2 without a cascode, which costs about 1.8 mV/V at ss, 125 C against the 3.0 mV/V of a version with one (attempt 3 of the Reference note). The ``psr`` bench comes with Reference II. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um).
    * - R10
      - Some unit sizes stop the ss models (pfet_01v8 and nfet_01v8 at 0.42/20 um fail with "Pclm is not positive"), and one ngspice error voids every ss run of a bench.
      - medium
@@ -96,14 +96,39 @@ A second review of the plan, made by reading the plan and the specification, rai
      - R3 is eight equal units and code c takes tap c+1, so each trim step is a fifth of the code-4 value and the trim cannot correct a die.
      - high
      - Arithmetic. Codes 3, 4 and 5 give 4/8, 5/8 and 6/8 of the R3 drop, which is 0.8, 1.0 and 1.2 times the code-4 VREF. A die 6 % low at code 4 (three sigma of the 2 % ``vref_spread`` limit) ends 12.8 % high at code 5 and 24.8 % low at code 3. A code change helps only beyond about 9 % low or 11 % high, and codes 0 to 7 span 20 % to 160 % of nominal. ``trim_monotonic`` asks only for steps above 0.001 mV, so it passes. The case holds.
-     - Still open. The proposed fix puts fixed units of the same unit below the tapped part, with code 4 at the nominal level and each step a few per cent of VREF, using parallel units where a smaller step is needed. For example, with one unit a step, 2.5 % steps put the code-4 tap 40 units above the low end. The stand-alone eight-tap ``resarray`` and its ``res_taps`` row would stay as they are. Not covered yet. The planned check is an own comparison of ``op.vref_mv`` at codes 0 to 7 with the step window.
+     - Fixed in the plan and drawn. R3 is 28 fixed units below eight tapped units of the same unit, and code c takes tap c + 1, so one step is 1/33 of VREF at code 4 (3.0 %). The stand-alone eight-tap ``resarray`` and its ``res_taps`` row stay as they are. Not covered yet. The ``trim`` bench with its rows ``trim_step``, ``trim_step_max`` and ``trimmed_error`` comes with Reference III.
    * - S2
      - The plan states no VREF level or tolerance, and every row passes at any level.
      - high
      - Arithmetic. The VREF equation gives the full R3 drop, but code 4 puts 5/8 of it on the pin, so R3 sized by the equation for 0.6 V gives 0.375 V. ``tc_box`` and ``vref_spread`` are relative. ``line_regulation``, ``psr`` and ``noise`` are absolute and improve as VREF falls. A design with 14 mV/V at 0.6 V (2.33 %/V) shows 8.75 mV/V at 0.375 V and passes the 10 mV/V row, and its PSR gains 4.1 dB the same way. The case holds.
-     - Still open. The plan must state the level at the pin for code 4 (tt, 27 C) and its tolerance over the corners, and put the tap fraction into the VREF equation (the DUMAL architecture, section The reference). Not covered yet. The planned check is an own comparison of ``op.vref_mv`` at code 4 with that window.
+     - Covered on the schematic. The plan states 615 mV at code 4 (tt, 27 C, 1.8 V) and 541 to 689 mV over the corners, and its VREF equation carries the tap. ``signoff/vref.toml`` holds ``op.vref_mv`` at code 4 to both with the rows ``vref_level`` (618.6 mV at tt) and ``vref_window`` (612.3 to 632.9 mV at tt, ss and ff and -40, 27 and 125 C).
    * - S3
      - A compensation capacitor from M8's gate to VDD injects supply ripple that M9 must absorb by moving its VGS, and so the voltage on R2.
      - high
      - ngspice study of sub-circuit B alone at tt, 27 C and 1.8 V (the capacitor-return study in ``doc/review``, ``ngspice -b loop_cap_psr.sp`` and ``ngspice -b loop_cap_pm.sp``). At 10 kHz with C1 to VDD, the ripple on R2 is 84 mV/V at 5 pF and 337 mV/V at 20 pF (21 % and 82 % of VGS9 per volt). For a 0.5 V VREF this path alone allows about 26 dB and 14 dB, against 30 dB. Returned to VSS, the same capacitors give 0.50 and 1.9 mV/V and about 51 dB. The return does not change the loop (-2 degrees at 5 pF, 33 degrees at 20 pF). The case holds.
-     - Still open. The proposed fix returns C1 to VSS through a device that keeps its capacitance at about 0.5 V (M8's gate), limits its size with M8 degeneration and redoes the area budget before layout. The PMOS gate capacitor to VDD offered in the DUMAL architecture, section The reference, would then be dropped. Not covered yet. Planned are the ``psr`` and ``loop`` benches, which must both hold with the same C1.
+     - Fixed in the plan and drawn. C1 is two MIM units (4.9 pF) returned to VSS through a 290 kohm nulling resistor, with 1.0 Mohm of M8 degeneration. Not covered yet. The ``psr`` and ``loop`` benches, which must both hold with the same C1, come with Reference II.
+
+Later rounds of the plan
+------------------------
+
+The design review of the architecture went on in three more rounds (findings R13 to R23). The two below now have a run that covers them. The others are taken up with the parts they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Coverage
+   * - R13
+     - A series stack of about 80 pfet_01v8 0.42/15 um units is needed to keep an always-on start-up device under 20 nA at ff, 1.98 V and -40 C, and it starts the block too slowly and breaks transients.
+     - high
+     - The start-up senses the core, so that its standing current is bounded by a copy of a core current, and the injector is held on in the zero-current state.
+     - DC part covered on the schematic. The start-up draws 8.5 pA at ff, 1.98 V and -40 C (``doc/vref/startup_dc.sp``), and every DC run of the sign-off reaches the working point. From the zero-current state with the sense node at 0 V the block starts within 300 us at tt, 27 C (``tests/vref_startup.test``). With the sense node held high at first it stays dead for that time at -40 and 27 C, a listed miss in ``tests/misses.txt``. The ``startup`` bench at ss, -40 C, from the ramp and from the zero state, comes with Reference II.
+   * - R16
+     - The VREF window written as goals has no corner key and the ``op`` bench ran only at 27 C, so the window was never measured at -40 and 125 C.
+     - medium
+     - Two rows of our own on ``op.vref_mv``, ``vref_level`` at tt only with its reason, and ``vref_window`` at every corner and at -40, 27 and 125 C.
+     - Covered on the schematic. ``signoff validate signoff/vref.toml`` reads both rows, and every ``signoff run`` holds them: ``vref_level`` 618.6 mV at tt (597 to 633), ``vref_window`` 612.3 to 632.9 mV over nine points (541 to 689).

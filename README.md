@@ -1,15 +1,15 @@
 # DUMAL
 
-DUMAL (Device Unit Matched Analog Layout) is a Magic Tcl library of matched layout primitives for the SKY130 1.8 V devices. Each primitive draws unit devices from Magic's sky130A device generator on one pitch, in a common-centroid order, with dummies at the row ends and a guard ring, and writes a SPICE netlist and a placement record beside the cell. The first block built from it will be a sub-microampere threshold-based voltage reference for our DACs.
+DUMAL (Device Unit Matched Analog Layout) is a Magic Tcl library of matched layout primitives for the SKY130 1.8 V devices. Each primitive draws unit devices from Magic's sky130A device generator on one pitch, in a common-centroid order, with dummies at the row ends and a guard ring, and writes a SPICE netlist and a placement record beside the cell. The first block built from it is a sub-microampere threshold-based voltage reference for our DACs, designed schematic first.
 
-This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, checkpat, which proves each cell's centroids, dummies and ring from its own layout, and the sizing tool `sizing/icsize.tcl` with its sky130A kit table. The reference is still open, and `signoff/pending` lists every item that is not built or not met.
+This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, checkpat, which proves each cell's centroids, dummies and ring from its own layout, and the sizing tool `sizing/icsize.tcl` with its sky130A kit table. The reference exists as an xschem schematic held by `signoff` to its DC rows at tt, ss and ff; its dynamic benches, trim bench and layout are still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
 The machine needs Magic, netgen, ngspice, KLayout and xschem on the PATH, the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcllib, and the `signoff` command, which is the project's sign-off tool. Two commands do the rest:
 
 ```
-make ref     # builds every layout, netlist and placement record into build/
+make ref     # builds every layout, netlist and placement record, and netlists the reference, into build/
 make test    # builds, signs off, runs checkpat and the tcltest suites, ends with "N passed, N failed"
 ```
 
@@ -20,6 +20,16 @@ make test    # builds, signs off, runs checkpat and the tcltest suites, ends wit
 `make signoff` runs `signoff run` whole on each configuration under `signoff/` and prints `signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and nothing is released while that list holds a row. `make drc`, `make lvs` and `make pex` run one group of checks on the cells that `make ref` built, and `make checkpat` runs checkpat on each of them.
 
 The limits files `signoff/*.limits.toml` are copies of the locked specification and are never edited.
+
+## The reference
+
+`ref/` holds the reference as an xschem hierarchy: the top sheet `vref.sch` and one leaf sheet for each cell that the layout will draw, every unit its own instance. `tclsh ref/schematic.tcl` types the sheets and symbols out, and `make ref` netlists them with `xschem` into `build/ref/vref.spice`, which `signoff/vref.toml` holds to the specification. The sheets open in xschem with `cd ref && xschem --rcfile xschemrc vref.sch`. While sizing, one bench runs with
+
+```
+signoff sim signoff/vref.toml tc --schematic
+```
+
+The Reference note in `doc/` gives the circuit, the sizing and the figures of every row.
 
 ## Using the primitives
 
@@ -57,6 +67,7 @@ prints W, W*L, gm/ID, VDSAT, VEFF and gds/ID from the inversion-coefficient equa
 | `dumal/` | The Tcl package, the kit size table and its generator, the schematics of the signed-off cells |
 | `checkpat/` | The proof of a cell's centroids, dummies and ring from its layout |
 | `sizing/` | icsize, the kit extraction and the kit table it writes |
+| `ref/` | The reference's xschem sheets and symbols and the script that types them out |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | Configurations, the locked limits files and the pending list |
 | `tests/` | tcltest suites, `tests/cases/` for inputs we write, `tests/faults/` for planted patches |
