@@ -26,7 +26,7 @@ Findings of the first review
      - Splitting the summed current as 150 nA in M10 and 350 nA in M11 gives a box TC of 1,090 to 1,450 ppm/C at tt, ss and ff. The CTAT term is about half of VREF at the null, so the two currents must be nearly equal.
      - high
      - I10 is budgeted close to I11, and the ``tc`` bench sets S11/S3 at its best value.
-     - Covered on the schematic. The ``tc`` bench holds ``tc_box`` at tt, ss and ff: 65.6, 76.5 and 75.0 ppm/C, with I10 and I11 at 128 and 130 nA at tt. The Reference note works out the null from the slopes of one unit of M11 and of M10 (``doc/vref/slopes.sh``): the PTAT term must be 0.93 of the VGS term, and as drawn both are 302 mV of VREF. The layout's run comes with Reference IV.
+     - Covered on the schematic. The ``tc`` bench holds ``tc_box`` at tt, ss and ff: 65.8, 80.1 and 72.7 ppm/C, with I10 and I11 at 128 and 129 nA at tt. The Reference note works out the null from the slopes of one unit of M11 and of M10 (``doc/vref/slopes.sh``): a zero slope needs I11/I10 = 0.96, and as drawn it is 1.01. The layout's run comes with Reference IV.
    * - R3
      - Shrinking M9 to a quarter of its width on a well-compensated design raises the box TC from about 35 to only 200 to 240 ppm/C, under the 250 ppm/C limit, so the planted fault would pass. M9 alone at 150 nA tilts by about 232 ppm/K (nfet_01v8) or 219 ppm/K (nfet_01v8_lvt), almost whatever the rest of the design is.
      - high
@@ -56,12 +56,12 @@ Findings of the first review
      - One always-on pfet_01v8 of 0.42/20 um with its gate on VSS draws 0.96 uA at ff, 1.98 V and -40 C, and adds 0.62 uA at the supply-current conditions (2.54 uA in all). The cold corner is its worst case.
      - medium
      - The start-up device is sized at ff, 1.98 V and -40 C, either biased from the core or as a long series stack of units, and its area and current are carried in the budgets.
-     - Covered for the DC part on the schematic. The start-up branch senses the core (M13 copies M1 through its own cascode into a diode stack) and has no device biased from a rail. At ff, 1.98 V and -40 C it draws 8.5 pA (``cd doc/vref && ngspice -b startup_dc.sp``, the sign-off corner's model files), and the block draws 0.879 uA there. ``supply_current`` runs ff at 1.8 V and 27 C only, so this figure comes from the deck and not from CI.
+     - Covered for the DC part on the schematic. The start-up branch senses the core (M13 copies M1 through its own cascode into a diode stack) and has no device biased from a rail. At ff, 1.98 V and -40 C it draws 8.5 pA (``cd doc/vref && ngspice -b startup_dc.sp``, the sign-off corner's model files), and the block draws 0.889 uA there. ``supply_current`` runs ff at 1.8 V and 27 C only, so this figure comes from the deck and not from CI.
    * - R9
      - pfet_01v8_lvt at L = 3 um moves its drain current by about 10 %/V and pfet_01v8 at L = 8 um by 6.3 %/V, against 1.2 %/V at L = 3 um and 0.9 %/V at L = 4 um. With VREF near 0.5 V, lvt output devices give 52 to 65 mV/V of line regulation.
      - high
      - Mirrors and output devices use pfet_01v8 at L = 3 to 4 um, with cascodes on M3, M5, M10 and M11. The kit table records gds/ID against L.
-     - Covered for the DC part on the schematic. The mirrors and outputs are pfet_01v8 at L = 4 um with cascodes on M3, M5, M7, M10 and M11, and NMOS cascodes on M2 and M4, which the nfet_01v8 figure of the kit table (about 10 %/V at 150 nA) called for. The ``line`` bench holds ``line_regulation`` at tt, ss and ff and -40, 27 and 125 C: 2.45 to 4.80 mV/V, the worst at ss and 125 C, and ``low_supply`` from 1.4 V at 2.60 to 5.18 mV/V. M1 feeds M2 without a cascode, which costs about 1.8 mV/V at ss, 125 C against the 3.0 mV/V of a version with one (attempt 3 of the Reference note). The ``psr`` bench comes with Reference II. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um).
+     - Covered for the DC part on the schematic. The mirrors and outputs are pfet_01v8 at L = 4 um with cascodes on M3, M5, M7, M10 and M11, a low-threshold cascode on M1 with its gate on the PTAT gate, and NMOS cascodes on M2 and M4, which the nfet_01v8 figure of the kit table (about 10 %/V at 150 nA) called for. The ``line`` bench holds ``line_regulation`` at tt, ss and ff and -40, 27 and 125 C: 0.57 to 2.72 mV/V, the worst at ss and 125 C, and ``low_supply`` from 1.4 V at 0.68 to 3.03 mV/V. Without M1's cascode the worst was 4.80 mV/V (attempt 5 of the Reference note). The ``psr`` bench comes with Reference II. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um).
    * - R10
      - Some unit sizes stop the ss models (pfet_01v8 and nfet_01v8 at 0.42/20 um fail with "Pclm is not positive"), and one ngspice error voids every ss run of a bench.
      - medium
@@ -101,7 +101,7 @@ A second review of the plan, made by reading the plan and the specification, rai
      - The plan states no VREF level or tolerance, and every row passes at any level.
      - high
      - Arithmetic. The VREF equation gives the full R3 drop, but code 4 puts 5/8 of it on the pin, so R3 sized by the equation for 0.6 V gives 0.375 V. ``tc_box`` and ``vref_spread`` are relative. ``line_regulation``, ``psr`` and ``noise`` are absolute and improve as VREF falls. A design with 14 mV/V at 0.6 V (2.33 %/V) shows 8.75 mV/V at 0.375 V and passes the 10 mV/V row, and its PSR gains 4.1 dB the same way. The case holds.
-     - Covered on the schematic. The plan states 615 mV at code 4 (tt, 27 C, 1.8 V) and 541 to 689 mV over the corners, and its VREF equation carries the tap. ``signoff/vref.toml`` holds ``op.vref_mv`` at code 4 to both with the rows ``vref_level`` (618.6 mV at tt) and ``vref_window`` (612.3 to 632.9 mV at tt, ss and ff and -40, 27 and 125 C).
+     - Covered on the schematic. The plan states 615 mV at code 4 (tt, 27 C, 1.8 V) and 541 to 689 mV over the corners, and its VREF equation carries the tap. ``signoff/vref.toml`` holds ``op.vref_mv`` at code 4 to both with the rows ``vref_level`` (616.7 mV at tt) and ``vref_window`` (610.3 to 631.3 mV at tt, ss and ff and -40, 27 and 125 C).
    * - S3
      - A compensation capacitor from M8's gate to VDD injects supply ripple that M9 must absorb by moving its VGS, and so the voltage on R2.
      - high
@@ -131,4 +131,4 @@ The design review of the architecture went on in three more rounds (findings R13
      - The VREF window written as goals has no corner key and the ``op`` bench ran only at 27 C, so the window was never measured at -40 and 125 C.
      - medium
      - Two rows of our own on ``op.vref_mv``, ``vref_level`` at tt only with its reason, and ``vref_window`` at every corner and at -40, 27 and 125 C.
-     - Covered on the schematic. ``signoff validate signoff/vref.toml`` reads both rows, and every ``signoff run`` holds them: ``vref_level`` 618.6 mV at tt (597 to 633), ``vref_window`` 612.3 to 632.9 mV over nine points (541 to 689).
+     - Covered on the schematic. ``signoff validate signoff/vref.toml`` reads both rows, and every ``signoff run`` holds them: ``vref_level`` 616.7 mV at tt (597 to 633), ``vref_window`` 610.3 to 631.3 mV over nine points (541 to 689).

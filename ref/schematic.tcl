@@ -15,7 +15,7 @@ set pins(mim) {c0 {0 -30} c1 {0 30}}
 
 # unit sizes; the design note gives the reasons
 set kinds {
-    pfet_01v8 pmos nfet_01v8 mos nfet_01v8_lvt mos
+    pfet_01v8 pmos pfet_01v8_lvt pmos nfet_01v8 mos nfet_01v8_lvt mos
     res_high_po_0p35 res cap_mim_m3_1 mim
 }
 
@@ -133,7 +133,7 @@ proc writeleaf {cell ports} {
 
 set units {}
 
-# PTAT mirror: M3 is the diode (through its cascode), M1 feeds M2 directly, M5 feeds M9, M11 feeds R3
+# PTAT mirror: M3 is the diode (through its cascode), M1 feeds M2 through M1C, M5 feeds M9, M11 feeds R3
 set p {2.5 4}
 group M1 5 pfet_01v8 $p {D D1 G G S S B B}
 group M3 5 pfet_01v8 $p {D D3 G G S S B B}
@@ -156,6 +156,11 @@ foreach {name count} {C3 7 C5 7 C7 16 C10 14 C11 16 CB 1} {
 }
 group DUMMY 2 pfet_01v8 $c {D B G B S B B B}
 writeleaf ref_cascodes {G S3 D3 S5 D5 S7 D7 S10 D10 S11 D11 SB DB B}
+
+# M1's cascode, gate on the PTAT gate: a low-threshold device holds M1's drain about
+# 0.4 V below VDD whatever VDD is, and needs no bias that could be off while M1 is on
+unit M1C pfet_01v8_lvt {5 1} {D D G G S S B B}
+writeleaf ref_m1c {D G S B}
 
 # delta-VGS pair: M2 diode, M4 ten times M2 with its own source onto R1, MB the cascode bias sink
 set n {2 8}
@@ -233,7 +238,8 @@ writeleaf ref_trim {T1 T2 T3 T4 T5 T6 T7 T8 VREF TRIM0 TRIM1 TRIM2 VDD VSS}
 
 # the top sheet: each leaf with a label on every port
 set top {
-    x_ptat ref_ptat_mirror {D1 vg2 D3 d3 D5 d5 D11 d11 G pg S VDD B VDD}
+    x_ptat ref_ptat_mirror {D1 d1 D3 d3 D5 d5 D11 d11 G pg S VDD B VDD}
+    x_m1c ref_m1c {D vg2 G pg S d1 B VDD}
     x_loop ref_loop_mirror {D6 g6 D7 d7 D10 d10 G g6 S VDD B VDD}
     x_casc ref_cascodes {G vcb S3 d3 D3 pg S5 d5 D5 d9 S7 d7 D7 vg9
         S10 d10 D10 t8 S11 d11 D11 t8 SB sb DB vcb B VDD}

@@ -6,11 +6,16 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 scratch=${1:?scratch folder}; shift
 
-# M1 cascoded by its own unit group on the cascode gate
+# M1 without its low-threshold cascode, straight onto M2
+plain=(
+    's/^    x_m1c ref_m1c .*$//'
+    's/^    x_ptat ref_ptat_mirror {D1 d1 /    x_ptat ref_ptat_mirror {D1 vg2 /'
+)
+# M1 cascoded instead by its own unit group on the cascode gate
 m1c=(
+    's/^    x_m1c ref_m1c .*$//'
     's/^foreach {name count} {C3 7 /foreach {name count} {C1 7 C3 7 /'
     's/^writeleaf ref_cascodes {G S3 D3 /writeleaf ref_cascodes {G S1 D1 S3 D3 /'
-    's/^    x_ptat ref_ptat_mirror {D1 vg2 /    x_ptat ref_ptat_mirror {D1 d1 /'
     's/^    x_casc ref_cascodes {G vcb S3 d3 /    x_casc ref_cascodes {G vcb S1 d1 D1 vg2 S3 d3 /'
 )
 # the pair in 4/4 um units, the NMOS cascodes eight units of 20/1 um each, R1 14, R2 34, M9 7/3 um
@@ -40,14 +45,15 @@ run() {
     "$here/attempt.sh" "$scratch/$name" "$@"
 }
 
-names=${*:-1 2 3 4 5}
+names=${*:-1 2 3 4 5 6}
 for name in $names; do
     case $name in
         1) run 1 "${m1c[@]}" "${wide[@]}" ;;
         2) run 2 "${m1c[@]}" "${narrow[@]}" ;;
         3) run 3 "${m1c[@]}" ;;
-        4) run 4 "${wide[@]}" ;;
-        5) run 5 ;;
+        4) run 4 "${plain[@]}" "${wide[@]}" ;;
+        5) run 5 "${plain[@]}" ;;
+        6) run 6 ;;
         *) echo "attempts: no attempt $name" >&2; exit 1 ;;
     esac
 done

@@ -33,6 +33,10 @@ let id = abs(@m.xdut.x_ptat.xm11_1.msky130_fd_pr__pfet_01v8[id]) * 9
 let ic = id / (4.2306e-07 * 22.5 / 4)
 let id_na = id * 1e9
 echo "M11   units  9 W/L 2.5/4 ID_nA $&id_na IC $&ic"
+let id = abs(@m.xdut.x_m1c.xm1c.msky130_fd_pr__pfet_01v8_lvt[id]) * 1
+let ic = id / (3.7308e-07 * 5 / 1)
+let id_na = id * 1e9
+echo "M1C   units  1 W/L 5/1 ID_nA $&id_na IC $&ic"
 let id = abs(@m.xdut.x_loop.xm6_1.msky130_fd_pr__pfet_01v8[id]) * 4
 let ic = id / (4.2306e-07 * 10.0 / 4)
 let id_na = id * 1e9

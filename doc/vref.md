@@ -11,13 +11,14 @@ The reference is the threshold-based circuit of the inversion-coefficient paper 
 | VREF | output | the tap that TRIM[2:0] selects, with 2.05 pF of MIM to VSS |
 | TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels, TRIM2 the most significant bit |
 
-The top sheet `ref/vref.sch` wires eleven leaf sheets, one for each cell that the layout will draw. Every leaf repeats its unit as separate instances, with the two end dummies that the primitive draws, and no instance of our own subcircuits carries `m=`. `ref/schematic.tcl` types the sheets out, and `make ref` netlists them with xschem into `build/ref/vref.spice`.
+The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that the layout will draw. Every leaf repeats its unit as separate instances, with the two end dummies that the primitive draws, and no instance of our own subcircuits carries `m=`. `ref/schematic.tcl` types the sheets out, and `make ref` netlists them with xschem into `build/ref/vref.spice`.
 
 | Leaf | Devices | Unit |
 |---|---|---|
 | `ref_ptat_mirror` | M1, M3, M5, M11: 5, 5, 5 and 9 units | pfet_01v8 2.5/4 um |
 | `ref_loop_mirror` | M6, M7, M10: 4, 8 and 7 units | pfet_01v8 2.5/4 um |
 | `ref_cascodes` | cascodes of M3, M5, M7, M10, M11: 7, 7, 16, 14 and 16 units, and the bias diode MCB, 1 unit | pfet_01v8 2/1 um |
+| `ref_m1c` | M1C, M1's cascode: 1 unit | pfet_01v8_lvt 5/1 um |
 | `ref_dvgs_pair` | M2, M4 (own source), MB: 2, 20 and 2 units | nfet_01v8 2/8 um |
 | `ref_ncascodes` | M2C, M4C: 1 unit each | nfet_01v8_lvt 10/1 um |
 | `ref_m9` | M9: 8 units | nfet_01v8 6/3 um |
@@ -27,11 +28,11 @@ The top sheet `ref/vref.sch` wires eleven leaf sheets, one for each cell that th
 | `ref_startup` | M12, M13, M13C, a five-device diode stack M14 | see below |
 | `ref_trim` | three inverters and fourteen NMOS pass gates, 0.42/0.15 um | |
 
-The PTAT core follows the paper. M2 is diode-connected and fed by M1. M4, ten times M2, has its gate on M2's and its source on R1, and its drain current comes back through M3, the diode of the PMOS mirror. M3 is connected as a wide-swing cascode mirror: its gate is the drain of its cascode, so M3, M5, M7, M10 and M11 all sit at the drain voltage that the cascode bias sets (0.10 to 0.15 V). M1 drives M2 directly. A cascode on M1 as well gave better line regulation (attempt 3 below), but with M1 and M3 both behind cascodes whose bias sink MB hangs off M2, the block has a second DC state in which the cascodes are off and the PMOS gates at 0 V, and DC sweeps fell into it (attempt 1).
+The PTAT core follows the paper. M2 is diode-connected and fed by M1. M4, ten times M2, has its gate on M2's and its source on R1, and its drain current comes back through M3, the diode of the PMOS mirror. M3 is connected as a wide-swing cascode mirror: its gate is the drain of its cascode, so M3, M5, M7, M10 and M11 all sit at the drain voltage that the cascode bias sets (0.10 to 0.15 V). M1 drives M2 through M1C, a low-threshold PMOS whose gate is the PTAT gate itself. Its source sits one low-threshold VSG above that gate, so M1 has 0.39 to 0.54 V across it over the corners and temperatures whatever the supply, and M1C needs no bias of its own. Without a cascode, M1's drain follows VDD and line regulation reaches 4.8 mV/V at ss, 125 C (attempt 5 below). A cascode on the common cascode gate does as well as M1C, but then M1 and M3 both sit behind cascodes whose bias sink MB hangs off M2, and the block has a second DC state in which the cascodes are off and the PMOS gates are at 0 V. DC sweeps fell into it (attempt 1).
 
 Both NMOS devices of the pair have an NMOS cascode (M2C and M4C, low-threshold, gate on M2's gate). Without them M4's drain would follow VDD, and the pair's VGS moves 4.6 mV per volt of drain voltage in these models at 80 nA, which is 6 %/V of the PTAT current. The low-threshold cascodes keep both drains near 0.1 V, and the two are the same size so that the junctions which leak at 125 C are the same on both sides.
 
-The cascode gate comes from one unit of the cascode array (MCB) carrying 78 nA against about 10 nA in each cascode unit, with 6 resistor units (RB) in its source, so the mirrors see about 5 UT of drain voltage at every temperature. MB, a copy of M2, sinks the bias current.
+The cascode gate comes from one unit of the cascode array (MCB) carrying 77 nA against about 10 nA in each cascode unit, with 6 resistor units (RB) in its source, so the mirrors see about 5 UT of drain voltage at every temperature. MB, a copy of M2, sinks the bias current.
 
 Sub-circuit B has M9 on M5's copy of the PTAT current, M8 on M9's drain, M6 (diode) in series with M8, and M7, twice M6, driving R2 from M9's gate. The loop holds I7 = VGS9/R2, and M10 copies M6, so I10 = (S10/S6) VGS9/(2 R2). C1 returns to VSS through the nulling resistor, and M8 has about 1 Mohm of degeneration. C1, the nulling resistor and the degeneration are first values from the design review of the architecture (finding R23). They are sized against the loop and startup benches in Reference II.
 
@@ -49,39 +50,40 @@ and with K = 28, R1 = 15 Ru, R2 = 36 Ru, S10/S6 = 7/4 and S11/S3 = 9/5 the unit 
 
 VREF(4) = 33 [ (7/4) VGS9 / 72 + (9/5) dVGS / 15 ].
 
-At tt, 27 C and 1.8 V the schematic gives VGS9 = 383.43 mV and dVGS (the drop on R1) = 78.35 mV, so the equation gives 617.83 mV against 618.63 mV simulated, 0.13 % apart (`cd doc/vref && ngspice -b op_tt.sp`). The tolerance we hold for this comparison is 1 %, because the copies differ from their ratios by the drain voltages of M1 and M7. One unit measures 72.60 kohm there, R1 1.0890 Mohm (15.00 units) and R2 2.6140 Mohm (36.01 units), each from its voltage over its current.
+At tt, 27 C and 1.8 V the schematic gives VGS9 = 383.21 mV and dVGS (the drop on R1) = 77.91 mV, so the equation gives 615.90 mV against 616.71 mV simulated, 0.13 % apart (`cd doc/vref && ngspice -b op_tt.sp`). The tolerance we hold for this comparison is 1 %, because the copies differ from their ratios by the drain voltages of M1 and M7. One unit measures 72.60 kohm there, R1 1.0890 Mohm (15.00 units) and R2 2.6140 Mohm (36.01 units), each from its voltage over its current.
 
-dVGS from n UT ln(S4/S2), with n = 1.4733 from the kit table's nfet_01v8 row at L = 8 um and UT = 25.86 mV, is 87.73 mV. The simulated 78.35 mV is 10.7 % lower. We allow 15 %, the size of the error that the paper reports for its own pair (86.67 against 73.44 mV, Section 3.A). The kit table's n comes from a fit over a range of current densities, and M2 sits at IC 0.15, where the log law starts to bend.
+dVGS from n UT ln(S4/S2), with n = 1.4733 from the kit table's nfet_01v8 row at L = 8 um and UT = 25.86 mV, is 87.73 mV. The simulated 77.91 mV is 11.2 % lower. We allow 15 %, the size of the error that the paper reports for its own pair (86.67 against 73.44 mV, Section 3.A). The kit table's n comes from a fit over a range of current densities, and M2 sits at IC 0.15, where the log law starts to bend.
 
-The untrimmed level at code 4 is 618.6 mV at tt, 27 C and 1.8 V, inside the 597 to 633 mV of `vref_level` and 3.6 mV above the 615 mV nominal of the architecture. The level is fixed by the temperature null once K is 28, because the null fixes the ratio of the two currents and both scale together only through R1 and R2, and their steps are 6.7 % and 2.8 %.
+The untrimmed level at code 4 is 616.7 mV at tt, 27 C and 1.8 V, inside the 597 to 633 mV of `vref_level` and 1.7 mV above the 615 mV nominal of the architecture. The level is fixed by the temperature null once K is 28, because the null fixes the ratio of the two currents and both scale together only through R1 and R2, and their steps are 6.7 % and 2.8 %.
 
 ## Devices at tt
 
-Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b op_tt.sp` in `doc/vref`). IC = ID / (I0 W/L) with I0 from the kit table's row at the device's length. For one device by hand: M9 carries 71.96 nA in eight 6/3 um units, W/L = 16, I0 = 1.0394 uA at L = 3 um, so IC = 71.96 / (1039.4 x 16) = 0.00433, which is the deck's 0.004327. `tclsh sizing/icsize.tcl -dev nfet_01v8 -id 71.96n -ic 0.004327 -l 3` gives back W = 48 um, the width drawn, with gm/ID 25.7 /V and VDSAT 103.7 mV.
+Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b op_tt.sp` in `doc/vref`). IC = ID / (I0 W/L) with I0 from the kit table's row at the device's length. As a worked check on one device, M9 carries 71.56 nA in eight 6/3 um units, W/L = 16, I0 = 1.0394 uA at L = 3 um, so IC = 71.56 / (1039.4 x 16) = 0.00430, which is the deck's 0.004303. `tclsh sizing/icsize.tcl -dev nfet_01v8 -id 71.56n -ic 0.004303 -l 3` gives back W = 48 um, the width drawn, with gm/ID 25.7 /V and VDSAT 103.7 mV.
 
 | Device | Units | Unit W/L (um) | ID (nA) | IC |
 |---|---|---|---|---|
-| M1 | 5 | 2.5/4 | 74.28 | 0.056 |
-| M3 | 5 | 2.5/4 | 71.95 | 0.054 |
-| M5 | 5 | 2.5/4 | 71.96 | 0.054 |
-| M11 | 9 | 2.5/4 | 129.86 | 0.055 |
-| M6 | 4 | 2.5/4 | 75.26 | 0.071 |
-| M7 | 8 | 2.5/4 | 146.68 | 0.069 |
-| M10 | 7 | 2.5/4 | 128.33 | 0.069 |
-| M3C, M5C | 7 each | 2/1 | 71.95 | 0.013 |
-| M7C | 16 | 2/1 | 146.69 | 0.012 |
-| M10C | 14 | 2/1 | 128.34 | 0.012 |
-| M11C | 16 | 2/1 | 129.86 | 0.010 |
-| MCB | 1 | 2/1 | 78.49 | 0.100 |
-| M2 | 2 | 2/8 | 74.28 | 0.154 |
-| M4 | 20 | 2/8 | 71.95 | 0.015 |
-| MB | 2 | 2/8 | 78.49 | 0.163 |
-| M2C, M4C | 1 each | 10/1 (lvt) | 74.28, 71.96 | 0.009 |
-| M9 | 8 | 6/3 | 71.96 | 0.0043 |
-| M8 | 1 | 2/3 | 75.26 | 0.109 |
+| M1 | 5 | 2.5/4 | 72.99 | 0.055 |
+| M3 | 5 | 2.5/4 | 71.54 | 0.054 |
+| M5 | 5 | 2.5/4 | 71.55 | 0.054 |
+| M11 | 9 | 2.5/4 | 129.14 | 0.054 |
+| M1C | 1 | 5/1 (lvt) | 72.99 | 0.039 |
+| M6 | 4 | 2.5/4 | 75.24 | 0.071 |
+| M7 | 8 | 2.5/4 | 146.60 | 0.069 |
+| M10 | 7 | 2.5/4 | 128.26 | 0.069 |
+| M3C, M5C | 7 each | 2/1 | 71.54 | 0.013 |
+| M7C | 16 | 2/1 | 146.60 | 0.012 |
+| M10C | 14 | 2/1 | 128.26 | 0.012 |
+| M11C | 16 | 2/1 | 129.14 | 0.010 |
+| MCB | 1 | 2/1 | 77.15 | 0.098 |
+| M2 | 2 | 2/8 | 73.00 | 0.151 |
+| M4 | 20 | 2/8 | 71.55 | 0.015 |
+| MB | 2 | 2/8 | 77.15 | 0.160 |
+| M2C, M4C | 1 each | 10/1 (lvt) | 73.00, 71.55 | 0.009 |
+| M9 | 8 | 6/3 | 71.56 | 0.0043 |
+| M8 | 1 | 2/3 | 75.25 | 0.109 |
 | M13 | 1 | 1/4 | 0.017 | |
 
-The supply current is 0.777 uA, against the 0.95 uA target of the architecture's budget: the PTAT branches at 72 to 74 nA (M1, M3, M5), the loop at 75 and 147 nA (M6 with M8, M7), the outputs at 128 and 130 nA (M10, M11), the cascode bias at 78 nA and the start-up under 20 pA.
+The supply current is 0.773 uA, against the 0.95 uA target of the architecture's budget: the PTAT branches at 72 to 73 nA (M1, M3, M5), the loop at 75 and 147 nA (M6 with M8, M7), the outputs at 128 and 129 nA (M10, M11), the cascode bias at 77 nA and the start-up under 20 pA.
 
 | Resistor | Units | kohm at tt, 27 C |
 |---|---|---|
@@ -98,18 +100,18 @@ C1 is 4.90 pF and CV 2.05 pF at the kit's 2 fF/um2.
 
 Lengths come first. The mirrors and output devices use pfet_01v8 at L = 4 um, where the kit table has the lowest gds/ID of the flavour (0.94 %/V at 150 nA, against 1.28 at 3 um and 4.82 at 6 um), as finding R9 of the design review of the architecture asks. The cascodes are 1 um long, because their own output conductance is divided by the gain of the device below. M9 stays at 3 um. The pair went from 4/4 um units to 2/8 um units of the same gate area, because with 4/4 um units and wide cascodes the junction leakage lifted VREF by 28 mV between 27 and 125 C at tt (attempt 4); the narrower units halve the drain and source junctions, and the longer ones raise VGS4 so that a smaller cascode keeps M4 saturated.
 
-Widths keep the gate areas of the first plan's sizing and let the inversion coefficients fall with the currents (finding R22). The PTAT mirror units total 62.5 um2 a branch (the 1.7 uA plan had 30 um2 at 10/3 um), M4 has 320 um2 and M2 32 um2, and M9 144 um2. The inversion coefficients above follow from that. Over 40 fixed-seed mismatch samples at tt the spread of VREF is 1.70 % sigma/mean, under the 2 % of `vref_spread` (the sign-off run below), so the areas kept hold the stretch row with little room.
+Widths keep the gate areas of the first plan's sizing and let the inversion coefficients fall with the currents (finding R22). The PTAT mirror units total 62.5 um2 a branch (the 1.7 uA plan had 30 um2 at 10/3 um), M4 has 320 um2 and M2 32 um2, and M9 144 um2. The inversion coefficients above follow from that. Over 40 fixed-seed mismatch samples at tt the spread of VREF is 1.49 % sigma/mean, under the 2 % of `vref_spread` (the sign-off run below). The sign-off run of attempt 5 below, M1 without its cascode, gave 1.70 % over the same seeds.
 
 The temperature null is set on a grid of unit counts, M11 against M3, M10 against M6, and the units of R1 and R2, with the unit width of M9 as a finer step. The slope of VREF at tt, from its ends at -40 and 125 C over 165 C and VREF at 27 C, against one unit more or fewer of each count (`doc/vref/slopes.sh SCRATCH`):
 
 | Count | One unit fewer (ppm/C) | As drawn (ppm/C) | One unit more (ppm/C) | Per unit (ppm/C) |
 |---|---|---|---|---|
-| M11 (9 units) | -172.3 | +2.7 | +159.3 | 166 |
-| M10 (7 units) | +224.5 | +2.7 | -186.0 | 205 |
-| R1 (15 units) | +112.8 | +2.7 | -101.9 | 107 |
-| R2 (36 units) | -39.5 | +2.7 | +43.7 | 42 |
+| M11 (9 units) | -177.2 | -2.0 | +154.9 | 166 |
+| M10 (7 units) | +219.7 | -2.0 | -190.5 | 205 |
+| R1 (15 units) | +108.4 | -2.0 | -106.8 | 108 |
+| R2 (36 units) | -44.2 | -2.0 | +39.0 | 42 |
 
-M11 and M10 each move the slope by about 170 to 200 ppm/C a unit and R1 by about 110, so they set the null coarsely. R2 moves it by about 42 ppm/C a unit, which is fine enough for the 60 ppm/C target, and M9's unit width falls between its steps. Worked by hand from the same runs, one unit of M11 adds 34.19 mV to VREF at 27 C and 102.3 uV/C to its slope, so the PTAT term has a coefficient of +2993 ppm/C (1/T at 300 K is 3333 ppm/C). One unit of M10 adds 43.33 mV and -124.8 uV/C, -2880 ppm/C for the VGS term. A zero slope therefore needs I11/I10 = 2880/2993 = 0.96. As drawn I11/I10 is 129.86/128.33 = 1.01, about half an M11 unit away, because the box figure is set by the bow at the ends (below) and not by the slope alone. The two summed currents are nearly equal, as finding R2 of the design review of the architecture says.
+M11 and M10 each move the slope by about 170 to 200 ppm/C a unit and R1 by about 110, so they set the null coarsely. R2 moves it by about 42 ppm/C a unit, which is fine enough for the 60 ppm/C target, and M9's unit width falls between its steps. Worked out from the same runs, one unit of M11 adds 33.99 mV to VREF at 27 C and 102.0 uV/C to its slope, so the PTAT term has a coefficient of +3001 ppm/C (1/T at 300 K is 3333 ppm/C). One unit of M10 adds 43.28 mV and -124.5 uV/C, -2877 ppm/C for the VGS term. A zero slope therefore needs I11/I10 = 2877/3001 = 0.96. As drawn I11/I10 is 129.14/128.26 = 1.01, about half an M11 unit away, because the box figure is set by the bow at the ends (below) and not by the slope alone. The two summed currents are nearly equal, as finding R2 of the design review of the architecture says.
 
 ### Attempts
 
@@ -117,13 +119,14 @@ Each attempt is the schematic with a few edits, run through op, tc and line at t
 
 | Attempt | Change from the drawn design | tc_box tt / ss / ff (ppm/C) | VREF tt (mV) | line, worst (mV/V) | Outcome |
 |---|---|---|---|---|---|
-| 1 | M1 cascoded; pair 4/4 um units; M2C, M4C eight 20/1 um units; R1 14, R2 34, M9 7/3 um | 6232 / 6285 / 254 | 630.2 | 1820 | The tt and ss temperature sweeps and the ss line sweep at 125 C fall into the state with the cascodes off (VREF 5 to 10 mV). Where they do not, VREF rises 27.6 mV from 27 to 125 C at tt, the junction leakage of the wide cascodes and pair |
-| 2 | M1 cascoded; M2C, M4C two 10/1 um units; R1 14, R2 34, M9 7/3 um | 95 / 91 / 102 | 652.6 | 1.42 | Less leakage; level above `vref_level` (633 mV) |
-| 3 | M1 cascoded | 66 / 79 / 74 | 613.5 | 2.99 | Every row met; kept out for the second DC state of attempt 1 |
-| 4 | pair 4/4 um units; M2C, M4C eight 20/1 um units; R1 14, R2 34, M9 7/3 um | 270 / 282 / 257 | 635.2 | 2.64 | No fall into a second state without M1's cascode; the junction leakage alone misses `tc_box` and `vref_level` |
-| 5 | none (the drawn design) | 66 / 76 / 75 | 618.6 | 4.80 | Every row met; line regulation over the 4 mV/V target at ss, 125 C |
+| 1 | M1 cascoded on the common cascode gate; pair 4/4 um units; M2C, M4C eight 20/1 um units; R1 14, R2 34, M9 7/3 um | 6232 / 6285 / 254 | 630.2 | 1820 | The tt and ss temperature sweeps and the ss line sweep at 125 C fall into the state with the cascodes off (VREF 5 to 10 mV). Where they do not, VREF rises 27.6 mV from 27 to 125 C at tt, the junction leakage of the wide cascodes and pair |
+| 2 | M1 cascoded on the common cascode gate; M2C, M4C two 10/1 um units; R1 14, R2 34, M9 7/3 um | 95 / 91 / 102 | 652.6 | 1.42 | Less leakage; level above `vref_level` (633 mV) |
+| 3 | M1 cascoded on the common cascode gate | 66 / 79 / 74 | 613.5 | 2.99 | Every row met; kept out for the second DC state of attempt 1 |
+| 4 | M1 without cascode; pair 4/4 um units; M2C, M4C eight 20/1 um units; R1 14, R2 34, M9 7/3 um | 270 / 282 / 257 | 635.2 | 2.64 | No fall into a second state; the junction leakage alone misses `tc_box` and `vref_level` |
+| 5 | M1 without cascode | 66 / 76 / 75 | 618.6 | 4.80 | Every row met; line regulation over the 4 mV/V target at ss, 125 C |
+| 6 | none (the drawn design) | 66 / 80 / 73 | 616.7 | 2.72 | Every row met, line regulation inside the target |
 
-The design target of 60 ppm/C at every corner is not reached. The drawn design gives 66 to 76 ppm/C. VREF bows up at both ends of the range, and at the hot end junction leakage adds to the bow: the drain and source junctions of the PTAT branch leak at 125 C, M3 supplies that current as well as M4's, and M11 copies it into R3. Leaving every junction area out of the netlist takes VREF at tt, 125 C, from 624.80 to 619.15 mV, leaving out only the pair's takes it to 619.27 mV, and only the NMOS cascodes' to 623.70 mV (`tclsh doc/vref/junctions.tcl SCRATCH`). The row itself allows 250 ppm/C.
+The design target of 60 ppm/C at every corner is not reached. The drawn design gives 66 to 80 ppm/C. VREF bows up at both ends of the range, and at the hot end junction leakage adds to the bow: the drain and source junctions of the PTAT branch leak at 125 C, M3 supplies that current as well as M4's, and M11 copies it into R3. Leaving every junction area out of the netlist takes VREF at tt, 125 C, from 622.57 to 616.88 mV, leaving out only the pair's takes it to 617.04 mV, and only the NMOS cascodes' to 621.48 mV (`tclsh doc/vref/junctions.tcl SCRATCH`). The row itself allows 250 ppm/C.
 
 ## Rows
 
@@ -131,14 +134,14 @@ Every row of the specification at every corner and temperature it names, from `s
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.777 | 0.714 | 0.872 |
-| `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.777 | | |
-| `tc_box` (ppm/C) | at most 250 | 65.6 | 76.5 | 75.0 |
-| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 2.58 / 3.10 / 4.38 | 2.73 / 3.32 / 4.80 | 2.45 / 2.91 / 4.03 |
-| `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 618.6 | | |
-| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 624.5 / 618.6 / 624.8 | 632.9 / 626.2 / 631.2 | 617.3 / 612.3 / 619.8 |
-| `vref_spread` (sigma/mean, 40 samples, stretch) | at most 0.02 | 0.0170 | | |
-| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 2.76 / 3.30 / 4.69 | 3.08 / 3.56 / 5.18 | 2.60 / 3.09 / 4.30 |
+| `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.773 | 0.709 | 0.868 |
+| `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.773 | | |
+| `tc_box` (ppm/C) | at most 250 | 65.8 | 80.1 | 72.7 |
+| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.66 / 1.16 / 2.34 | 0.76 / 1.34 / 2.72 | 0.57 / 1.01 / 2.02 |
+| `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 616.7 | | |
+| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 622.8 / 616.7 / 622.6 | 631.3 / 624.4 / 629.1 | 615.4 / 610.3 / 617.4 |
+| `vref_spread` (sigma/mean, 40 samples, stretch) | at most 0.02 | 0.0149 | | |
+| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.78 / 1.30 / 2.57 | 1.05 / 1.52 / 3.03 | 0.68 / 1.14 / 2.22 |
 | `psr`, `startup`, `stability` | | not built (Reference II) | | |
 | `noise`, `trim_monotonic` (stretch) | | not built (Reference III) | | |
 | `area` | | no layout (Reference IV) | | |
@@ -147,11 +150,11 @@ The corners run at their own supply (tt 1.8 V, ss 1.62 V, ff 1.98 V) except wher
 
 ## Start-up
 
-At ff, 1.98 V and -40 C the start-up branch draws 8.5 pA from VDD (M13 0.0085 nA, M12 1.4e-13 nA, `ngspice -b startup_dc.sp` in `doc/vref`), against the 20 nA that findings R8 and R13 of the design review of the architecture allow. From the zero-current state (PMOS gates at VDD, NMOS gates and outputs at 0 V, `ngspice -b zero_state.sp`), the block reaches its operating point within 300 us at tt, 27 C and 1.8 V: 618.61 mV against 618.62 mV. `doc/vref/zero_state_corners.sh SCRATCH` runs the same deck with the model files of the sign-off corners at their supplies and at -40, 27 and 125 C, and all nine runs end within 0.01 mV of their operating points.
+At ff, 1.98 V and -40 C the start-up branch draws 8.5 pA from VDD (M13 0.0085 nA, M12 1.4e-13 nA, `ngspice -b startup_dc.sp` in `doc/vref`), against the 20 nA that findings R8 and R13 of the design review of the architecture allow. From the zero-current state (PMOS gates at VDD, NMOS gates and outputs at 0 V, `ngspice -b zero_state.sp`), the block reaches its operating point within 300 us at tt, 27 C and 1.8 V: 616.70 mV against 616.71 mV. `doc/vref/zero_state_corners.sh SCRATCH` runs the same deck with the model files of the sign-off corners at their supplies and at -40, 27 and 125 C, and all nine runs end within 0.01 mV of their operating points.
 
 A block that stays in the zero-current state draws almost nothing. The start-up cut out by `tests/cases/vref_startup_cut.patch` (applied to a copy) shows what each row sees:
 
 - `signoff run signoff/vref.toml --only spec` on the copy met every DC row on the schematic, exactly as on the clean block. ngspice's operating point of this circuit is the working one whether or not the start-up exists, so the DC benches cannot see a missing start-up.
-- `zero_state.sp` on the copy's netlist left the block at 0.153 nA and VREF 0.171 mV after 300 us, with the operating point of the same netlist at 618.62 mV. As op figures these pass `supply_current` and `idd_typical` and fail `vref_window` (at least 541 mV), which is the row that catches a dead block once a bench starts it from the zero-current state. That bench is the startup bench's second run, in Reference II.
+- `zero_state.sp` on the copy's netlist left the block at 0.188 nA and VREF 0.171 mV after 300 us, with the operating point of the same netlist at 616.71 mV. As op figures these pass `supply_current` and `idd_typical` and fail `vref_window` (at least 541 mV), which is the row that catches a dead block once a bench starts it from the zero-current state. That bench is the startup bench's second run, in Reference II.
 
-The start-up is weak in one case. With X held high at the start and the core off, M13's leakage and the five-diode stack are both at picoamperes, X falls only over seconds, and the block stays dead for the 300 us of the deck at -40 and 27 C (0.18 and 0.21 nA, 0.21 and 0.17 mV). It starts at 125 C, and at 27 C a scratch run of 10 s started it. The case is `from-zero-sense-high` in `tests/vref_startup.test`, listed in `tests/misses.txt`. From a supply ramp X starts at 0 V. Reference II redesigns the start-up against its startup bench.
+The start-up is weak in one case. With X held high at the start and the core off, M13's leakage and the five-diode stack are both at picoamperes, X falls only over seconds, and the block stays dead for the 300 us of the deck at -40 and 27 C (0.16 and 0.20 nA, 0.21 and 0.17 mV). It starts at 125 C, and at 27 C a scratch run of 10 s started it. The case is `from-zero-sense-high` in `tests/vref_startup.test`, listed in `tests/misses.txt`. From a supply ramp X starts at 0 V. Reference II redesigns the start-up against its startup bench.
