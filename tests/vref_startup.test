@@ -4,11 +4,11 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join $::testroot tests primitives.tcl]
+source [file join $::testroot tests benchrun.tcl]
 
 set scratch [file join $::testroot build tests vref_startup]
 
-# runs the deck with the lines EXTRA added after its .ic lines and returns {idd_ua vref_mv vref_op_mv}
+# runs the deck with the lines EXTRA added after its .ic lines and returns its figures
 proc fromzero {{extra {}} {source {}}} {
     global scratch
     if {$source eq ""} {
@@ -39,35 +39,32 @@ proc fromzero {{extra {}} {source {}}} {
     if {$status} {
         error "zero_state.sp: ngspice failed: [lindex [split $output \n] end]"
     }
-    set figures {}
-    foreach name {idd_ua vref_mv vref_op_mv} {
-        if {![regexp -line "^$name = (\\S+)$" $output -> value] || ![string is double -strict $value]} {
-            error "zero_state.sp: no number for $name"
-        }
-        lappend figures $value
-    }
-    return $figures
+    return [benchfigures zero_state.sp $output {idd_ua vref_mv vref_op_mv}]
 }
 
 # within 1 % of the operating point and above half the 0.95 uA design current
 proc working {figures} {
-    lassign $figures idd vref op
-    expr {abs($vref / $op - 1) < 0.01 && $idd > 0.475}
+    dict with figures {
+        expr {abs($vref_mv / $vref_op_mv - 1) < 0.01 && $idd_ua > 0.475}
+    }
 }
 
 test from-zero {the start-up brings the block from the zero-current state to its operating point} -body {
     working [fromzero]
 } -result 1
 
-# The sense node X of the start-up branch held high with the core off: M13's leakage
-# outruns the M14 stack, the injector stays off and the block stays dead.
+# The sense node X of the start-up branch held high with the core off: M13's leakage and
+# the M14 stack are both at picoamperes, so X falls over seconds and the block is still
+# dead at the end of the deck.
 test from-zero-sense-high {the block starts with the start-up's sense node X held high at first} -body {
     working [fromzero {{.ic v(xdut.x_startup.x)=1.8 v(xdut.x_startup.y)=1.8}}]
 } -result 1
 
 test stuck-reads-low {a dead block reads almost no current and no VREF, so only the window catches it} -body {
-    lassign [fromzero {{.ic v(xdut.x_startup.x)=1.8 v(xdut.x_startup.y)=1.8}}] idd vref op
-    list [expr {$idd < 0.01}] [expr {$vref < 541}] [expr {$op > 541}]
+    set figures [fromzero {{.ic v(xdut.x_startup.x)=1.8 v(xdut.x_startup.y)=1.8}}]
+    dict with figures {
+        list [expr {$idd_ua < 0.01}] [expr {$vref_mv < 541}] [expr {$vref_op_mv > 541}]
+    }
 } -result {1 1 1}
 
 test garbled-deck {a deck without its .control line is refused} -setup {
