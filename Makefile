@@ -15,7 +15,9 @@ CHECKPAT_CELLS = \
 	mirror_pfet_01v8_lvt_w2_l0p35_r11_ABBA \
 	mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA
 
-.PHONY: ref drc lvs pex checkpat signoff check test clean
+CLASSIC_JOBS ?= 2
+
+.PHONY: ref drc lvs pex checkpat signoff classic check test clean
 
 ref:
 	mkdir -p build/dumal build/ref/sheets
@@ -56,10 +58,14 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# the reference's op, tc and line benches under the kit's classic library, a section a run
+classic:
+	tclsh classic/classic.tcl -jobs $(CLASSIC_JOBS)
+
 check:
 	tclsh tests/run.tcl
 
-test: ref signoff checkpat check
+test: ref signoff classic checkpat check
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ The machine needs Magic, netgen, ngspice, KLayout and xschem on the PATH, the sk
 
 ```
 make ref     # builds every layout, netlist and placement record, and netlists the reference, into build/
-make test    # builds, signs off, runs checkpat and the tcltest suites, ends with "N passed, N failed"
+make test    # builds, signs off, runs make classic, checkpat and the tcltest suites, ends with "N passed, N failed"
 ```
 
 `.ci/run` installs the Debian packages it uses (make, patch, tcl8.6, tcllib), then calls `make test` and prints `signoff/pending`. The EDA tools and the kit are taken from the machine as installed.
@@ -30,6 +30,8 @@ signoff sim signoff/vref.toml tc --schematic
 ```
 
 The Reference note in `doc/` gives the circuit, the sizing and the figures of every row.
+
+`signoff` simulates with the kit's continuous models. `make classic` holds the same netlist to the rows `supply_current`, `tc_box`, `line_regulation`, `idd_typical`, `vref_level` and `vref_window` under the kit's classic library `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice`, sections tt, ss, ff, hh and ll, reading the limits from `signoff/vref.toml` and the limits file it includes. Each section loads once, in its own folder under `build/classic/`, and its deck is typed out by `benches/classic.tcl` from the `op`, `tc` and `line` benches. It prints every figure with its limit and margin and ends with `classic: PASS` or `classic: FAIL`. `make test` runs it, two sections at a time (`CLASSIC_JOBS`).
 
 ## Using the primitives
 
@@ -68,6 +70,7 @@ prints W, W*L, gm/ID, VDSAT, VEFF and gds/ID from the inversion-coefficient equa
 | `checkpat/` | The proof of a cell's centroids, dummies and ring from its layout |
 | `sizing/` | icsize, the kit extraction and the kit table it writes |
 | `ref/` | The reference's xschem sheets and symbols and the script that types them out |
+| `classic/` | `make classic`: the reference's DC rows under the kit's classic model library |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | Configurations, the locked limits files and the pending list |
 | `tests/` | tcltest suites, `tests/cases/` for inputs we write, `tests/faults/` for planted patches |
