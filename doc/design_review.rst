@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
 
-Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, and described in the Reference note. Its dynamic benches, trim bench and layout do not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, held to the same rows under the kit's classic library by ``make classic``, and described in the Reference note. Its dynamic benches, trim bench and layout do not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
 
 Findings of the first review
 ----------------------------
@@ -26,7 +26,7 @@ Findings of the first review
      - Splitting the summed current as 150 nA in M10 and 350 nA in M11 gives a box TC of 1,090 to 1,450 ppm/C at tt, ss and ff. The CTAT term is about half of VREF at the null, so the two currents must be nearly equal.
      - high
      - I10 is budgeted close to I11, and the ``tc`` bench sets S11/S3 at its best value.
-     - Covered on the schematic. The ``tc`` bench holds ``tc_box`` at tt, ss and ff: 65.8, 80.1 and 72.7 ppm/C, with I10 and I11 at 128 and 129 nA at tt. The Reference note works out the null from the slopes of one unit of M11 and of M10 (``doc/vref/slopes.sh``): a zero slope needs I11/I10 = 0.96, and as drawn it is 1.01. The layout's run comes with Reference IV.
+     - Covered on the schematic. The ``tc`` bench holds ``tc_box`` at tt, ss and ff: 68.0, 72.0 and 78.1 ppm/C, with I10 and I11 at 130 and 129 nA at tt. The Reference note works out the null from the slopes of one unit of M11 and of M10 (``doc/vref/slopes.sh``): a zero slope needs I11/I10 = 0.95, and as drawn it is 1.00, with the slope at tt set midway between the kit's two model sets by M9's unit width. The layout's run comes with Reference IV.
    * - R3
      - Shrinking M9 to a quarter of its width on a well-compensated design raises the box TC from about 35 to only 200 to 240 ppm/C, under the 250 ppm/C limit, so the planted fault would pass. M9 alone at 150 nA tilts by about 232 ppm/K (nfet_01v8) or 219 ppm/K (nfet_01v8_lvt), almost whatever the rest of the design is.
      - high
@@ -56,12 +56,12 @@ Findings of the first review
      - One always-on pfet_01v8 of 0.42/20 um with its gate on VSS draws 0.96 uA at ff, 1.98 V and -40 C, and adds 0.62 uA at the supply-current conditions (2.54 uA in all). The cold corner is its worst case.
      - medium
      - The start-up device is sized at ff, 1.98 V and -40 C, either biased from the core or as a long series stack of units, and its area and current are carried in the budgets.
-     - Covered for the DC part on the schematic. The start-up branch senses the core (M13 copies M1 through its own cascode into a diode stack) and has no device biased from a rail. At ff, 1.98 V and -40 C it draws 8.5 pA (``cd doc/vref && ngspice -b startup_dc.sp``, the sign-off corner's model files), and the block draws 0.889 uA there. ``supply_current`` runs ff at 1.8 V and 27 C only, so this figure comes from the deck and not from CI.
+     - Covered for the DC part on the schematic. The start-up branch senses the core (M13 copies M1 through its own cascode into a diode stack) and has no device biased from a rail. At ff, 1.98 V and -40 C it draws 8.5 pA (``cd doc/vref && ngspice -b startup_dc.sp``, the sign-off corner's model files), and the block draws 0.892 uA there. ``supply_current`` runs ff at 1.8 V and 27 C only, so this figure comes from the deck and not from CI.
    * - R9
      - pfet_01v8_lvt at L = 3 um moves its drain current by about 10 %/V and pfet_01v8 at L = 8 um by 6.3 %/V, against 1.2 %/V at L = 3 um and 0.9 %/V at L = 4 um. With VREF near 0.5 V, lvt output devices give 52 to 65 mV/V of line regulation.
      - high
      - Mirrors and output devices use pfet_01v8 at L = 3 to 4 um, with cascodes on M3, M5, M10 and M11. The kit table records gds/ID against L.
-     - Covered for the DC part on the schematic. The mirrors and outputs are pfet_01v8 at L = 4 um with cascodes on M3, M5, M7, M10 and M11, a low-threshold cascode on M1 with its gate on the PTAT gate, and NMOS cascodes on M2 and M4, which the nfet_01v8 figure of the kit table (about 10 %/V at 150 nA) called for. The ``line`` bench holds ``line_regulation`` at tt, ss and ff and -40, 27 and 125 C: 0.57 to 2.72 mV/V, the worst at ss and 125 C, and ``low_supply`` from 1.4 V at 0.68 to 3.03 mV/V. Without M1's cascode the worst was 4.80 mV/V (attempt 5 of the Reference note). The ``psr`` bench comes with Reference II. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um).
+     - Covered for the DC part on the schematic. The mirrors and outputs are pfet_01v8 at L = 4 um with cascodes on M3, M5, M7, M10 and M11, a low-threshold cascode on M1 with its gate on the PTAT gate, and NMOS cascodes on M2 and M4, which the nfet_01v8 figure of the kit table (about 10 %/V at 150 nA) called for. The ``line`` bench holds ``line_regulation`` at tt, ss and ff and -40, 27 and 125 C: 0.58 to 2.72 mV/V, the worst at ss and 125 C, and ``low_supply`` from 1.4 V at 0.68 to 3.03 mV/V. Without M1's cascode the worst was 4.80 mV/V (attempt 5 of the Reference note). The ``psr`` bench comes with Reference II. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um).
    * - R10
      - Some unit sizes stop the ss models (pfet_01v8 and nfet_01v8 at 0.42/20 um fail with "Pclm is not positive"), and one ngspice error voids every ss run of a bench.
      - medium
@@ -76,7 +76,7 @@ Findings of the first review
      - The plan gave -1.47e-3 per kelvin for the body TC of xhigh poly, where the model gives -2.47e-3 at 2 kohm/sq.
      - low
      - The figure was corrected. The argument for one unit in every resistor stands.
-     - None needed for the figure. In ngspice here a 0.35/10 um xhigh unit reads 73.540, 73.546 and 73.508 kohm at -40, 27 and 125 C (tt, ``ngspice -b doc/primitives/xhigh_temp.sp``), so neither temperature coefficient shows in simulation. The cause is finding R18 of the design review of the architecture, and the reference uses high poly. The reference must be designed against what the models do, and its ``tc`` bench will show it. Recorded in the Primitives note.
+     - Both figures are the kit's. The continuous card gives the xhigh body tc1 = -1.47e-3 - 5e-7 times the sheet resistance, -2.47e-3 per kelvin at 2 kohm/sq, and the classic card gives it -1.47e-3 with tc2 2.7e-6. ngspice 45 applies only the classic one (finding R18 of the design review of the architecture, and R18 below). Under the continuous models a 0.35/10 um unit reads 73.540, 73.546 and 73.508 kohm at -40, 27 and 125 C (tt, ``ngspice -b doc/primitives/xhigh_temp.sp``), and under the classic ones 64.045, 57.725 and 50.975 kohm, the classic card's own values to 0.001 % (``tests/classic_sim.test``). The reference uses high poly, whose coefficient both sets apply, and is held under both: ``signoff`` on the continuous models and ``make classic`` on the classic ones. Recorded in the Primitives note and the Reference note.
 
 Second review of the plan
 -------------------------
@@ -101,7 +101,7 @@ A second review of the plan, made by reading the plan and the specification, rai
      - The plan states no VREF level or tolerance, and every row passes at any level.
      - high
      - Arithmetic. The VREF equation gives the full R3 drop, but code 4 puts 5/8 of it on the pin, so R3 sized by the equation for 0.6 V gives 0.375 V. ``tc_box`` and ``vref_spread`` are relative. ``line_regulation``, ``psr`` and ``noise`` are absolute and improve as VREF falls. A design with 14 mV/V at 0.6 V (2.33 %/V) shows 8.75 mV/V at 0.375 V and passes the 10 mV/V row, and its PSR gains 4.1 dB the same way. The case holds.
-     - Covered on the schematic. The plan states 615 mV at code 4 (tt, 27 C, 1.8 V) and 541 to 689 mV over the corners, and its VREF equation carries the tap. ``signoff/vref.toml`` holds ``op.vref_mv`` at code 4 to both with the rows ``vref_level`` (616.7 mV at tt) and ``vref_window`` (610.3 to 631.3 mV at tt, ss and ff and -40, 27 and 125 C).
+     - Covered on the schematic. The plan states 615 mV at code 4 (tt, 27 C, 1.8 V) and 541 to 689 mV over the corners, and its VREF equation carries the tap. ``signoff/vref.toml`` holds ``op.vref_mv`` at code 4 to both with the rows ``vref_level`` (619.8 mV at tt) and ``vref_window`` (613.3 to 634.1 mV at tt, ss and ff and -40, 27 and 125 C).
    * - S3
      - A compensation capacitor from M8's gate to VDD injects supply ripple that M9 must absorb by moving its VGS, and so the voltage on R2.
      - high
@@ -111,7 +111,7 @@ A second review of the plan, made by reading the plan and the specification, rai
 Later rounds of the plan
 ------------------------
 
-The design review of the architecture went on in three more rounds (findings R13 to R23). The two below now have a run that covers them. The others are taken up with the parts they concern.
+The design review of the architecture went on in four more rounds (findings R13 to R28). The four below now have a run that covers them. The others are taken up with the parts they concern.
 
 .. list-table::
    :header-rows: 1
@@ -131,4 +131,14 @@ The design review of the architecture went on in three more rounds (findings R13
      - The VREF window written as goals has no corner key and the ``op`` bench ran only at 27 C, so the window was never measured at -40 and 125 C.
      - medium
      - Two rows of our own on ``op.vref_mv``, ``vref_level`` at tt only with its reason, and ``vref_window`` at every corner and at -40, 27 and 125 C.
-     - Covered on the schematic. ``signoff validate signoff/vref.toml`` reads both rows, and every ``signoff run`` holds them: ``vref_level`` 616.7 mV at tt (597 to 633), ``vref_window`` 610.3 to 631.3 mV over nine points (541 to 689).
+     - Covered on the schematic. ``signoff validate signoff/vref.toml`` reads both rows, and every ``signoff run`` holds them: ``vref_level`` 619.8 mV at tt (597 to 633), ``vref_window`` 613.3 to 634.1 mV over nine points (541 to 689).
+   * - R18
+     - The sign-off decks load the kit's continuous models, where ngspice 45 gives the xhigh poly body no temperature coefficient, while the kit's classic ngspice library applies its tc1 of -1.47e-3 per kelvin. The PTAT current that biases M9 follows 1/R1, so a reference nulled on one set is off on the other with xhigh poly.
+     - high
+     - Every resistor of the reference is the 0.35/72 um res_high_po_0p35 unit, whose coefficient both sets apply. The xhigh unit stays a recorded attempt with its figures on both sets, and the block is also held under the classic library by ``make classic`` in ``make test``. An xhigh element left in the block would keep a ``tool:`` row in ``signoff/pending``.
+     - Covered on the schematic. ``make classic`` runs the ``op``, ``tc`` and ``line`` measurements in the classic sections tt, ss, ff, hh and ll and holds ``supply_current``, ``tc_box``, ``line_regulation``, ``idd_typical``, ``vref_level`` and ``vref_window`` to their limits, read from ``signoff/vref.toml`` and its limits file. Every one of its 42 figures is met: ``tc_box`` 75.5, 86.1, 66.1, 93.1 and 63.3 ppm/C at tt, ss, ff, hh and ll, against 68.0, 62.8, 72.4, 72.1 and 74.0 ppm/C for the same deck on the continuous sections (``doc/vref/sets.sh``) and 68.0, 72.0 and 78.1 ppm/C at the sign-off's tt, ss and ff. M9's unit width sets the slope at tt midway between the sets, and the two agree within 6 to 11 ppm/C at tt, ff and ll and within 21 and 23 ppm/C at hh and ss, where the MOS models differ. The ``classic`` suite (64 cases, on recorded outputs) has a case just past and just inside every limit, unequal figures in both orders over sections, temperatures, supplies and both ends of a window, and a missing output, garbled figures, ngspice errors, a cut run, a missing point and missing or garbled limits files, each of which must fail. The ``classic_sim`` suite runs the tt deck on the continuous models, which gives all ten of the sign-off's tt figures to within 0.0000 %, and reads a 0.35/10 um unit of each poly through the classic library, which gives the classic cards' values to within 0.001 % at -40, 27 and 125 C; it prints a line if the continuous xhigh unit ever shows a coefficient (it reads -2.7e-6 per kelvin today). The xhigh attempt, its figures on both sets and the tilt of VREF per resistor coefficient (-76.7 ppm/C per 1e-3/K simulated, -86.6 worked out from the circuit) are in the Reference note. Under the classic models the xhigh null gives 153 to 172 ppm/C and misses ``idd_typical`` and ``vref_level`` at tt. No xhigh element is in the block.
+   * - R27
+     - ``make classic`` was not in the 60-minute CI budget. One ngspice run that loads a section of the classic library takes about 22 s, so 150 separate runs would add about 26 minutes on two cores.
+     - medium
+     - Each section of the classic library is loaded once per netlist, and temperatures, supplies and sweeps are stepped inside that run's ``.control``. The measured time goes into the budget.
+     - Covered. Each section is one ngspice run in its own folder, two at a time. A section loads in about 16 s here, but each of its operating points takes about 1 s, against 0.2 s on the continuous models, and the ``tc`` sweep re-solves each of its 166 temperatures from the start, so a section takes about 200 s. In the CI run of commit 2e8aee2 on a fresh clone with an empty HOME, held to two cores, ``make classic`` took 597 s and ``make test`` 1091 s. The ``classic_sim`` suite took 96 s when run alone. That is well inside 60 minutes but over the 3 minutes that the architecture's budget gave ``make classic``.

@@ -177,9 +177,10 @@ group M4C 1 nfet_01v8_lvt {10 1} {D D4 G G S S4 B B}
 group DUMMY 2 nfet_01v8_lvt {10 1} {D B G B S B B B}
 writeleaf ref_ncascodes {D2 D4 G S2 S4 B}
 
-# M9 in weak inversion, eight units so that the M9 fault can take three quarters away
-group M9 8 nfet_01v8 {6 3} {D D G G S S B B}
-group DUMMY 2 nfet_01v8 {6 3} {D B G B S B B B}
+# M9 in weak inversion, eight units so that the M9 fault can take three quarters away. The
+# 5.5 um unit width sets the slope midway between the kit's continuous and classic models.
+group M9 8 nfet_01v8 {5.5 3} {D D G G S S B B}
+group DUMMY 2 nfet_01v8 {5.5 3} {D B G B S B B B}
 writeleaf ref_m9 {D G S B}
 
 # one array of 0.35/72 um high poly units: R1, R2, the cascode bias resistor RB, and R3

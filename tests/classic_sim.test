@@ -129,12 +129,12 @@ proc units {library name} {
     return $values
 }
 
-# Hand values at 0.1 V from the classic model cards of the two units, typical resistors.
+# Values at 0.1 V worked out from the classic model cards of the two units, typical resistors.
 # The bodies carry tc1 and tc2 about the circuit's TNOM of 27 C, and the high poly
 # end's voltage coefficients scale with (1 + tc1_voltco (T - 30)). The card writes the
 # end's terms with pow(), which in ngspice takes the magnitude of its base, so the
 # cubic term adds although its base is negative.
-proc handhigh {temp} {
+proc cardhigh {temp} {
     set v 0.1
     set l 10.0
     set x [expr {min($v - 1.7, 0.3)}]
@@ -145,7 +145,7 @@ proc handhigh {temp} {
     return [expr {$end + $body * (1 + 0.514e-3 * $dt + 0.122e-5 * $dt ** 2)}]
 }
 
-proc handxhigh {temp} {
+proc cardxhigh {temp} {
     set v 0.1
     set w 0.35
     set l 10.0
@@ -162,10 +162,10 @@ test units-classic {both units through make classic's library loading give the c
     set off {}
     foreach poly {high xhigh} {
         foreach temp {-40 27 125} {
-            set hand [hand$poly $temp]
+            set card [card$poly $temp]
             set simulated [dict get $values $poly $temp]
-            set error [expr {100.0 * ($simulated - $hand) / $hand}]
-            puts [format "classic_sim: %-5s poly at %4d C: classic %9.1f ohm, card %9.1f ohm, %+.3f %%" $poly $temp $simulated $hand $error]
+            set error [expr {100.0 * ($simulated - $card) / $card}]
+            puts [format "classic_sim: %-5s poly at %4d C: classic %9.1f ohm, card %9.1f ohm, %+.3f %%" $poly $temp $simulated $card $error]
             if {abs($error) > 2} {
                 lappend off "$poly $temp C $error %"
             }

@@ -26,8 +26,8 @@ wide=(
     's/^group DUMMY 2 nfet_01v8_lvt {10 1}/group DUMMY 2 nfet_01v8_lvt {20 1}/'
     's/^series R1 15 /series R1 14 /'
     's/^series R2 36 /series R2 34 /'
-    's/^group M9 8 nfet_01v8 {6 3}/group M9 8 nfet_01v8 {7 3}/'
-    's/^group DUMMY 2 nfet_01v8 {6 3}/group DUMMY 2 nfet_01v8 {7 3}/'
+    's/^group M9 8 nfet_01v8 {5.5 3}/group M9 8 nfet_01v8 {7 3}/'
+    's/^group DUMMY 2 nfet_01v8 {5.5 3}/group DUMMY 2 nfet_01v8 {7 3}/'
 )
 # the NMOS cascodes two units of 10/1 um each, R1 14, R2 34, M9 7/3 um
 narrow=(
@@ -35,8 +35,14 @@ narrow=(
     's/^group M4C 1 /group M4C 2 /'
     's/^series R1 15 /series R1 14 /'
     's/^series R2 36 /series R2 34 /'
-    's/^group M9 8 nfet_01v8 {6 3}/group M9 8 nfet_01v8 {7 3}/'
-    's/^group DUMMY 2 nfet_01v8 {6 3}/group DUMMY 2 nfet_01v8 {7 3}/'
+    's/^group M9 8 nfet_01v8 {5.5 3}/group M9 8 nfet_01v8 {7 3}/'
+    's/^group DUMMY 2 nfet_01v8 {5.5 3}/group DUMMY 2 nfet_01v8 {7 3}/'
+)
+
+# M9 in the 6/3 um units of Reference I, before the slope was set between the two model sets
+six=(
+    's/^group M9 8 nfet_01v8 {5.5 3}/group M9 8 nfet_01v8 {6 3}/'
+    's/^group DUMMY 2 nfet_01v8 {5.5 3}/group DUMMY 2 nfet_01v8 {6 3}/'
 )
 
 run() {
@@ -45,15 +51,16 @@ run() {
     "$here/attempt.sh" "$scratch/$name" "$@"
 }
 
-names=${*:-1 2 3 4 5 6}
+names=${*:-1 2 3 4 5 6 7}
 for name in $names; do
     case $name in
         1) run 1 "${m1c[@]}" "${wide[@]}" ;;
         2) run 2 "${m1c[@]}" "${narrow[@]}" ;;
-        3) run 3 "${m1c[@]}" ;;
+        3) run 3 "${m1c[@]}" "${six[@]}" ;;
         4) run 4 "${plain[@]}" "${wide[@]}" ;;
-        5) run 5 "${plain[@]}" ;;
-        6) run 6 ;;
+        5) run 5 "${plain[@]}" "${six[@]}" ;;
+        6) run 6 "${six[@]}" ;;
+        7) run 7 ;;
         *) echo "attempts: no attempt $name" >&2; exit 1 ;;
     esac
 done

@@ -94,9 +94,9 @@ let ic = id / (8.1752e-07 * 10 / 1)
 let id_na = id * 1e9
 echo "M4C   units  1 W/L 10/1 ID_nA $&id_na IC $&ic"
 let id = abs(@m.xdut.x_m9.xm9_1.msky130_fd_pr__nfet_01v8[id]) * 8
-let ic = id / (1.0394e-06 * 48 / 3)
+let ic = id / (1.0394e-06 * 44 / 3)
 let id_na = id * 1e9
-echo "M9    units  8 W/L 6/3 ID_nA $&id_na IC $&ic"
+echo "M9    units  8 W/L 5.5/3 ID_nA $&id_na IC $&ic"
 let id = abs(@m.xdut.x_m8.xm8.msky130_fd_pr__nfet_01v8[id]) * 1
 let ic = id / (1.0394e-06 * 2 / 3)
 let id_na = id * 1e9

@@ -1,6 +1,6 @@
 # Reference
 
-The reference is the threshold-based circuit of the inversion-coefficient paper (Section 3, Figure 3, with the start-up of its Figure 14), resized for SKY130 at 0.77 uA and drawn so far as an xschem schematic. A PTAT current set by the gate-source difference of M2 and M4 across R1 biases M9 in deep weak inversion, a feedback loop holds VGS9 across R2, and copies of the two currents (M11 and M10) are summed into the tapped string R3. This note covers the schematic and its DC rows. The dynamic benches (psr, startup, loop) come with Reference II, the trim and noise benches with Reference III, and the layout with Reference IV.
+The reference is the threshold-based circuit of the inversion-coefficient paper (Section 3, Figure 3, with the start-up of its Figure 14), resized for SKY130 at 0.78 uA and drawn so far as an xschem schematic. A PTAT current set by the gate-source difference of M2 and M4 across R1 biases M9 in deep weak inversion, a feedback loop holds VGS9 across R2, and copies of the two currents (M11 and M10) are summed into the tapped string R3. This note covers the schematic and its DC rows, under the kit's continuous models that the sign-off loads and under its classic ones. The dynamic benches (psr, startup, loop) come with Reference II, the trim and noise benches with Reference III, and the layout with Reference IV.
 
 ## Circuit
 
@@ -21,7 +21,7 @@ The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that th
 | `ref_m1c` | M1C, M1's cascode: 1 unit | pfet_01v8_lvt 5/1 um |
 | `ref_dvgs_pair` | M2, M4 (own source), MB: 2, 20 and 2 units | nfet_01v8 2/8 um |
 | `ref_ncascodes` | M2C, M4C: 1 unit each | nfet_01v8_lvt 10/1 um |
-| `ref_m9` | M9: 8 units | nfet_01v8 6/3 um |
+| `ref_m9` | M9: 8 units | nfet_01v8 5.5/3 um |
 | `ref_resistors` | R1 15, R2 36, RB 6, R3F 28 and R3 8 tapped units | res_high_po_0p35 0.35/72 um |
 | `ref_m8` | M8, and 14 units of degeneration | nfet_01v8 2/3 um |
 | `ref_c1` | a 4-unit nulling resistor, C1 (two 35x35 um MIM units) and CV (one 32x32 um unit on VREF) | cap_mim_m3_1 |
@@ -50,15 +50,15 @@ and with K = 28, R1 = 15 Ru, R2 = 36 Ru, S10/S6 = 7/4 and S11/S3 = 9/5 the unit 
 
 VREF(4) = 33 [ (7/4) VGS9 / 72 + (9/5) dVGS / 15 ].
 
-At tt, 27 C and 1.8 V the schematic gives VGS9 = 383.21 mV and dVGS (the drop on R1) = 77.91 mV, so the equation gives 615.90 mV against 616.71 mV simulated, 0.13 % apart (`cd doc/vref && ngspice -b op_tt.sp`). The tolerance we hold for this comparison is 1 %, because the copies differ from their ratios by the drain voltages of M1 and M7. One unit measures 72.60 kohm there, R1 1.0890 Mohm (15.00 units) and R2 2.6140 Mohm (36.01 units), each from its voltage over its current.
+At tt, 27 C and 1.8 V the schematic gives VGS9 = 387.10 mV and dVGS (the drop on R1) = 77.91 mV, so the equation gives 619.02 mV against 619.83 mV simulated, 0.13 % apart (`cd doc/vref && ngspice -b op_tt.sp`). The tolerance we hold for this comparison is 1 %, because the copies differ from their ratios by the drain voltages of M1 and M7. One unit measures 72.60 kohm there, R1 1.0890 Mohm (15.00 units) and R2 2.6140 Mohm (36.01 units), each from its voltage over its current.
 
 dVGS from n UT ln(S4/S2), with n = 1.4733 from the kit table's nfet_01v8 row at L = 8 um and UT = 25.86 mV, is 87.73 mV. The simulated 77.91 mV is 11.2 % lower. We allow 15 %, the size of the error that the paper reports for its own pair (86.67 against 73.44 mV, Section 3.A). The kit table's n comes from a fit over a range of current densities, and M2 sits at IC 0.15, where the log law starts to bend.
 
-The untrimmed level at code 4 is 616.7 mV at tt, 27 C and 1.8 V, inside the 597 to 633 mV of `vref_level` and 1.7 mV above the 615 mV nominal of the architecture. The level is fixed by the temperature null once K is 28, because the null fixes the ratio of the two currents and both scale together only through R1 and R2, and their steps are 6.7 % and 2.8 %.
+The untrimmed level at code 4 is 619.8 mV at tt, 27 C and 1.8 V, inside the 597 to 633 mV of `vref_level` and 4.8 mV above the 615 mV nominal of the architecture. The level is fixed by the temperature null once K is 28, because the null fixes the ratio of the two currents and both scale together only through R1 and R2, and their steps are 6.7 % and 2.8 %.
 
 ## Devices at tt
 
-Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b op_tt.sp` in `doc/vref`). IC = ID / (I0 W/L) with I0 from the kit table's row at the device's length. As a worked check on one device, M9 carries 71.56 nA in eight 6/3 um units, W/L = 16, I0 = 1.0394 uA at L = 3 um, so IC = 71.56 / (1039.4 x 16) = 0.00430, which is the deck's 0.004303. `tclsh sizing/icsize.tcl -dev nfet_01v8 -id 71.56n -ic 0.004303 -l 3` gives back W = 48 um, the width drawn, with gm/ID 25.7 /V and VDSAT 103.7 mV.
+Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b op_tt.sp` in `doc/vref`). IC = ID / (I0 W/L) with I0 from the kit table's row at the device's length. As a worked check on one device, M9 carries 71.56 nA in eight 5.5/3 um units, W/L = 14.67, I0 = 1.0394 uA at L = 3 um, so IC = 71.56 / (1039.4 x 14.67) = 0.00469, which is the deck's 0.004694. `tclsh sizing/icsize.tcl -dev nfet_01v8 -id 71.56n -ic 0.004694 -l 3` gives back W = 44 um, the width drawn, with gm/ID 25.65 /V and VDSAT 103.7 mV.
 
 | Device | Units | Unit W/L (um) | ID (nA) | IC |
 |---|---|---|---|---|
@@ -67,23 +67,23 @@ Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b o
 | M5 | 5 | 2.5/4 | 71.55 | 0.054 |
 | M11 | 9 | 2.5/4 | 129.14 | 0.054 |
 | M1C | 1 | 5/1 (lvt) | 72.99 | 0.039 |
-| M6 | 4 | 2.5/4 | 75.24 | 0.071 |
-| M7 | 8 | 2.5/4 | 146.60 | 0.069 |
-| M10 | 7 | 2.5/4 | 128.26 | 0.069 |
+| M6 | 4 | 2.5/4 | 76.02 | 0.072 |
+| M7 | 8 | 2.5/4 | 148.09 | 0.070 |
+| M10 | 7 | 2.5/4 | 129.56 | 0.070 |
 | M3C, M5C | 7 each | 2/1 | 71.54 | 0.013 |
-| M7C | 16 | 2/1 | 146.60 | 0.012 |
-| M10C | 14 | 2/1 | 128.26 | 0.012 |
+| M7C | 16 | 2/1 | 148.09 | 0.012 |
+| M10C | 14 | 2/1 | 129.56 | 0.012 |
 | M11C | 16 | 2/1 | 129.14 | 0.010 |
 | MCB | 1 | 2/1 | 77.15 | 0.098 |
 | M2 | 2 | 2/8 | 73.00 | 0.151 |
 | M4 | 20 | 2/8 | 71.55 | 0.015 |
 | MB | 2 | 2/8 | 77.15 | 0.160 |
 | M2C, M4C | 1 each | 10/1 (lvt) | 73.00, 71.55 | 0.009 |
-| M9 | 8 | 6/3 | 71.56 | 0.0043 |
-| M8 | 1 | 2/3 | 75.25 | 0.109 |
+| M9 | 8 | 5.5/3 | 71.56 | 0.0047 |
+| M8 | 1 | 2/3 | 76.02 | 0.110 |
 | M13 | 1 | 1/4 | 0.017 | |
 
-The supply current is 0.773 uA, against the 0.95 uA target of the architecture's budget: the PTAT branches at 72 to 73 nA (M1, M3, M5), the loop at 75 and 147 nA (M6 with M8, M7), the outputs at 128 and 129 nA (M10, M11), the cascode bias at 77 nA and the start-up under 20 pA.
+The supply current is 0.776 uA, against the 0.95 uA target of the architecture's budget: the PTAT branches at 72 to 73 nA (M1, M3, M5), the loop at 76 and 148 nA (M6 with M8, M7), the outputs at 130 and 129 nA (M10, M11), the cascode bias at 77 nA and the start-up under 20 pA.
 
 | Resistor | Units | kohm at tt, 27 C |
 |---|---|---|
@@ -100,22 +100,22 @@ C1 is 4.90 pF and CV 2.05 pF at the kit's 2 fF/um2.
 
 Lengths come first. The mirrors and output devices use pfet_01v8 at L = 4 um, where the kit table has the lowest gds/ID of the flavour (0.94 %/V at 150 nA, against 1.28 at 3 um and 4.82 at 6 um), as finding R9 of the design review of the architecture asks. The cascodes are 1 um long, because their own output conductance is divided by the gain of the device below. M9 stays at 3 um. The pair went from 4/4 um units to 2/8 um units of the same gate area, because with 4/4 um units and wide cascodes the junction leakage lifted VREF by 28 mV between 27 and 125 C at tt (attempt 4); the narrower units halve the drain and source junctions, and the longer ones raise VGS4 so that a smaller cascode keeps M4 saturated.
 
-Widths keep the gate areas of the first plan's sizing and let the inversion coefficients fall with the currents (finding R22). The PTAT mirror units total 62.5 um2 a branch (the 1.7 uA plan had 30 um2 at 10/3 um), M4 has 320 um2 and M2 32 um2, and M9 144 um2. The inversion coefficients above follow from that. Over 40 fixed-seed mismatch samples at tt the spread of VREF is 1.49 % sigma/mean, under the 2 % of `vref_spread` (the sign-off run below). The sign-off run of attempt 5 below, M1 without its cascode, gave 1.70 % over the same seeds.
+Widths keep the gate areas of the first plan's sizing and let the inversion coefficients fall with the currents (finding R22). The PTAT mirror units total 62.5 um2 a branch (the 1.7 uA plan had 30 um2 at 10/3 um), M4 has 320 um2 and M2 32 um2, and M9 132 um2. The inversion coefficients above follow from that. Over 40 fixed-seed mismatch samples at tt the spread of VREF is 1.49 % sigma/mean, under the 2 % of `vref_spread` (the sign-off run below). The sign-off run of attempt 5 below, M1 without its cascode, gave 1.70 % over the same seeds.
 
 The temperature null is set on a grid of unit counts, M11 against M3, M10 against M6, and the units of R1 and R2, with the unit width of M9 as a finer step. The slope of VREF at tt, from its ends at -40 and 125 C over 165 C and VREF at 27 C, against one unit more or fewer of each count (`doc/vref/slopes.sh SCRATCH`):
 
 | Count | One unit fewer (ppm/C) | As drawn (ppm/C) | One unit more (ppm/C) | Per unit (ppm/C) |
 |---|---|---|---|---|
-| M11 (9 units) | -177.2 | -2.0 | +154.9 | 166 |
-| M10 (7 units) | +219.7 | -2.0 | -190.5 | 205 |
-| R1 (15 units) | +108.4 | -2.0 | -106.8 | 108 |
-| R2 (36 units) | -44.2 | -2.0 | +39.0 | 42 |
+| M11 (9 units) | -164.5 | +9.3 | +164.7 | 165 |
+| M10 (7 units) | +228.8 | +9.3 | -177.2 | 203 |
+| R1 (15 units) | +118.6 | +9.3 | -94.7 | 107 |
+| R2 (36 units) | -32.7 | +9.3 | +49.9 | 41 |
 
-M11 and M10 each move the slope by about 170 to 200 ppm/C a unit and R1 by about 110, so they set the null coarsely. R2 moves it by about 42 ppm/C a unit, which is fine enough for the 60 ppm/C target, and M9's unit width falls between its steps. Worked out from the same runs, one unit of M11 adds 33.99 mV to VREF at 27 C and 102.0 uV/C to its slope, so the PTAT term has a coefficient of +3001 ppm/C (1/T at 300 K is 3333 ppm/C). One unit of M10 adds 43.28 mV and -124.5 uV/C, -2877 ppm/C for the VGS term. A zero slope therefore needs I11/I10 = 2877/3001 = 0.96. As drawn I11/I10 is 129.14/128.26 = 1.01, about half an M11 unit away, because the box figure is set by the bow at the ends (below) and not by the slope alone. The two summed currents are nearly equal, as finding R2 of the design review of the architecture says.
+M11 and M10 each move the slope by about 165 to 200 ppm/C a unit and R1 by about 107, so they set the null coarsely. R2 moves it by about 41 ppm/C a unit, and M9's unit width falls between its steps: half a micron of unit width moves the slope by about 11 ppm/C. Worked out from the same runs, taking half the difference between one unit more and one fewer, one unit of M11 adds 34.03 mV to VREF at 27 C and 102.0 uV/C to its slope, so the PTAT term has a coefficient of +2998 ppm/C (1/T at 300 K is 3333 ppm/C). One unit of M10 adds 43.80 mV and -124.7 uV/C, -2847 ppm/C for the VGS term. A zero slope therefore needs I11/I10 = 2847/2998 = 0.95. As drawn I11/I10 is 129.14/129.56 = 1.00, and the slope at tt is +9.3 ppm/C on purpose: M9's unit width of 5.5 um puts it midway between the kit's two model sets, whose slopes differ by about 23 ppm/C at tt (see The two model sets). The box figure is set by the bow at the ends (below) more than by the slope. The two summed currents are nearly equal, as finding R2 of the design review of the architecture says.
 
 ### Attempts
 
-Each attempt is the schematic with a few edits, run through op, tc and line at tt, ss and ff by `doc/vref/attempts.sh SCRATCH N`, which lists the edits. Earlier runs on a flat scratch netlist of the same devices without junction areas are not kept. They found the PTAT core's topology (M4 diode-connected on R1 had a second state at 75 uA with every gate at a rail), the cascode bias (a bias diode of the cascodes' own current density left the mirrors 15 mV of drain voltage at -40 C) and a first null at 23 to 50 ppm/C and 624 mV, which the junction areas of the xschem netlist then undid.
+Each attempt is the drawn schematic with a few edits (attempts 1 to 6 carry M9 in 6/3 um units, as Reference I drew it, where they do not set M9 themselves), run through op, tc and line at tt, ss and ff by `doc/vref/attempts.sh SCRATCH N`, which lists the edits. Earlier runs on a flat scratch netlist of the same devices without junction areas are not kept. They found the PTAT core's topology (M4 diode-connected on R1 had a second state at 75 uA with every gate at a rail), the cascode bias (a bias diode of the cascodes' own current density left the mirrors 15 mV of drain voltage at -40 C) and a first null at 23 to 50 ppm/C and 624 mV, which the junction areas of the xschem netlist then undid.
 
 | Attempt | Change from the drawn design | tc_box tt / ss / ff (ppm/C) | VREF tt (mV) | line, worst (mV/V) | Outcome |
 |---|---|---|---|---|---|
@@ -124,35 +124,107 @@ Each attempt is the schematic with a few edits, run through op, tc and line at t
 | 3 | M1 cascoded on the common cascode gate | 66 / 79 / 74 | 613.5 | 2.99 | Every row met; kept out for the second DC state of attempt 1 |
 | 4 | M1 without cascode; pair 4/4 um units; M2C, M4C eight 20/1 um units; R1 14, R2 34, M9 7/3 um | 270 / 282 / 257 | 635.2 | 2.64 | No fall into a second state; the junction leakage alone misses `tc_box` and `vref_level` |
 | 5 | M1 without cascode | 66 / 76 / 75 | 618.6 | 4.80 | Every row met; line regulation over the 4 mV/V target at ss, 125 C |
-| 6 | none (the drawn design) | 66 / 80 / 73 | 616.7 | 2.72 | Every row met, line regulation inside the target |
+| 6 | M9 in 6/3 um units (Reference I's drawn design) | 66 / 80 / 73 | 616.7 | 2.72 | Every row met, line regulation inside the target; under the classic models 84 / 95 / 71 ppm/C, 18 ppm/C off the continuous figure at tt |
+| 7 | none (the drawn design) | 68 / 72 / 78 | 619.8 | 2.72 | Every row met; the slope at tt sits between the two model sets (see The two model sets) |
 
-The design target of 60 ppm/C at every corner is not reached. The drawn design gives 66 to 80 ppm/C. VREF bows up at both ends of the range, and at the hot end junction leakage adds to the bow: the drain and source junctions of the PTAT branch leak at 125 C, M3 supplies that current as well as M4's, and M11 copies it into R3. Leaving every junction area out of the netlist takes VREF at tt, 125 C, from 622.57 to 616.88 mV, leaving out only the pair's takes it to 617.04 mV, and only the NMOS cascodes' to 621.48 mV (`tclsh doc/vref/junctions.tcl SCRATCH`). The row itself allows 250 ppm/C.
+The design target of 60 ppm/C at every corner is not reached. The drawn design gives 68 to 78 ppm/C. VREF bows up at both ends of the range, and at the hot end junction leakage adds to the bow: the drain and source junctions of the PTAT branch leak at 125 C, M3 supplies that current as well as M4's, and M11 copies it into R3. Leaving every junction area out of the netlist takes VREF at tt, 125 C, from 626.38 to 620.67 mV, leaving out only the pair's takes it to 620.85 mV, and only the NMOS cascodes' to 625.28 mV (`tclsh doc/vref/junctions.tcl SCRATCH`). The row itself allows 250 ppm/C.
 
 ## Rows
 
-Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic of the final commit (verdict SIGNOFF OPEN). The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
+Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with M9 in 5.5/3 um units (verdict SIGNOFF OPEN). The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.773 | 0.709 | 0.868 |
-| `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.773 | | |
-| `tc_box` (ppm/C) | at most 250 | 65.8 | 80.1 | 72.7 |
-| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.66 / 1.16 / 2.34 | 0.76 / 1.34 / 2.72 | 0.57 / 1.01 / 2.02 |
-| `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 616.7 | | |
-| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 622.8 / 616.7 / 622.6 | 631.3 / 624.4 / 629.1 | 615.4 / 610.3 / 617.4 |
+| `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.776 | 0.713 | 0.872 |
+| `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.776 | | |
+| `tc_box` (ppm/C) | at most 250 | 68.0 | 72.0 | 78.1 |
+| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.66 / 1.16 / 2.34 | 0.76 / 1.34 / 2.72 | 0.58 / 1.02 / 2.02 |
+| `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 619.8 | | |
+| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 625.4 / 619.8 / 626.4 | 634.1 / 627.6 / 632.9 | 618.0 / 613.3 / 621.2 |
 | `vref_spread` (sigma/mean, 40 samples, stretch) | at most 0.02 | 0.0149 | | |
-| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.78 / 1.30 / 2.57 | 1.05 / 1.52 / 3.03 | 0.68 / 1.14 / 2.22 |
+| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.78 / 1.30 / 2.57 | 1.08 / 1.52 / 3.03 | 0.68 / 1.14 / 2.22 |
 | `psr`, `startup`, `stability` | | not built (Reference II) | | |
 | `noise`, `trim_monotonic` (stretch) | | not built (Reference III) | | |
 | `area` | | no layout (Reference IV) | | |
 
 The corners run at their own supply (tt 1.8 V, ss 1.62 V, ff 1.98 V) except where a row names one. The tc and line sweeps are DC sweeps, and none of them left the working point in this run.
 
+## The two model sets
+
+The sign-off simulates with the kit's continuous models. In those, ngspice 45 applies no temperature coefficient to the xhigh poly body, which the kit's classic ngspice library does apply (finding R18 of the design review of the architecture). Both sets apply the coefficient of high poly, which is why every resistor of the block is the 0.35/72 um res_high_po_0p35 unit. We hold the block under the classic library as well, with `make classic`.
+
+`make classic` (`tclsh classic/classic.tcl`) takes the netlist that `signoff/vref.toml` names, the schematic's until the layout exists, and the rows `supply_current`, `tc_box` and `line_regulation` from the limits file and `idd_typical`, `vref_level` and `vref_window` from the configuration. It runs the classic library's sections tt, ss and ff (typical resistors) and hh and ll (typical MOS with high and low resistors). In each section it works out every point that the rows ask for, with the section's own supply and temperature where a row names none. hh and ll take those of tt, and the two tt-only rows are held at the tt section alone. `benches/classic.tcl` types one deck a section from the `op`, `tc` and `line` benches: the library is loaded once, and each point sets its temperature and supply and then runs its bench's own `.control` lines. The check prints every figure with its limit and margin, the worst of each row, and `classic: PASS` or `classic: FAIL`. It fails on a miss, a run that exits non-zero or prints an ngspice error, a missing point or figure, a line inside a point that it cannot read, and a limits file that it cannot read.
+
+A section of the classic library loads in about 16 s here, and each of its operating points takes about 1 s, against 1.4 s and 0.2 s for the continuous files. Every point of the tc bench's 166-point temperature sweep is solved from the start, so a section runs for about 200 s and `make classic` for about 600 s on two cores. The deck adds `.option noopiter`. Without it, the classic high poly card's end resistance overflows in ngspice's first Newton attempt at some temperatures (`out of range for ^`), which ngspice prints as an error although the point then converges by gmin stepping. With the option every point starts with gmin stepping. The same deck on the continuous tt models gives all ten of the sign-off's tt figures to within 0.0000 % (`tests/classic_sim.test`), so the option moves no figure.
+
+### The block under both sets
+
+`doc/vref/sets.sh build/ref/vref.spice SCRATCH` runs `make classic`'s deck on both libraries, section by section. VREF is at code 4, 27 C and the section's supply, and the supply current at 1.8 V and 27 C. The sign-off's own ss and ff corners carry high and low resistors, and the last two rows give them.
+
+| Section | tc_box classic / continuous (ppm/C) | Supply current classic / continuous (uA) | VREF classic / continuous (mV) | Line, worst, classic (mV/V) |
+|---|---|---|---|---|
+| tt | 75.5 / 68.0 | 0.689 / 0.776 | 612.1 / 619.8 | 2.48 |
+| ss | 86.1 / 62.8 | 0.701 / 0.819 | 624.3 / 633.7 | 2.15 |
+| ff | 66.1 / 72.4 | 0.678 / 0.735 | 600.0 / 605.8 | 2.88 |
+| hh | 93.1 / 72.1 | 0.590 / 0.676 | 605.5 / 613.8 | 2.50 |
+| ll | 63.3 / 74.0 | 0.826 / 0.921 | 620.0 / 627.5 | 2.47 |
+| sign-off ss, high resistors | - / 72.0 | - / 0.713 | - / 627.6 | |
+| sign-off ff, low resistors | - / 78.1 | - / 0.872 | - / 613.3 | |
+
+All 42 figures of `make classic` meet their rows, and so does every figure of the sign-off. The two sets agree within 6 to 11 ppm/C at tt, ff and ll, but within 21 and 23 ppm/C only at hh and ss, so the 15 ppm/C that we expected is met in three sections of five. The gap is not the resistors'. A 0.35/72 um high poly unit moves by 5.400e-4/K from -40 to 125 C under the continuous models and by 5.436e-4/K under the classic ones, which by the tilt below is 0.3 ppm/C. It comes from the MOS models. At tt, VGS9 falls 1.162 mV/K on the classic models against 1.148 mV/K, and dVGS rises 0.2246 against 0.2261 mV/K, so the slope of VREF is -13.7 ppm/C against +9.2 ppm/C (`doc/vref/twosets.sh SCRATCH`). The classic unit is also 11 % higher (80.68 against 72.60 kohm at 27 C), so every current is about 11 % lower there and VREF about 1.3 % lower.
+
+Reference I drew M9 in 6/3 um units, with a slope of -2.0 ppm/C at tt on the continuous models. Under the classic ones that design gave 83.9, 94.9, 71.0, 102.2 and 64.5 ppm/C at tt, ss, ff, hh and ll, 18.1 and 29.3 ppm/C off the continuous figures at tt and ss (attempt 6). Narrowing M9's units to 5.5 um raises VGS9 by 3.9 mV and moves the slope by +11 ppm/C, which puts it midway between the sets. The worst box figure falls from 80.1 to 78.1 ppm/C on the sign-off and from 102.2 to 93.1 ppm/C under the classic models, and the level rises by 3.1 mV.
+
+### Tilt per resistor coefficient
+
+Because every resistor is the same unit, a coefficient common to all of them cancels in R3/R1 and R3/R2 and reaches VREF only through the bias currents. `doc/vref/tilt.sh SCRATCH` puts an ideal resistor of the unit's value in place of every unit and sweeps its tc1 on the continuous tt models:
+
+| Units | VREF at -40 / 27 / 125 C (mV) | Slope (ppm/C) | Box (ppm/C) |
+|---|---|---|---|
+| kit units | 625.43 / 619.83 / 626.38 | +9.2 | 68.0 |
+| ideal, tc1 5.40e-4 (the unit's own) | 625.77 / 619.83 / 626.78 | +9.8 | 71.9 |
+| ideal, tc1 1.54e-3 | 628.75 / 619.83 / 622.09 | -65.1 | 114.4 |
+| ideal, tc1 -4.60e-4 | 623.02 / 619.83 / 632.05 | +88.3 | 120.3 |
+| ideal, tc1 0 | 624.26 / 619.83 / 629.54 | +51.7 | 95.1 |
+| ideal, tc1 -1.47e-3 and tc2 2.7e-6 (classic xhigh) | 620.01 / 619.83 / 636.46 | +160.8 | 173.8 |
+
+The tilt is -76.7 ppm/C of slope per 1e-3/K of resistor coefficient. Worked out from the circuit, it has two paths. M9, in weak inversion at IC 0.0047, carries a copy of the PTAT current, which follows 1/R1, so VGS9 moves by n UT sqrt(IC)/(1 - exp(-sqrt(IC))) = 1.4786 x 25.86 mV x 1.035 = 39.6 mV per e-fold of current, 39.6 uV/K per 1e-3/K. The VGS term carries 33 (7/4)/72 = 0.802 of it, which is -51.2 ppm/C of 619.83 mV. The pair's dVGS also falls with the current, because M2 sits at IC 0.151 and M4 at 0.0148: the same expression gives 38.10 mV x (1.2074 - 1.0622) = 5.53 mV per e-fold, and the PTAT term's weight 33 (9/5)/15 = 3.96 makes it -35.4 ppm/C. The sum, -86.6 ppm/C, is 13 % above the simulated tilt, with the same sign. The classic xhigh body's coefficient, -1.386e-3/K as a chord from -40 to 125 C, would therefore move the slope by about +148 ppm/C, and the run gives +151 ppm/C.
+
+### The xhigh attempt
+
+The attempt is the same schematic with every resistor built of res_xhigh_po_0p35 units of the same resistance. A 0.35/9.87 um unit reads 72.59 kohm at tt and 27 C on the continuous models, against 72.60 kohm for the 0.35/72 um high poly unit, so every count keeps its meaning (`doc/vref/twosets.sh SCRATCH`):
+
+| Unit | Continuous -40 / 27 / 125 C (kohm) | Classic -40 / 27 / 125 C (kohm) |
+|---|---|---|
+| high poly 0.35/72 um | 70.55 / 72.60 / 77.02 | 78.38 / 80.68 / 85.62 |
+| xhigh poly 0.35/9.87 um | 72.58 / 72.59 / 72.55 | 63.22 / 56.98 / 50.32 |
+
+`doc/vref/xhigh.sh SCRATCH` makes the attempts as edits to `ref/schematic.tcl` and runs them through `signoff sim`. In each of them `signoff` measured only the op rows. The continuous xhigh body is a resistor whose value is an expression of its own voltage, it overflows in ngspice's Newton steps (`out of range for ^`), and some sweep points land far from the working state, so the tc and line runs were void or gave figures such as 13471 ppm/C. The figures below come from `doc/vref/xhigh_study.sh ATTEMPT`, which solves each point of the same tc and line decks afresh and solves again with tighter settings any point that lands off the working state.
+
+| Attempt | Edits after the xhigh units | tc_box tt / ss / ff (ppm/C) | Slope tt (ppm/C) | VREF tt (mV) | Supply tt (uA) | Line, worst (mV/V) |
+|---|---|---|---|---|---|---|
+| m9-6 | M9 6/3 um | 89.4 / 77.2 / 106.4 | +40.6 | 616.7 | 0.773 | 2.72 |
+| r2-m9-6 | R2 35 units, M9 6/3 um | 70.4 / 89.1 / 81.9 | -1.3 | 625.4 | 0.783 | 2.73 |
+| r2 | R2 35 units | 73.6 / 80.9 / 87.6 | +10.2 | 628.6 | 0.786 | 2.73 |
+| r2-m9-6.5 | R2 35 units, M9 6.5/3 um | 77.3 / 97.2 / 76.7 | -12.2 | 622.5 | 0.779 | 2.73 |
+
+With no resistor coefficient the VGS term needs less weight, so the null on the continuous models takes one unit fewer of R2. Attempt r2 is the null for the block's own M9 units, with the lowest worst box figure of the four. Read under the classic models by `doc/vref/sets.sh SCRATCH/r2/build/ref/vref.spice SCRATCH2`, it gives:
+
+| Section | tc_box (ppm/C) | Supply current (uA) | VREF (mV) | ngspice errors in the run |
+|---|---|---|---|---|
+| tt | 161.0 | 1.014 | 637.7 | 4 |
+| ss | 153.4 | 1.033 | 650.8 | 1 |
+| ff | 171.8 | 0.997 | 624.7 | 1 |
+| hh | void (one point of the sweep at 480.8 mV) | 0.940 | 634.2 | 5 |
+| ll | 172.4 | 1.101 | 641.6 | 2 |
+
+`make classic` fails the attempt, for its ngspice errors and because at tt it misses `idd_typical` (1.014 against 1.0 uA) and `vref_level` (637.7 against 633 mV). The xhigh unit is 21.5 % lower under the classic models, so every current rises. The box figure moves by 87 ppm/C at tt between the two sets, against 7.5 ppm/C for the high poly design, as the tilt above predicts. The xhigh array is smaller: the block's resistor array, 93 units with a dummy at each end and its ring, measures 82.03 x 87.12 um (7146.5 um2) in high poly and 82.03 x 24.99 um (2049.9 um2) in xhigh poly (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc doc/vref/resistor_area.tcl`). The 5100 um2 saved do not pay for a block that the sign-off cannot measure and that misses two rows under the classic models, so no xhigh element stays in the block.
+
 ## Start-up
 
-At ff, 1.98 V and -40 C the start-up branch draws 8.5 pA from VDD (M13 0.0085 nA, M12 1.4e-13 nA, `ngspice -b startup_dc.sp` in `doc/vref`), against the 20 nA that findings R8 and R13 of the design review of the architecture allow. From the zero-current state (PMOS gates at VDD, NMOS gates and outputs at 0 V, `ngspice -b zero_state.sp`), the block reaches its operating point within 300 us at tt, 27 C and 1.8 V: 616.70 mV against 616.71 mV. `doc/vref/zero_state_corners.sh SCRATCH` runs the same deck with the model files of the sign-off corners at their supplies and at -40, 27 and 125 C, and all nine runs end within 0.01 mV of their operating points.
+At ff, 1.98 V and -40 C the start-up branch draws 8.5 pA from VDD (M13 0.0085 nA, M12 1.4e-13 nA, `ngspice -b startup_dc.sp` in `doc/vref`), against the 20 nA that findings R8 and R13 of the design review of the architecture allow. From the zero-current state (PMOS gates at VDD, NMOS gates and outputs at 0 V, `ngspice -b zero_state.sp`), the block reaches its operating point within 300 us at tt, 27 C and 1.8 V: 619.83 mV against 619.83 mV. `doc/vref/zero_state_corners.sh SCRATCH` runs the same deck with the model files of the sign-off corners at their supplies and at -40, 27 and 125 C, and all nine runs end within 0.01 mV of their operating points.
 
-A block that stays in the zero-current state draws almost nothing. The start-up cut out by `tests/cases/vref_startup_cut.patch` (applied to a copy) shows what each row sees:
+A block that stays in the zero-current state draws almost nothing. The start-up cut out by `tests/cases/vref_startup_cut.patch` (applied to a copy) shows what each row sees. These runs were made on Reference I's drawn design, with M9 in 6/3 um units, and were not repeated for the 5.5 um units:
 
 - `signoff run signoff/vref.toml --only spec` on the copy met every DC row on the schematic, exactly as on the clean block. ngspice's operating point of this circuit is the working one whether or not the start-up exists, so the DC benches cannot see a missing start-up.
 - `zero_state.sp` on the copy's netlist left the block at 0.188 nA and VREF 0.171 mV after 300 us, with the operating point of the same netlist at 616.71 mV. As op figures these pass `supply_current` and `idd_typical` and fail `vref_window` (at least 541 mV), which is the row that catches a dead block once a bench starts it from the zero-current state. That bench is the startup bench's second run, in Reference II.
