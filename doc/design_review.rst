@@ -141,4 +141,4 @@ The design review of the architecture went on in four more rounds (findings R13 
      - ``make classic`` was not in the 60-minute CI budget. One ngspice run that loads a section of the classic library takes about 22 s, so 150 separate runs would add about 26 minutes on two cores.
      - medium
      - Each section of the classic library is loaded once per netlist, and temperatures, supplies and sweeps are stepped inside that run's ``.control``. The measured time goes into the budget.
-     - Covered. Each section is one ngspice run in its own folder, two at a time. A section loads in about 16 s here, but each of its operating points takes about 1 s, against 0.2 s on the continuous models, and the ``tc`` sweep re-solves each of its 166 temperatures from the start, so a section takes about 200 s. In the CI run of commit 2e8aee2 on a fresh clone with an empty HOME, held to two cores, ``make classic`` took 597 s and ``make test`` 1091 s. The ``classic_sim`` suite took 96 s when run alone. That is well inside 60 minutes but over the 3 minutes that the architecture's budget gave ``make classic``.
+     - Covered. Each section is one ngspice run in its own folder, two at a time. A section loads in about 16 s here, but each of its operating points takes about 1 s, against 0.2 s on the continuous models, and the ``tc`` sweep re-solves each of its 166 temperatures from the start, so a section takes about 200 s. In the CI run of commit 70f5696 on a fresh clone with an empty HOME, held to two cores (``taskset -c 0,1 bash .ci/run``), ``make classic`` took 589 s and ``make test`` 1132 s, against 387 s for ``make test`` before it. An earlier run of commit 2e8aee2 gave 597 s and 1091 s. The ``classic_sim`` suite took 96 s when run alone. That is well inside 60 minutes but over the 3 minutes that the architecture's budget gave ``make classic``.
