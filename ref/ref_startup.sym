@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -20 {}
+L 4 80 -20 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -20 {}
 T {@symname} -70 -50 0 0 0.3 0.3 {}
-T {@name} -70 125 0 0 0.3 0.3 {}
+T {@name} -70 145 0 0 0.3 0.3 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -28,3 +28,6 @@ T {VG2} -75 54 0 0 0.2 0.2 {}
 L 7 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=VCB dir=inout}
 T {VCB} -75 74 0 0 0.2 0.2 {}
+L 7 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=G8 dir=inout}
+T {G8} -75 94 0 0 0.2 0.2 {}

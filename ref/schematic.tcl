@@ -206,18 +206,24 @@ group C1 2 cap_mim_m3_1 {35 35} {c0 c1top c1 VSS}
 unit CV cap_mim_m3_1 {32 32} {c0 VREF c1 VSS}
 writeleaf ref_c1 {G8 VREF VSS}
 
-# start-up: M13 copies M1 through a cascode of its own into the M14 diode stack, and M12
-# injects into M2 while X is low. The cascode makes the copy fail, and the injector turn
-# on, when the core's cascodes are starved as well as when the core is off.
+# start-up: while X is low, M12 injects into M2 and M15 pre-charges M8's gate. M13 copies
+# M1 through a cascode of its own and lifts X once the core runs. The M14 stack pulls X down,
+# its gate G following PG through M16 while the core is off and held low by M17's copy of M2
+# once it runs, so the stack draws almost nothing in the working state. CX keeps X near VSS
+# while VDD ramps, whatever X's stray capacitance to VDD.
 unit M12 pfet_01v8 {1 1} {D VG2 G X S VDD B VDD}
-unit M13 pfet_01v8 {1 4} {D Y G PG S VDD B VDD}
+unit M15 pfet_01v8 {0.42 4} {D G8 G X S VDD B VDD}
+group M13 3 pfet_01v8 {2.5 4} {D Y G PG S VDD B VDD}
 unit M13C pfet_01v8 {1 1} {D X G VCB S Y B VDD}
-set nodes {X X1 X2 X3 X4 VSS}
-for {set i 1} {$i <= 5} {incr i} {
-    set top [lindex $nodes [expr {$i - 1}]]
-    unit M14_$i nfet_01v8 {0.42 4} [list D $top G $top S [lindex $nodes $i] B VSS]
+unit M16 nfet_01v8 {0.42 1} {D VDD G PG S G B VSS}
+unit M17 nfet_01v8 {0.42 8} {D G G VG2 S VSS B VSS}
+# 15 um units: at 20 um the kit's ss model gives NaN once a unit's source leaves VSS
+set nodes {X X1 X2 X3 X4 X5 X6 X7 VSS}
+for {set i 1} {$i <= 8} {incr i} {
+    unit M14_$i nfet_01v8 {0.42 15} [list D [lindex $nodes [expr {$i - 1}]] G G S [lindex $nodes $i] B VSS]
 }
-writeleaf ref_startup {VDD VSS PG VG2 VCB}
+unit CX cap_mim_m3_1 {8 8} {c0 X c1 VSS}
+writeleaf ref_startup {VDD VSS PG VG2 VCB G8}
 
 # trim: inverters for the low-active selects, a three-level NMOS tree, code c passes T(c+1)
 foreach bit {0 1 2} {
@@ -252,7 +258,7 @@ set top {
         R3_T5 t5 R3_T6 t6 R3_T7 t7 R3_T8 t8 B VSS}
     x_m8 ref_m8 {D g6 G d9 S VSS B VSS}
     x_c1 ref_c1 {G8 d9 VREF VREF VSS VSS}
-    x_startup ref_startup {VDD VDD VSS VSS PG pg VG2 vg2 VCB vcb}
+    x_startup ref_startup {VDD VDD VSS VSS PG pg VG2 vg2 VCB vcb G8 d9}
     x_trim ref_trim {T1 t1 T2 t2 T3 t3 T4 t4 T5 t5 T6 t6 T7 t7 T8 t8 VREF VREF
         TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 VDD VDD VSS VSS}
 }

@@ -101,10 +101,13 @@ let id = abs(@m.xdut.x_m8.xm8.msky130_fd_pr__nfet_01v8[id]) * 1
 let ic = id / (1.0394e-06 * 2 / 3)
 let id_na = id * 1e9
 echo "M8    units  1 W/L 2/3 ID_nA $&id_na IC $&ic"
-let id = abs(@m.xdut.x_startup.xm13.msky130_fd_pr__pfet_01v8[id]) * 1
-let ic = id / (4.2306e-07 * 1 / 4)
+let id = abs(@m.xdut.x_startup.xm13_1.msky130_fd_pr__pfet_01v8[id]) * 3
+let ic = id / (4.2306e-07 * 3 * 2.5 / 4)
 let id_na = id * 1e9
-echo "M13   units  1 W/L 1/4 ID_nA $&id_na IC $&ic"
+echo "M13   units  3 W/L 2.5/4 ID_nA $&id_na IC $&ic"
+let id = abs(@m.xdut.x_startup.xm16.msky130_fd_pr__nfet_01v8[id]) * 1
+let id_na = id * 1e9
+echo "M16   units  1 W/L 0.42/1 ID_nA $&id_na"
 let id = abs(@m.xdut.x_startup.xm12.msky130_fd_pr__pfet_01v8[id]) * 1
 let ic = id / (3.9428e-07 * 1 / 1)
 let id_na = id * 1e9

@@ -1,6 +1,6 @@
 # Reference
 
-The reference is the threshold-based circuit of the inversion-coefficient paper (Section 3, Figure 3, with the start-up of its Figure 14), resized for SKY130 at 0.78 uA and drawn so far as an xschem schematic. A PTAT current set by the gate-source difference of M2 and M4 across R1 biases M9 in deep weak inversion, a feedback loop holds VGS9 across R2, and copies of the two currents (M11 and M10) are summed into the tapped string R3. This note covers the schematic and its DC rows, under the kit's continuous models that the sign-off loads and under its classic ones. The dynamic benches (psr, startup, loop) come with Reference II, the trim and noise benches with Reference III, and the layout with Reference IV.
+The reference is the threshold-based circuit of the inversion-coefficient paper (Section 3, Figure 3, with a start-up that follows its Figure 14 in outline), resized for SKY130 at 0.78 uA and drawn so far as an xschem schematic. A PTAT current set by the gate-source difference of M2 and M4 across R1 biases M9 in deep weak inversion, a feedback loop holds VGS9 across R2, and copies of the two currents (M11 and M10) are summed into the tapped string R3. This note covers the schematic, its DC rows under the kit's continuous models that the sign-off loads and under its classic ones, and its start-up. The psr and loop benches come with Reference II-b, the trim and noise benches with Reference III, and the layout with Reference IV.
 
 ## Circuit
 
@@ -25,7 +25,7 @@ The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that th
 | `ref_resistors` | R1 15, R2 36, RB 6, R3F 28 and R3 8 tapped units | res_high_po_0p35 0.35/72 um |
 | `ref_m8` | M8, and 14 units of degeneration | nfet_01v8 2/3 um |
 | `ref_c1` | a 4-unit nulling resistor, C1 (two 35x35 um MIM units) and CV (one 32x32 um unit on VREF) | cap_mim_m3_1 |
-| `ref_startup` | M12, M13, M13C, a five-device diode stack M14 | see below |
+| `ref_startup` | M12, M15, M13 (3 units), M13C, M16, M17, an eight-unit stack M14 and CX | see Start-up |
 | `ref_trim` | three inverters and fourteen NMOS pass gates, 0.42/0.15 um | |
 
 The PTAT core follows the paper. M2 is diode-connected and fed by M1. M4, ten times M2, has its gate on M2's and its source on R1, and its drain current comes back through M3, the diode of the PMOS mirror. M3 is connected as a wide-swing cascode mirror: its gate is the drain of its cascode, so M3, M5, M7, M10 and M11 all sit at the drain voltage that the cascode bias sets (0.10 to 0.15 V). M1 drives M2 through M1C, a low-threshold PMOS whose gate is the PTAT gate itself. Its source sits one low-threshold VSG above that gate, so M1 has 0.39 to 0.54 V across it over the corners and temperatures whatever the supply, and M1C needs no bias of its own. Without a cascode, M1's drain follows VDD and line regulation reaches 4.8 mV/V at ss, 125 C (attempt 5 below). A cascode on the common cascode gate does as well as M1C, but then M1 and M3 both sit behind cascodes whose bias sink MB hangs off M2, and the block has a second DC state in which the cascodes are off and the PMOS gates are at 0 V. DC sweeps fell into it (attempt 1).
@@ -36,7 +36,7 @@ The cascode gate comes from one unit of the cascode array (MCB) carrying 77 nA a
 
 Sub-circuit B has M9 on M5's copy of the PTAT current, M8 on M9's drain, M6 (diode) in series with M8, and M7, twice M6, driving R2 from M9's gate. The loop holds I7 = VGS9/R2, and M10 copies M6, so I10 = (S10/S6) VGS9/(2 R2). C1 returns to VSS through the nulling resistor, and M8 has about 1 Mohm of degeneration. C1, the nulling resistor and the degeneration are first values from the design review of the architecture (finding R23). They are sized against the loop and startup benches in Reference II.
 
-The start-up copies the PTAT current into M13 (1/4 um) through its own cascode M13C on the cascode gate, and a stack of five diode-connected nfet_01v8 0.42/4 um devices pulls its drain X down. While the core is off, or on with its cascodes starved, X falls and M12 (pfet 1/1 um) injects into M2's gate. Once the core runs, M13 holds X at VDD and the stack draws only picoamperes.
+The start-up copies the PTAT current into M13 through its own cascode M13C on the cascode gate. While the core is off, a stack of long NMOS units (M14) pulls M13's drain X to VSS, and M12 injects into M2's gate while M15 charges M8's gate. Once the core runs, M13 holds X at VDD and a follower (M16) with a copy of M2 (M17) holds the stack's gate low. The section Start-up gives its design.
 
 R3 is 28 fixed units below 8 tapped units, T1 after the first tapped unit and T8 at the top, where M10 and M11 feed it. Code c selects T(c + 1) through a three-level NMOS tree, TRIM0 nearest the taps. Each level's pair is driven by the bit and by its inverse from an inverter in the block.
 
@@ -81,9 +81,10 @@ Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b o
 | M2C, M4C | 1 each | 10/1 (lvt) | 73.00, 71.55 | 0.009 |
 | M9 | 8 | 5.5/3 | 71.56 | 0.0047 |
 | M8 | 1 | 2/3 | 76.02 | 0.110 |
-| M13 | 1 | 1/4 | 0.017 | |
+| M13 | 3 | 2.5/4 | 0.018 | |
+| M16 | 1 | 0.42/1 (nfet) | 7.64 | |
 
-The supply current is 0.776 uA, against the 0.95 uA target of the architecture's budget: the PTAT branches at 72 to 73 nA (M1, M3, M5), the loop at 76 and 148 nA (M6 with M8, M7), the outputs at 130 and 129 nA (M10, M11), the cascode bias at 77 nA and the start-up under 20 pA.
+The supply current is 0.784 uA, against the 0.95 uA target of the architecture's budget: the PTAT branches at 72 to 73 nA (M1, M3, M5), the loop at 76 and 148 nA (M6 with M8, M7), the outputs at 130 and 129 nA (M10, M11), the cascode bias at 77 nA and the start-up at 7.65 nA, nearly all of it in M16.
 
 | Resistor | Units | kohm at tt, 27 C |
 |---|---|---|
@@ -131,19 +132,20 @@ The design target of 60 ppm/C at every corner is not reached. The drawn design g
 
 ## Rows
 
-Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with M9 in 5.5/3 um units (verdict SIGNOFF OPEN). The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
+Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with the start-up described below (verdict SIGNOFF OPEN). The start-up added 7.6 nA to the supply current and moved no other figure of this table. The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.776 | 0.713 | 0.872 |
-| `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.776 | | |
+| `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.784 | 0.718 | 0.883 |
+| `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.784 | | |
 | `tc_box` (ppm/C) | at most 250 | 68.0 | 72.0 | 78.1 |
 | `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.66 / 1.16 / 2.34 | 0.76 / 1.34 / 2.72 | 0.58 / 1.02 / 2.02 |
 | `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 619.8 | | |
 | `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 625.4 / 619.8 / 626.4 | 634.1 / 627.6 / 632.9 | 618.0 / 613.3 / 621.2 |
 | `vref_spread` (sigma/mean, 40 samples, stretch) | at most 0.02 | 0.0149 | | |
 | `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.78 / 1.30 / 2.57 | 1.08 / 1.52 / 3.03 | 0.68 / 1.14 / 2.22 |
-| `psr`, `startup`, `stability` | | not built (Reference II) | | |
+| `startup` (us) at -40 / 27 / 125 C, 5 pF on VREF | at most 200 | 85.1 / 88.5 / 94.0 | 103.2 / 106.0 / 109.9 | 74.4 / 75.2 / 79.8 |
+| `psr`, `stability` | | not built (Reference II-b) | | |
 | `noise`, `trim_monotonic` (stretch) | | not built (Reference III) | | |
 | `area` | | no layout (Reference IV) | | |
 
@@ -159,7 +161,7 @@ A section of the classic library loads in about 16 s here, and each of its opera
 
 ### The block under both sets
 
-`doc/vref/sets.sh build/ref/vref.spice SCRATCH` runs `make classic`'s deck on both libraries, section by section. VREF is at code 4, 27 C and the section's supply, and the supply current at 1.8 V and 27 C. The sign-off's own ss and ff corners carry high and low resistors, and the last two rows give them.
+`doc/vref/sets.sh build/ref/vref.spice SCRATCH` runs `make classic`'s deck on both libraries, section by section. The figures below were taken before the start-up was redesigned, so their supply currents are about 8 nA under today's. VREF is at code 4, 27 C and the section's supply, and the supply current at 1.8 V and 27 C. The sign-off's own ss and ff corners carry high and low resistors, and the last two rows give them.
 
 | Section | tc_box classic / continuous (ppm/C) | Supply current classic / continuous (uA) | VREF classic / continuous (mV) | Line, worst, classic (mV/V) |
 |---|---|---|---|---|
@@ -222,11 +224,80 @@ With no resistor coefficient the VGS term needs less weight, so the null on the 
 
 ## Start-up
 
-At ff, 1.98 V and -40 C the start-up branch draws 8.5 pA from VDD (M13 0.0085 nA, M12 1.4e-13 nA, `ngspice -b startup_dc.sp` in `doc/vref`), against the 20 nA that findings R8 and R13 of the design review of the architecture allow. From the zero-current state (PMOS gates at VDD, NMOS gates and outputs at 0 V, `ngspice -b zero_state.sp`), the block reaches its operating point within 300 us at tt, 27 C and 1.8 V: 619.83 mV against 619.83 mV. `doc/vref/zero_state_corners.sh SCRATCH` runs the same deck with the model files of the sign-off corners at their supplies and at -40, 27 and 125 C, and all nine runs end within 0.01 mV of their operating points.
+The start-up of Reference I rested on stray capacitance. Its sense node X had only a stack of five diode-connected NMOS devices below it, which stops conducting near 0.5 V, so during a supply ramp X followed VDD through its own capacitance and kept the injector off. With 2 fF from X to VDD the block stayed off for 400 us at ss, -40 C, and with the 5 pF that the VREF pin allows it took 202 us there (findings R24 and R25 of the design review of the architecture). We redesigned the branch around three rules. X is driven to VSS by a device that conducts whenever the core is off, that device draws almost nothing once the core runs, and M8's gate is charged by the start-up rather than by M5's copy alone.
 
-A block that stays in the zero-current state draws almost nothing. The start-up cut out by `tests/cases/vref_startup_cut.patch` (applied to a copy) shows what each row sees. These runs were made on Reference I's drawn design, with M9 in 6/3 um units, and were not repeated for the 5.5 um units:
+| Device | Units, W/L (um) | Role |
+|---|---|---|
+| M12 | 1, pfet 1/1 | injector into M2's gate while X is low |
+| M15 | 1, pfet 0.42/4 | pre-charge of M8's gate (d9) while X is low |
+| M13 | 3, pfet 2.5/4 | copy of M1 (0.6 of it) that lifts X once the core runs |
+| M13C | 1, pfet 1/1 | M13's cascode on the cascode gate |
+| M14 | 8 in series, nfet 0.42/15 | pull-down of X, gate on G |
+| M16 | 1, nfet 0.42/1 | follower from PG to G |
+| M17 | 1, nfet 0.42/8 | copy of M2 that pulls G down once the core runs |
+| CX | 1, MIM 8x8 | about 0.13 pF from X to VSS |
 
-- `signoff run signoff/vref.toml --only spec` on the copy met every DC row on the schematic, exactly as on the clean block. ngspice's operating point of this circuit is the working one whether or not the start-up exists, so the DC benches cannot see a missing start-up.
-- `zero_state.sp` on the copy's netlist left the block at 0.188 nA and VREF 0.171 mV after 300 us, with the operating point of the same netlist at 616.71 mV. As op figures these pass `supply_current` and `idd_typical` and fail `vref_window` (at least 541 mV), which is the row that catches a dead block once a bench starts it from the zero-current state. That bench is the startup bench's second run, in Reference II.
+While the core is off, PG sits near VDD and G follows it one threshold lower through M16, so the M14 stack is on and pulls X to VSS. M12 then injects into M2's gate and M15 charges M8's gate. Once the core runs, M17 sinks a copy of M2's current and holds G one threshold below PG or lower (0.04 V at ss, -40 C and 0.74 V at ff, 125 C, against 1.09 and 1.63 V with the core off), the stack is nearly off, and M13's copy lifts X to VDD, which turns M12 and M15 off. The stack's gate therefore swings by about a threshold between the two states at every corner. A stack with its gate on a core gate directly cannot do that, because PG itself stays 1.24 V above VSS at ff, 125 C and 1.98 V (attempts pg20 and pg30 below). CX holds X low while VDD ramps, whatever X's stray capacitance to VDD.
 
-The start-up is weak in one case. With X held high at the start and the core off, M13's leakage and the five-diode stack are both at picoamperes, X falls only over seconds, and the block stays dead for the 300 us of the deck at -40 and 27 C (0.16 and 0.20 nA, 0.21 and 0.17 mV). It starts at 125 C, and at 27 C a scratch run of 10 s started it. The case is `from-zero-sense-high` in `tests/vref_startup.test`, listed in `tests/misses.txt`. From a supply ramp X starts at 0 V. Reference II redesigns the start-up against its startup bench.
+The stack units are 15 um long, not 20 um. In the kit's continuous ss models an nfet_01v8 0.42/20 um unit gives NaN in ngspice as soon as its source is above VSS, so any series stack of them fails its operating point at ss (attempt pg20). A 0.42/15 um unit, and a 1/20 um one, do not.
+
+Currents of the branch from `ngspice -b startup_dc.sp` in `doc/vref`, at ff, 1.98 V and -40 C (the sign-off corner's model files):
+
+| Path | Current (nA) |
+|---|---|
+| M16 with M17 (follower and its copy) | 9.529 |
+| M13 into the stack | 0.0052 |
+| M12, M15 | under 1e-12 |
+| Branch | 9.534 |
+
+That is under the 20 nA that findings R8 and R13 allow, with the block at 0.902 uA there. At tt, 27 C and 1.8 V the branch draws 7.65 nA (`op_tt.sp`: M16 7.64 nA, M13 0.018 nA), and the supply current rose from 0.776 to 0.784 uA with it.
+
+With X held high and the core off (the `from-zero-sense-high` case of `tests/vref_startup.test`, which failed on Reference I's branch), the stack pulls 94, 220, 387 and 315 nA from X at VDD at ss -40 C, tt 27 C, ff -40 C and ff 125 C, against 0.002, 0.018, 0.005 and 20.9 nA in the working state (`doc/vref/startup_branch.sh SCRATCH`, the branch alone with PG, the cascode gate and M2's gate at their values in each state), and the block starts within the 300 us of the deck.
+
+### The startup bench
+
+`benches/startup.sp` carries 5 pF on VREF, the worst load the pin allows, because the row names none. It finds the working point with an operating point at the final VDD, and accepts it only if the supply current there exceeds 0.475 uA, half the design current. It then runs two transients of 300 us with a 0.5 us maximum step, both with `uic`: one from the zero-current state at the final VDD (every PMOS-side net at VDD and every NMOS-side net and VREF at 0 V by `.ic`), and one from a ramp of VDD from 0 V in `{ramp}`. For each it prints the last time VREF enters the 1 % band around the working VREF (`t_zero_us`, `t_ramp_us`), and `t_settle_us`, the later of the two, only when both runs end inside the band and the working point passes its check. A block that never starts, or whose operating point is the dead state, prints no `t_settle_us` and fails the row. Timing against the transient's own end value would have passed a dead block (finding R4).
+
+`tests/startup_bench.test` runs the deck on a stand-in cell whose VREF follows a set waveform: a rise through the band edge at a known time, a dip out of the band and back (the last entry counts), an overshoot, a waveform that never enters the band, a working point at 0.1 uA, currents just either side of 0.475 uA, end values 0.98 % and 1.02 % off, runs that settle 30 us apart in both orders, and a missing and a garbled cell. One case fails and is listed in `tests/misses.txt`: a stand-in PWL with its times out of order draws only a warning from ngspice, so a figure is still read. The suite also runs the bench on the schematic at tt, 27 C and reads the ramp run's VREF, which the deck writes with `wrdata`, to find the last entry into the band on its own: in the run for this note it gave 88.4969 us against the deck's 88.4969 us (the suite allows 1 us). That run enters the band once, so it checks the time and its scale but cannot tell the first entry from the last, which the stand-in cases do.
+
+### Attempts
+
+`doc/vref/startup_attempts.sh SCRATCH` puts each attempt's start-up in place of the drawn one in the built netlist (devices without junction areas) and runs the startup bench at every corner and an operating point at each corner and temperature. Times are the worst `t_settle_us` of the nine runs, at ss unless said otherwise.
+
+| Attempt | Start-up | Worst start-up (us) | Working state | Outcome |
+|---|---|---|---|---|
+| Reference I | M13 1/4 um into five diodes, no pre-charge | 202.5 (never with 2 fF from X to VDD) | X at VDD | misses the row with 5 pF; rests on stray capacitance (the design review's study) |
+| pg20 | 20 units of 0.42/20 um on PG, M13 2 units | no operating point at ss | at ff X sits at 0.96 to 1.20 V and M12 injects 56 to 194 nA, VREF 687 to 809 mV | the kit's NaN at ss, and the stack outruns M13 at ff |
+| vcb32 | 32 units of 0.42/15 um on the cascode gate | 261.3 at ss, -40 C | X at VDD, stack 15 nA at ff, -40 C | the cascode gate rises only to 0.7 V during the ramp, so X follows VDD and the ramp run takes 102 us longer than the zero-state run |
+| pg30 | 30 units of 0.42/15 um on PG | 194.0 at ss, -40 C | at ff, 27 and 125 C X sits at 1.20 and 1.40 V and M12 injects 9.3 and 9.7 nA, VREF 16 and 18 mV high | the stack outruns M13 where PG is high |
+| follower | 8 units of 0.42/15 um on G through M16 and M17, CX | 155.2 at ss, -40 C | X at VDD, the stack at most 21 nA | every corner met; about 80 us go to charging M8's gate from M5's copy |
+| pre20 | follower with M15 0.42/20 um | 148.2 at ss, -40 C | as follower | |
+| pre8 | follower with M15 0.42/8 um | 125.5 at ss, -40 C | as follower | |
+| pre4 | follower with M15 0.42/4 um | 107.4 at ss, 125 C (99.9 at ss, -40 C) | as follower | chosen |
+| nomim | pre4 without CX | 113.4 at ss, 27 C (112.6 at ss, -40 C) | as follower | slower at ss, and X then rests on its stray capacitance during the ramp |
+
+The drawn design is attempt pre4 with the kit devices' junction areas. Its worst start-up is 109.9 us at ss, 125 C, under the 130 us target at ss, -40 C (103.2 us there). The output sets a floor near 100 us at ss, because the tap's 2.3 Mohm into CV and the 5 pF settles with a time constant near 16 us. M15 charges M8's gate for as long as X is low, so its charge depends on how long the core takes to start. It drives d9 past its working value of 0.47 to 0.73 V in every run (peaks of 0.53 to 1.83 V in the table below), after which M9, strongly on, pulls d9 back while C1 keeps most of its charge behind the nulling resistor. VREF does not overshoot: its peak equals its final value to 0.01 mV in all eighteen runs. A larger M15, or current injected into the string while the block starts, would go below the floor but would overshoot at ff, where the core starts sooner, and we have not tried either.
+
+### Start-up times
+
+From `signoff sim signoff/vref.toml startup --schematic`, which prints every figure of the bench (5 pF on VREF, code 4). The sign-off run `signoff run signoff/vref.toml` gives the same `t_settle_us` at all nine points.
+
+| Corner, temperature | t_zero_us | t_ramp_us | t_settle_us | d9 peak, zero / ramp (V) |
+|---|---|---|---|---|
+| tt, -40 C | 82.72 | 85.09 | 85.09 | 1.65 / 1.18 |
+| tt, 27 C | 84.55 | 88.50 | 88.50 | 1.59 / 0.82 |
+| tt, 125 C | 86.72 | 94.02 | 94.02 | 1.40 / 0.53 |
+| ss, -40 C | 99.86 | 103.17 | 103.17 | 1.48 / 0.82 |
+| ss, 27 C | 96.52 | 105.95 | 105.95 | 1.43 / 0.70 |
+| ss, 125 C | 96.04 | 109.93 | 109.93 | 1.06 / 0.53 |
+| ff, -40 C | 74.43 | 73.01 | 74.43 | 1.83 / 1.32 |
+| ff, 27 C | 73.67 | 75.23 | 75.23 | 1.76 / 0.72 |
+| ff, 125 C | 74.38 | 79.80 | 79.80 | 1.62 / 0.53 |
+
+With 10 fF added from X to VDD (a copy of the netlist, the `coupled` cases of `tests/vref_startup.test`), `signoff sim` gives 110.10 us at ss, -40 C, 86.64 us at tt, -40 C and 73.75 us at ff, -40 C. The design review's study (`../shared/studies/reference-startup/run.sh`, the same decks as R24 and R25) gives on the drawn design 103.1 us at ss, -40 C with 5 pF, 43.0 us with no load, 104.3 us with 2 fF from X to VDD, 85.7 us at tt, -40 C with 5 fF, and 484.8 us at 1.4 V, ss, -40 C. The last is the stretch row `low_supply_startup` of Reference III (at most 200 us), which this design misses.
+
+From the zero-current state at a fixed supply, `doc/vref/zero_state_corners.sh SCRATCH` runs `zero_state.sp` with the model files of the sign-off corners at their supplies and at -40, 27 and 125 C, and all nine runs end within 0.01 mV of their operating points.
+
+### A dead block and the rows
+
+A block left in its zero-current state draws almost nothing, and ngspice's operating point of this circuit is the working one whether or not the start-up exists, so the DC benches cannot see a missing start-up. The planted fault `startup_disabled` (`tests/faults/startup_disabled.patch`, M12's gate on VDD) must fail `spec:startup`, and it does: in the sign-off run the faults check passes, and `signoff sim` on a patched copy finds the working point (0.784 uA at tt, 27 C) and prints `startup: no figure` with 0 of 2 runs settled at all nine corners and temperatures. Both runs catch it, the ramp as well as the zero state. On Reference I's branch, a copy with M12 cut out left VREF at 0.171 mV after 300 us from the zero-current state, which only `vref_window` would have caught as an op figure.
