@@ -10,7 +10,6 @@ scratch=${1:?scratch folder}
 shift
 mkdir -p "$scratch"
 scratch=$(cd "$scratch" && pwd)
-lib=$PDK_ROOT/sky130A/libs.tech/combined
 pfet=sky130_fd_pr__pfet_01v8
 nfet=sky130_fd_pr__nfet_01v8
 
@@ -49,17 +48,7 @@ startup() {
     echo ".ends"
 }
 
-models() {
-    local process=$1 res=$2 cap=$3 rr=$2 cc=$3
-    [ "$res" = nom ] && rr=typical
-    [ "$cap" = nom ] && cc=typical
-    echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
-    for file in continuous/parameters_fet_$process continuous/parameters_res_$res continuous/parameters_cap_$cap \
-        continuous/models_global continuous/models_fet continuous/models_resistors continuous/models_capacitors \
-        corners/$process rescap/res_${rr}__cap_${cc}; do
-        echo ".include \"$lib/$file.spice\""
-    done
-}
+. "$(dirname "$0")/models.sh"
 
 for name in ${*:-$order}; do
     [ -n "${attempts[$name]:-}" ] || { echo "startup_attempts: no attempt $name" >&2; exit 1; }

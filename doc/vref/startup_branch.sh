@@ -7,7 +7,6 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 scratch=${1:?scratch folder}
 mkdir -p "$scratch"
-lib=$PDK_ROOT/sky130A/libs.tech/combined
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$scratch/.spiceinit"
 
 # a copy of ref_startup with X brought out as a port
@@ -15,17 +14,7 @@ sed -n '/^\.subckt ref_startup /,/^\.ends/p' "$root/build/ref/vref.spice" |
     sed -e '1s/ref_startup/startup_branch/' -e '1s/$/ X/' > "$scratch/startup.spice"
 grep -q '^\.subckt startup_branch VDD VSS PG VG2 VCB G8 X$' "$scratch/startup.spice"
 
-models() {
-    local process=$1 res=$2 cap=$3 rr=$2 cc=$3
-    [ "$res" = nom ] && rr=typical
-    [ "$cap" = nom ] && cc=typical
-    echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
-    for file in continuous/parameters_fet_$process continuous/parameters_res_$res continuous/parameters_cap_$cap \
-        continuous/models_global continuous/models_fet continuous/models_resistors continuous/models_capacitors \
-        corners/$process rescap/res_${rr}__cap_${cc}; do
-        echo ".include \"$lib/$file.spice\""
-    done
-}
+. "$(dirname "$0")/models.sh"
 
 for corner in "ss high high 1.62 -40" "tt nom nom 1.8 27" "ff low low 1.98 -40" "ff low low 1.98 125"; do
     set -- $corner
