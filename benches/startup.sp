@@ -37,7 +37,7 @@ set iop_ua = "$&iop"
 set settled = 0
 set worst = 0
 
-* a fixed step count: 300 us in steps of 0.5 us at most
+* 300 us with steps of at most 0.5 us, so each run takes about 600 steps
 foreach state 1 0
   if $state = 0
     alterparam zstate=0
