@@ -84,9 +84,11 @@ test missing-deck {a missing deck fails} -body {
 
 # Runs the startup bench through signoff sim on a scratch copy of the project whose netlist
 # has CAPACITANCE from X to VDD inside ref_startup, and returns the bench's t_settle_us.
-proc coupled {capacitance corner temp} {
+proc coupled {capacitance corner temp {netlist {}}} {
     global scratch
-    set netlist [file join $::testroot build ref vref.spice]
+    if {$netlist eq ""} {
+        set netlist [file join $::testroot build ref vref.spice]
+    }
     if {![file exists $netlist]} {
         error "no $netlist: run make ref first"
     }
@@ -124,13 +126,15 @@ test coupled-tt-cold {with 10 fF from X to VDD the block starts within 200 us at
 } -result 1
 
 test coupled-netlist-missing {a netlist without the start-up cell is refused} -setup {
-    set saved [file join $scratch saved.spice]
-    file copy -force [file join $::testroot build ref vref.spice] $saved
-    set channel [open [file join $::testroot build ref vref.spice] w]
+    file mkdir $scratch
+    set stub [file join $scratch nostartup.spice]
+    set channel [open $stub w]
     puts $channel "* no start-up here\n.subckt vref VDD VSS VREF TRIM0 TRIM1 TRIM2\n.ends"
     close $channel
 } -body {
-    coupled 10f ss -40
-} -cleanup {
-    file copy -force $saved [file join $::testroot build ref vref.spice]
+    coupled 10f ss -40 $stub
 } -returnCodes error -result {vref.spice: no ref_startup subcircuit}
+
+test coupled-netlist-absent {a missing netlist fails} -body {
+    coupled 10f ss -40 [file join $scratch absent.spice]
+} -returnCodes error -match glob -result {no *absent.spice: run make ref first}
