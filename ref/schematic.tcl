@@ -195,9 +195,9 @@ for {set i 1} {$i <= 2} {incr i} {
 }
 writeleaf ref_resistors {R1_P R1_N R2_P R2_N RB_P RB_N R3F_P R3F_N R3_N R3_T1 R3_T2 R3_T3 R3_T4 R3_T5 R3_T6 R3_T7 R3_T8 B}
 
-# M8 with about 1 Mohm of source degeneration
+# M8 with about 2 Mohm of source degeneration, which keeps the loop above 60 degrees at ff, 125 C
 unit M8 nfet_01v8 {2 3} {D D G G S s8 B B}
-series RDEG 14 $r s8 S
+series RDEG 28 $r s8 S
 writeleaf ref_m8 {D G S B}
 
 # C1 (two MIM units, about 5 pF) through the nulling resistor, and about 2 pF of MIM on VREF

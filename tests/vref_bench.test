@@ -93,3 +93,29 @@ test missing-code {a run without the code parameter fails} -body {
     runbench op.sp vref_standin.spice [standin] {idd_ua vref_mv}
 } -returnCodes error -match glob -result {op.sp: *}
 
+
+# psr bench: the stand-in's VREF moves by line times the supply, so 20 log10(1/line) dB
+proc psr {cload args} {
+    dict get [runbench psr.sp vref_standin.spice "code=4 cload=$cload [standin {*}$args]" psr_db] psr_db
+}
+
+test psr-40 {1 % of the supply on VREF reads 40 dB} -body {
+    psr 5p line 0.01
+} -result 40.0000
+
+test psr-falling {a falling supply slope reads the same rejection} -body {
+    psr 5p line -0.01
+} -result 40.0000
+
+# 20 log10(1/0.0317) = 29.979 dB, just under the 30 dB row
+test psr-past {a line of 0.0317 reads just under 30 dB} -body {
+    psr 5p line 0.0317
+} -result 29.9788
+
+test psr-load {a larger load leaves an ideal source's rejection as it was} -body {
+    psr 50p line 0.01
+} -result 40.0000
+
+test psr-missing-load {a run without the cload parameter fails} -body {
+    runbench psr.sp vref_standin.spice "code=4 [standin line 0.01]" psr_db
+} -returnCodes error -match glob -result {psr.sp: *}

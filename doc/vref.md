@@ -1,6 +1,6 @@
 # Reference
 
-The reference is the threshold-based circuit of the inversion-coefficient paper (Section 3, Figure 3, with a start-up that follows its Figure 14 in outline), resized for SKY130 at 0.78 uA and drawn so far as an xschem schematic. A PTAT current set by the gate-source difference of M2 and M4 across R1 biases M9 in deep weak inversion, a feedback loop holds VGS9 across R2, and copies of the two currents (M11 and M10) are summed into the tapped string R3. This note covers the schematic, its DC rows under the kit's continuous models that the sign-off loads and under its classic ones, and its start-up. The psr and loop benches come with Reference II-b, the trim and noise benches with Reference III, and the layout with Reference IV.
+The reference is the threshold-based circuit of the inversion-coefficient paper (Section 3, Figure 3, with a start-up that follows its Figure 14 in outline), resized for SKY130 at 0.78 uA and drawn so far as an xschem schematic. A PTAT current set by the gate-source difference of M2 and M4 across R1 biases M9 in deep weak inversion, a feedback loop holds VGS9 across R2, and copies of the two currents (M11 and M10) are summed into the tapped string R3. This note covers the schematic, its DC rows under the kit's continuous models that the sign-off loads and under its classic ones, and its start-up. It also covers the loop's compensation and the supply rejection. The trim and noise benches come with Reference III, and the layout with Reference IV.
 
 ## Circuit
 
@@ -23,7 +23,7 @@ The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that th
 | `ref_ncascodes` | M2C, M4C: 1 unit each | nfet_01v8_lvt 10/1 um |
 | `ref_m9` | M9: 8 units | nfet_01v8 5.5/3 um |
 | `ref_resistors` | R1 15, R2 36, RB 6, R3F 28 and R3 8 tapped units | res_high_po_0p35 0.35/72 um |
-| `ref_m8` | M8, and 14 units of degeneration | nfet_01v8 2/3 um |
+| `ref_m8` | M8, and 28 units of degeneration | nfet_01v8 2/3 um |
 | `ref_c1` | a 4-unit nulling resistor, C1 (two 35x35 um MIM units) and CV (one 32x32 um unit on VREF) | cap_mim_m3_1 |
 | `ref_startup` | M12, M15, M13 (3 units), M13C, M16, M17, an eight-unit stack M14 and CX | see Start-up |
 | `ref_trim` | three inverters and fourteen NMOS pass gates, 0.42/0.15 um | |
@@ -34,7 +34,7 @@ Both NMOS devices of the pair have an NMOS cascode (M2C and M4C, low-threshold, 
 
 The cascode gate comes from one unit of the cascode array (MCB) carrying 77 nA against about 10 nA in each cascode unit, with 6 resistor units (RB) in its source, so the mirrors see about 5 UT of drain voltage at every temperature. MB, a copy of M2, sinks the bias current.
 
-Sub-circuit B has M9 on M5's copy of the PTAT current, M8 on M9's drain, M6 (diode) in series with M8, and M7, twice M6, driving R2 from M9's gate. The loop holds I7 = VGS9/R2, and M10 copies M6, so I10 = (S10/S6) VGS9/(2 R2). C1 returns to VSS through the nulling resistor, and M8 has about 1 Mohm of degeneration. C1, the nulling resistor and the degeneration are first values from the design review of the architecture (finding R23). They are sized against the loop and startup benches in Reference II.
+Sub-circuit B has M9 on M5's copy of the PTAT current, M8 on M9's drain, M6 (diode) in series with M8, and M7, twice M6, driving R2 from M9's gate. The loop holds I7 = VGS9/R2, and M10 copies M6, so I10 = (S10/S6) VGS9/(2 R2). C1 returns to VSS through the nulling resistor, and M8 has about 2 Mohm of degeneration. The section The VGS loop gives their sizing against the loop and startup benches.
 
 The start-up copies the PTAT current into M13 through its own cascode M13C on the cascode gate. While the core is off, a stack of long NMOS units (M14) pulls M13's drain X to VSS, and M12 injects into M2's gate while M15 charges M8's gate. Once the core runs, M13 holds X at VDD and a follower (M16) with a copy of M2 (M17) holds the stack's gate low. The section Start-up gives its design.
 
@@ -50,15 +50,15 @@ and with K = 28, R1 = 15 Ru, R2 = 36 Ru, S10/S6 = 7/4 and S11/S3 = 9/5 the unit 
 
 VREF(4) = 33 [ (7/4) VGS9 / 72 + (9/5) dVGS / 15 ].
 
-At tt, 27 C and 1.8 V the schematic gives VGS9 = 387.10 mV and dVGS (the drop on R1) = 77.91 mV, so the equation gives 619.02 mV against 619.83 mV simulated, 0.13 % apart (`cd doc/vref && ngspice -b op_tt.sp`). The tolerance we hold for this comparison is 1 %, because the copies differ from their ratios by the drain voltages of M1 and M7. One unit measures 72.60 kohm there, R1 1.0890 Mohm (15.00 units) and R2 2.6140 Mohm (36.01 units), each from its voltage over its current.
+At tt, 27 C and 1.8 V the schematic gives VGS9 = 386.56 mV and dVGS (the drop on R1) = 77.91 mV, so the equation gives 618.59 mV against 619.40 mV simulated, 0.13 % apart (`cd doc/vref && ngspice -b op_tt.sp`). The tolerance we hold for this comparison is 1 %, because the copies differ from their ratios by the drain voltages of M1 and M7. One unit measures 72.60 kohm there, R1 1.0890 Mohm (15.00 units) and R2 2.6140 Mohm (36.01 units), each from its voltage over its current.
 
 dVGS from n UT ln(S4/S2), with n = 1.4733 from the kit table's nfet_01v8 row at L = 8 um and UT = 25.86 mV, is 87.73 mV. The simulated 77.91 mV is 11.2 % lower. We allow 15 %, the size of the error that the paper reports for its own pair (86.67 against 73.44 mV, Section 3.A). The kit table's n comes from a fit over a range of current densities, and M2 sits at IC 0.15, where the log law starts to bend.
 
-The untrimmed level at code 4 is 619.8 mV at tt, 27 C and 1.8 V, inside the 597 to 633 mV of `vref_level` and 4.8 mV above the 615 mV nominal of the architecture. The level is fixed by the temperature null once K is 28, because the null fixes the ratio of the two currents and both scale together only through R1 and R2, and their steps are 6.7 % and 2.8 %.
+The untrimmed level at code 4 is 619.4 mV at tt, 27 C and 1.8 V, inside the 597 to 633 mV of `vref_level` and 4.4 mV above the 615 mV nominal of the architecture. The level is fixed by the temperature null once K is 28, because the null fixes the ratio of the two currents and both scale together only through R1 and R2, and their steps are 6.7 % and 2.8 %.
 
 ## Devices at tt
 
-Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b op_tt.sp` in `doc/vref`). IC = ID / (I0 W/L) with I0 from the kit table's row at the device's length. As a worked check on one device, M9 carries 71.56 nA in eight 5.5/3 um units, W/L = 14.67, I0 = 1.0394 uA at L = 3 um, so IC = 71.56 / (1039.4 x 14.67) = 0.00469, which is the deck's 0.004694. `tclsh sizing/icsize.tcl -dev nfet_01v8 -id 71.56n -ic 0.004694 -l 3` gives back W = 44 um, the width drawn, with gm/ID 25.65 /V and VDSAT 103.7 mV.
+Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b op_tt.sp` in `doc/vref`). IC = ID / (I0 W/L) with I0 from the kit table's row at the device's length. As a worked check on one device, M9 carries 71.55 nA in eight 5.5/3 um units, W/L = 14.67, I0 = 1.0394 uA at L = 3 um, so IC = 71.55 / (1039.4 x 14.67) = 0.00469, which is the deck's 0.004694. `tclsh sizing/icsize.tcl -dev nfet_01v8 -id 71.56n -ic 0.004694 -l 3` gives back W = 44 um, the width drawn, with gm/ID 25.65 /V and VDSAT 103.7 mV.
 
 | Device | Units | Unit W/L (um) | ID (nA) | IC |
 |---|---|---|---|---|
@@ -67,12 +67,12 @@ Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b o
 | M5 | 5 | 2.5/4 | 71.55 | 0.054 |
 | M11 | 9 | 2.5/4 | 129.14 | 0.054 |
 | M1C | 1 | 5/1 (lvt) | 72.99 | 0.039 |
-| M6 | 4 | 2.5/4 | 76.02 | 0.072 |
-| M7 | 8 | 2.5/4 | 148.09 | 0.070 |
-| M10 | 7 | 2.5/4 | 129.56 | 0.070 |
+| M6 | 4 | 2.5/4 | 75.91 | 0.072 |
+| M7 | 8 | 2.5/4 | 147.88 | 0.070 |
+| M10 | 7 | 2.5/4 | 129.38 | 0.070 |
 | M3C, M5C | 7 each | 2/1 | 71.54 | 0.013 |
-| M7C | 16 | 2/1 | 148.09 | 0.012 |
-| M10C | 14 | 2/1 | 129.56 | 0.012 |
+| M7C | 16 | 2/1 | 147.88 | 0.012 |
+| M10C | 14 | 2/1 | 129.38 | 0.012 |
 | M11C | 16 | 2/1 | 129.14 | 0.010 |
 | MCB | 1 | 2/1 | 77.15 | 0.098 |
 | M2 | 2 | 2/8 | 73.00 | 0.151 |
@@ -80,11 +80,11 @@ Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b o
 | MB | 2 | 2/8 | 77.15 | 0.160 |
 | M2C, M4C | 1 each | 10/1 (lvt) | 73.00, 71.55 | 0.009 |
 | M9 | 8 | 5.5/3 | 71.56 | 0.0047 |
-| M8 | 1 | 2/3 | 76.02 | 0.110 |
+| M8 | 1 | 2/3 | 75.91 | 0.110 |
 | M13 | 3 | 2.5/4 | 0.018 | |
 | M16 | 1 | 0.42/1 (nfet) | 7.64 | |
 
-The supply current is 0.784 uA, against the 0.95 uA target of the architecture's budget: the PTAT branches at 72 to 73 nA (M1, M3, M5), the loop at 76 and 148 nA (M6 with M8, M7), the outputs at 130 and 129 nA (M10, M11), the cascode bias at 77 nA and the start-up at 7.65 nA, nearly all of it in M16.
+The supply current is 0.783 uA, against the 0.95 uA target of the architecture's budget: the PTAT branches at 72 to 73 nA (M1, M3, M5), the loop at 76 and 148 nA (M6 with M8, M7), the outputs at 129 nA each (M10, M11), the cascode bias at 77 nA and the start-up at 7.65 nA, nearly all of it in M16.
 
 | Resistor | Units | kohm at tt, 27 C |
 |---|---|---|
@@ -92,12 +92,14 @@ The supply current is 0.784 uA, against the 0.95 uA target of the architecture's
 | R2 | 36 | 2614 |
 | R3 (R3F and the tapped part) | 28 + 8 | 2614 |
 | RB | 6 | 436 |
-| M8 degeneration | 14 | 1016 |
+| M8 degeneration | 28 | 2033 |
 | Nulling resistor | 4 | 290 |
 
 C1 is 4.90 pF and CV 2.05 pF at the kit's 2 fF/um2.
 
 ## Sizing
+
+The slopes, attempts and model-set figures of this section and the next were taken with 14 units of M8 degeneration, before the loop was compensated. With the 28 units drawn, VREF at tt, 27 C is 0.43 mV lower and the box figures of the sign-off move by at most 0.9 ppm/C (see Rows).
 
 Lengths come first. The mirrors and output devices use pfet_01v8 at L = 4 um, where the kit table has the lowest gds/ID of the flavour (0.94 %/V at 150 nA, against 1.28 at 3 um and 4.82 at 6 um), as finding R9 of the design review of the architecture asks. The cascodes are 1 um long, because their own output conductance is divided by the gain of the device below. M9 stays at 3 um. The pair went from 4/4 um units to 2/8 um units of the same gate area, because with 4/4 um units and wide cascodes the junction leakage lifted VREF by 28 mV between 27 and 125 C at tt (attempt 4); the narrower units halve the drain and source junctions, and the longer ones raise VGS4 so that a smaller cascode keeps M4 saturated.
 
@@ -132,20 +134,21 @@ The design target of 60 ppm/C at every corner is not reached. The drawn design g
 
 ## Rows
 
-Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with the start-up described below (verdict SIGNOFF OPEN). The start-up added 7.6 nA to the supply current and moved no other figure of this table. The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
+Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with the start-up and the loop compensation described below (verdict SIGNOFF OPEN, the `startup_disabled` fault caught). The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.784 | 0.718 | 0.883 |
-| `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.784 | | |
-| `tc_box` (ppm/C) | at most 250 | 68.0 | 72.0 | 78.1 |
-| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.66 / 1.16 / 2.34 | 0.76 / 1.34 / 2.72 | 0.58 / 1.02 / 2.02 |
-| `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 619.8 | | |
-| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 625.4 / 619.8 / 626.4 | 634.1 / 627.6 / 632.9 | 618.0 / 613.3 / 621.2 |
+| `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.783 | 0.718 | 0.882 |
+| `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.783 | | |
+| `tc_box` (ppm/C) | at most 250 | 68.7 | 71.0 | 79.0 |
+| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.66 / 1.16 / 2.34 | 0.77 / 1.35 / 2.72 | 0.58 / 1.02 / 2.02 |
+| `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 619.4 | | |
+| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 624.9 / 619.4 / 626.0 | 633.5 / 627.2 / 632.6 | 617.5 / 612.9 / 620.8 |
+| `psr` (dB, 10 kHz, 5 pF) at -40 / 27 / 125 C | at least 30 | 43.9 / 43.7 / 42.2 | 42.5 / 42.7 / 42.0 | 45.3 / 44.6 / 41.6 |
+| `startup` (us, 5 pF) at -40 / 27 / 125 C | at most 200 | 86.6 / 91.2 / 95.6 | 108.0 / 109.6 / 111.8 | 73.4 / 76.8 / 80.7 |
+| `stability` (degrees) at -40 / 27 / 125 C | at least 45 | 73.0 / 71.6 / 69.5 | 77.8 / 76.6 / 74.6 | 67.6 / 66.1 / 63.8 |
 | `vref_spread` (sigma/mean, 40 samples, stretch) | at most 0.02 | 0.0149 | | |
-| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.78 / 1.30 / 2.57 | 1.08 / 1.52 / 3.03 | 0.68 / 1.14 / 2.22 |
-| `startup` (us) at -40 / 27 / 125 C, 5 pF on VREF | at most 200 | 85.1 / 88.5 / 94.0 | 103.2 / 106.0 / 109.9 | 74.4 / 75.2 / 79.8 |
-| `psr`, `stability` | | not built (Reference II-b) | | |
+| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.79 / 1.30 / 2.57 | 1.08 / 1.52 / 3.03 | 0.68 / 1.14 / 2.22 |
 | `noise`, `trim_monotonic` (stretch) | | not built (Reference III) | | |
 | `area` | | no layout (Reference IV) | | |
 
@@ -250,7 +253,7 @@ Currents of the branch from `ngspice -b startup_dc.sp` in `doc/vref`, at ff, 1.9
 | M12, M15 | under 1e-12 |
 | Branch | 9.534 |
 
-That is under the 20 nA that findings R8 and R13 allow, with the block at 0.902 uA there. At tt, 27 C and 1.8 V the branch draws 7.65 nA (`op_tt.sp`: M16 7.64 nA, M13 0.018 nA), and the supply current rose from 0.776 to 0.784 uA with it.
+That is under the 20 nA that findings R8 and R13 allow, with the block at 0.901 uA there. At tt, 27 C and 1.8 V the branch draws 7.65 nA (`op_tt.sp`: M16 7.64 nA, M13 0.018 nA), and the supply current rose from 0.776 to 0.784 uA with it (0.783 uA with the loop's final degeneration).
 
 With X held high and the core off (the `from-zero-sense-high` case of `tests/vref_startup.test`, which failed on Reference I's branch), the stack pulls 94, 220, 387 and 315 nA from X at VDD at ss -40 C, tt 27 C, ff -40 C and ff 125 C, against 0.002, 0.018, 0.005 and 20.9 nA in the working state (`doc/vref/startup_branch.sh SCRATCH`, the branch alone with PG, the cascode gate and M2's gate at their values in each state), and the block starts within the 300 us of the deck.
 
@@ -258,11 +261,11 @@ With X held high and the core off (the `from-zero-sense-high` case of `tests/vre
 
 `benches/startup.sp` carries 5 pF on VREF, the worst load the pin allows, because the row names none. It finds the working point with an operating point at the final VDD, and accepts it only if the supply current there exceeds 0.475 uA, half the design current. It then runs two transients of 300 us with a 0.5 us maximum step, both with `uic`: one from the zero-current state at the final VDD (every PMOS-side net at VDD and every NMOS-side net and VREF at 0 V by `.ic`), and one from a ramp of VDD from 0 V in `{ramp}`. For each it prints the last time VREF enters the 1 % band around the working VREF (`t_zero_us`, `t_ramp_us`), and `t_settle_us`, the later of the two, only when both runs end inside the band and the working point passes its check. A block that never starts, or whose operating point is the dead state, prints no `t_settle_us` and fails the row. Timing against the transient's own end value would have passed a dead block (finding R4).
 
-`tests/startup_bench.test` runs the deck on a stand-in cell whose VREF follows a set waveform: a rise through the band edge at a known time, a dip out of the band and back (the last entry counts), an overshoot, a waveform that never enters the band, a working point at 0.1 uA, currents just either side of 0.475 uA, end values 0.98 % and 1.02 % off, runs that settle 30 us apart in both orders, and a missing and a garbled cell. One case fails and is listed in `tests/misses.txt`: a stand-in PWL with its times out of order draws only a warning from ngspice, so a figure is still read. The suite also runs the bench on the schematic at tt, 27 C and reads the ramp run's VREF, which the deck writes with `wrdata`, to find the last entry into the band on its own: in the run for this note it gave 88.4969 us against the deck's 88.4969 us (the suite allows 1 us). That run enters the band once, so it checks the time and its scale but cannot tell the first entry from the last, which the stand-in cases do.
+`tests/startup_bench.test` runs the deck on a stand-in cell whose VREF follows a set waveform: a rise through the band edge at a known time, a dip out of the band and back (the last entry counts), an overshoot, a waveform that never enters the band, a working point at 0.1 uA, currents just either side of 0.475 uA, end values 0.98 % and 1.02 % off, runs that settle 30 us apart in both orders, and a missing and a garbled cell. One case fails and is listed in `tests/misses.txt`: a stand-in PWL with its times out of order draws only a warning from ngspice, so a figure is still read. The suite also runs the bench on the schematic at tt, 27 C and reads the ramp run's VREF, which the deck writes with `wrdata`, to find the last entry into the band on its own: in the run for this note it gave 91.1684 us against the deck's 91.1684 us (the suite allows 1 us). That run enters the band once, so it checks the time and its scale but cannot tell the first entry from the last, which the stand-in cases do.
 
 ### Attempts
 
-`doc/vref/startup_attempts.sh SCRATCH` puts each attempt's start-up in place of the drawn one in the built netlist (devices without junction areas) and runs the startup bench at every corner and an operating point at each corner and temperature. Times are the worst `t_settle_us` of the nine runs, at ss unless said otherwise.
+`doc/vref/startup_attempts.sh SCRATCH` puts each attempt's start-up in place of the drawn one in the built netlist (devices without junction areas; the figures below were run while M8 still had 14 units of degeneration) and runs the startup bench at every corner and an operating point at each corner and temperature. Times are the worst `t_settle_us` of the nine runs, at ss unless said otherwise.
 
 | Attempt | Start-up | Worst start-up (us) | Working state | Outcome |
 |---|---|---|---|---|
@@ -276,7 +279,7 @@ With X held high and the core off (the `from-zero-sense-high` case of `tests/vre
 | pre4 | follower with M15 0.42/4 um | 107.4 at ss, 125 C (99.9 at ss, -40 C) | as follower | chosen |
 | nomim | pre4 without CX | 113.4 at ss, 27 C (112.6 at ss, -40 C) | as follower | slower at ss, and X then rests on its stray capacitance during the ramp |
 
-The drawn design is attempt pre4 with the kit devices' junction areas. Its worst start-up is 109.9 us at ss, 125 C, under the 130 us target at ss, -40 C (103.2 us there). The output sets a floor near 100 us at ss, because the tap's 2.3 Mohm into CV and the 5 pF settles with a time constant near 16 us. M15 charges M8's gate for as long as X is low, so its charge depends on how long the core takes to start. It drives d9 past its working value of 0.47 to 0.73 V in every run (peaks of 0.53 to 1.83 V in the table below), after which M9, strongly on, pulls d9 back while C1 keeps most of its charge behind the nulling resistor. VREF does not overshoot: its peak equals its final value to 0.01 mV in all eighteen runs. A larger M15, or current injected into the string while the block starts, would go below the floor but would overshoot at ff, where the core starts sooner, and we have not tried either.
+The drawn design is attempt pre4 with the kit devices' junction areas and the loop's 28 units of degeneration (see The VGS loop). Its worst start-up is 111.8 us at ss, 125 C, under the 130 us target at ss, -40 C (108.0 us there). The output sets a floor near 100 us at ss, because the tap's 2.3 Mohm into CV and the 5 pF settles with a time constant near 16 us. M15 charges M8's gate for as long as X is low, so its charge depends on how long the core takes to start. It drives d9 past its working value of 0.47 to 0.73 V in every run (peaks of 0.57 to 1.93 V in the table below), after which M9, strongly on, pulls d9 back while C1 keeps most of its charge behind the nulling resistor. VREF does not overshoot: its peak equals its final value to 0.01 mV in all eighteen runs. A larger M15, or current injected into the string while the block starts, would go below the floor but would overshoot at ff, where the core starts sooner, and we have not tried either.
 
 ### Start-up times
 
@@ -284,20 +287,66 @@ From `signoff sim signoff/vref.toml startup --schematic`, which prints every fig
 
 | Corner, temperature | t_zero_us | t_ramp_us | t_settle_us | d9 peak, zero / ramp (V) |
 |---|---|---|---|---|
-| tt, -40 C | 82.72 | 85.09 | 85.09 | 1.65 / 1.18 |
-| tt, 27 C | 84.55 | 88.50 | 88.50 | 1.59 / 0.82 |
-| tt, 125 C | 86.72 | 94.02 | 94.02 | 1.40 / 0.53 |
-| ss, -40 C | 99.86 | 103.17 | 103.17 | 1.48 / 0.82 |
-| ss, 27 C | 96.52 | 105.95 | 105.95 | 1.43 / 0.70 |
-| ss, 125 C | 96.04 | 109.93 | 109.93 | 1.06 / 0.53 |
-| ff, -40 C | 74.43 | 73.01 | 74.43 | 1.83 / 1.32 |
-| ff, 27 C | 73.67 | 75.23 | 75.23 | 1.76 / 0.72 |
-| ff, 125 C | 74.38 | 79.80 | 79.80 | 1.62 / 0.53 |
+| tt, -40 C | 77.52 | 86.58 | 86.58 | 1.76 / 1.19 |
+| tt, 27 C | 78.70 | 91.17 | 91.17 | 1.71 / 0.78 |
+| tt, 125 C | 81.40 | 95.63 | 95.63 | 1.40 / 0.57 |
+| ss, -40 C | 92.34 | 108.00 | 108.00 | 1.59 / 0.85 |
+| ss, 27 C | 91.81 | 109.65 | 109.65 | 1.48 / 0.74 |
+| ss, 125 C | 96.31 | 111.78 | 111.78 | 1.06 / 0.58 |
+| ff, -40 C | 64.92 | 73.38 | 73.38 | 1.93 / 1.29 |
+| ff, 27 C | 66.95 | 76.75 | 76.75 | 1.91 / 0.81 |
+| ff, 125 C | 70.13 | 80.71 | 80.71 | 1.69 / 0.57 |
 
-With 10 fF added from X to VDD (a copy of the netlist, the `coupled` cases of `tests/vref_startup.test`), `signoff sim` gives 110.10 us at ss, -40 C, 86.64 us at tt, -40 C and 73.75 us at ff, -40 C. The design review's study (`../shared/studies/reference-startup/run.sh`, the same decks as R24 and R25) gives on the drawn design 103.1 us at ss, -40 C with 5 pF, 43.0 us with no load, 104.3 us with 2 fF from X to VDD, 85.7 us at tt, -40 C with 5 fF, and 484.8 us at 1.4 V, ss, -40 C. The last is the stretch row `low_supply_startup` of Reference III (at most 200 us), which this design misses.
+With 10 fF added from X to VDD (a copy of the netlist, the `coupled` cases of `tests/vref_startup.test`), `signoff sim` gives 116.02 us at ss, -40 C, 88.97 us at tt, -40 C and 74.45 us at ff, -40 C. The design review's study (`../shared/studies/reference-startup/run.sh`, the same decks as R24 and R25) gives on the drawn design 107.7 us at ss, -40 C with 5 pF, 50.4 us with no load, 109.4 us with 2 fF from X to VDD, 87.6 us at tt, -40 C with 5 fF, and 484.4 us at 1.4 V, ss, -40 C. The last is the stretch row `low_supply_startup` of Reference III (at most 200 us), which this design misses.
 
 From the zero-current state at a fixed supply, `doc/vref/zero_state_corners.sh SCRATCH` runs `zero_state.sp` with the model files of the sign-off corners at their supplies and at -40, 27 and 125 C, and all nine runs end within 0.01 mV of their operating points.
 
 ### A dead block and the rows
 
-A block left in its zero-current state draws almost nothing, and ngspice's operating point of this circuit is the working one whether or not the start-up exists, so the DC benches cannot see a missing start-up. The planted fault `startup_disabled` (`tests/faults/startup_disabled.patch`, M12's gate on VDD) must fail `spec:startup`, and it does: in the sign-off run the faults check passes, and `signoff sim` on a patched copy finds the working point (0.784 uA at tt, 27 C) and prints `startup: no figure` with 0 of 2 runs settled at all nine corners and temperatures. Both runs catch it, the ramp as well as the zero state. On Reference I's branch, a copy with M12 cut out left VREF at 0.171 mV after 300 us from the zero-current state, which only `vref_window` would have caught as an op figure.
+A block left in its zero-current state draws almost nothing, and ngspice's operating point of this circuit is the working one whether or not the start-up exists, so the DC benches cannot see a missing start-up. The planted fault `startup_disabled` (`tests/faults/startup_disabled.patch`, M12's gate on VDD) must fail `spec:startup`, and it does: in the sign-off run the faults check passes, and `signoff sim` on a patched copy (with 14 units of M8 degeneration) finds the working point (0.784 uA at tt, 27 C) and prints `startup: no figure` with 0 of 2 runs settled at all nine corners and temperatures. Both runs catch it, the ramp as well as the zero state. On Reference I's branch, a copy with M12 cut out left VREF at 0.171 mV after 300 us from the zero-current state, which only `vref_window` would have caught as an op figure.
+
+## The VGS loop
+
+Sub-circuit B is a loop through M8's gate (d9), M8 and M6, M7's copy into R2, M9's gate (vg9), and M9's drain back to d9. C1 (two 35x35 um MIM units, 4.90 pF, 2450 um2 of MIM) holds d9 through the nulling resistor (four units, 290 kohm), and the units of high poly in M8's source degenerate it. With the 14 units that the design review proposed (about 1 Mohm, finding R23), the loop had 53 to 64 degrees, lowest at ff, 125 C. We doubled the degeneration to 28 units (2.03 Mohm). That lowers the loop gain by about 4 dB and the crossover from 145 to 91 kHz at tt, 27 C, further below the pole at R2's node, and leaves C1 and with it the start-up charge as they were. The loop now has 63.8 to 77.8 degrees.
+
+### The loop bench
+
+`benches/loop.tcl` is a command bench. It copies the netlist that signoff hands it, moves the G pin of the one ref_m8 instance inside vref onto a new net, and joins the two with Tian's probe: a voltage source in series and a current source into the old net. Two AC sweeps from 1 Hz to 100 MHz at 40 points a decade (voltage injection, then current injection) give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), which keeps the loading on both sides of the break. The bench unwraps the phase from 1 Hz, finds every unity crossing by interpolation in log frequency, and prints the smallest 180 + phase as `pm_deg`, with `loop_gain_db` and `crossover_khz`. It fails when the netlist has no vref subcircuit or not exactly one ref_m8 instance in it, when ngspice fails or prints an error, when the gain at 1 Hz is not above 1 or has a negative real part, and when T never crosses 1.
+
+`tests/loop_bench.test` runs the bench on stand-in loops of ideal elements with hand-worked margins: two-pole loops of 40.09 and 69.62 degrees, a loop whose M8 side loads the gate net (55.84 degrees), loops crossing unity three times with the worst crossing first and last, loops worked to 42.16 and 48.25 degrees on either side of the row, and refusals (a gain under 1, positive feedback, no crossing, no or two ref_m8 instances, no vref, a garbled netlist, an unknown model, a missing header). The loaded case found a sign error in the first version's current-injection ratio, which read 43.42 degrees there. On the block the same error lifted the computed gain above 1 again above about 20 MHz and gave -91 degrees at tt, 27 C. With the sign corrected, a scratch run of the bench's deck swept to 1 GHz at ff, 125 C shows the gain falling throughout.
+
+The second simulation is a 1 nA current step into d9 on the same netlist, whose overshoot at M9's gate gives a damping factor and, through the second-order relation, a phase margin. The drawn loop barely overshoots, so `schematic-step` in the same suite compares the two on a copy with the first 14 units of degeneration: at tt, 27 C the bench reads 58.88 degrees and the step 60.14 degrees (overshoot 8.65 %, damping 0.615). The suite allows 12 degrees, and halving or doubling the loop gain moves the bench's figure to 74 or 39 degrees.
+
+### Attempts
+
+Each attempt is an edit of `ref/schematic.tcl` run through the loop and startup benches at every corner by `BENCHES="loop startup" doc/vref/attempt.sh SCRATCH 'SED'`. The edit is given as the changed line. Two attempts with five and eight units of nulling resistor were run only with the bench's first version, and their figures are not kept.
+
+| Attempt | Change | pm_deg, lowest (where) | pm_deg at tt, 27 C | Start-up, worst (us) |
+|---|---|---|---|---|
+| first values | `series RDEG 14`, `series RNULL 4`, `group C1 2` | 53.2 (ff, 125 C) | 58.9 | 109.9 (ss, 125 C) |
+| rnull6 | `series RNULL 6` | 54.3 (ff, -40 C) | 58.1 | 109.2 (ss, 125 C) |
+| c1x3 | `group C1 3` (7.35 pF) | 68.2 (ff, 27 C) | 72.8 | 128.2 (ss, -40 C) |
+| rdeg20 | `series RDEG 20` | 58.5 (ff, 125 C) | 65.6 | 110.8 (ss, 125 C) |
+| rdeg24 | `series RDEG 24` | 61.3 (ff, 125 C) | 68.9 | 111.2 (ss, 125 C) |
+| rdeg28 | `series RDEG 28` | 63.8 (ff, 125 C) | 71.6 | 111.8 (ss, 125 C) |
+
+A larger nulling resistor moves the zero down but also the crossover up, and gains little. A third unit of C1 reaches 68 degrees but costs 25 us of start-up at ss, -40 C (128.2 against 103.2 us), because M15 and M5 must charge 2.45 pF more. Degeneration costs only resistor area, and 28 units are drawn: 63.8 degrees at the worst corner leaves room for what extraction will add at d9 and R2's node.
+
+### Loop and supply rejection figures
+
+`psr_db` comes from `benches/psr.sp`: AC on VDD with the trim inputs following it, 5 pF (`{cload}`) on VREF beside the block's own 2.05 pF, read at 10 kHz. From `signoff sim signoff/vref.toml loop --schematic` and `signoff sim signoff/vref.toml psr --schematic` on the drawn schematic, which give the same figures as the sign-off run:
+
+| Corner, temperature | pm_deg | Crossover (kHz) | Loop gain (dB) | psr_db |
+|---|---|---|---|---|
+| tt, -40 C | 72.96 | 100.4 | 50.01 | 43.92 |
+| tt, 27 C | 71.60 | 91.1 | 49.25 | 43.73 |
+| tt, 125 C | 69.50 | 72.8 | 47.25 | 42.19 |
+| ss, -40 C | 77.77 | 85.4 | 50.07 | 42.48 |
+| ss, 27 C | 76.56 | 77.7 | 49.35 | 42.73 |
+| ss, 125 C | 74.58 | 62.2 | 47.43 | 41.98 |
+| ff, -40 C | 67.59 | 121.5 | 49.93 | 45.26 |
+| ff, 27 C | 66.07 | 110.1 | 49.14 | 44.62 |
+| ff, 125 C | 63.84 | 88.0 | 47.07 | 41.59 |
+
+The rejection sits 11.6 dB or more above the 30 dB row and near the 40 dB target, lowest at ff, 125 C.
+
