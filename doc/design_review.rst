@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
 
-Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, held to the same rows under the kit's classic library by ``make classic``, held to the ``psr``, ``startup`` and ``stability`` rows by the ``psr``, ``startup`` and ``loop`` benches with the ``startup_disabled`` fault, and described in the Reference note. Its trim and noise benches and its layout do not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, held to the same rows under the kit's classic library by ``make classic``, held to the ``psr``, ``startup`` and ``stability`` rows by the ``psr``, ``startup`` and ``loop`` benches with the ``startup_disabled`` and ``m9_shrunk`` faults, and described in the Reference note. Its trim and noise benches and its layout do not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +31,7 @@ Findings of the first review
      - Shrinking M9 to a quarter of its width on a well-compensated design raises the box TC from about 35 to only 200 to 240 ppm/C, under the 250 ppm/C limit, so the planted fault would pass. M9 alone at 150 nA tilts by about 232 ppm/K (nfet_01v8) or 219 ppm/K (nfet_01v8_lvt), almost whatever the rest of the design is.
      - high
      - The fault removes three quarters of M9's units at unchanged L and is run on the sized schematic at every corner before its entry is written. S11/S3 is never detuned to make it fail. If ``tc_box`` still holds, the entry stays and the miss is listed with its figures.
-     - Not covered yet. Planned are the ``m9_shrunk`` fault in ``signoff/vref.toml`` and its schematic run recorded in ``doc/``.
+     - Covered on the schematic. ``tests/faults/m9_shrunk.patch`` removes six of M9's eight units, and the ``m9_shrunk`` fault with ``fails = "spec:tc_box"`` is caught in the sign-off run. The same edit as a sizing attempt gives 230.7, 210.4 and 253.3 ppm/C at tt, ss and ff, so only ff misses the row, by 3.3 ppm/C (the Reference note, The M9 fault). S11/S3 was not moved for it. The layout's run comes with Reference IV.
    * - R4
      - Timing start-up against the transient's own end value passes a PTAT core that never starts (end value 1.8 uV, "settled" in 59 us at ss, -40 C). A ramp from 0 V starts from the same state as all zeros.
      - high

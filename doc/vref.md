@@ -134,7 +134,7 @@ The design target of 60 ppm/C at every corner is not reached. The drawn design g
 
 ## Rows
 
-Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with the start-up and the loop compensation described below (verdict SIGNOFF OPEN, the `startup_disabled` fault caught). The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
+Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with the start-up and the loop compensation described below (verdict SIGNOFF OPEN, the `startup_disabled` and `m9_shrunk` faults caught). The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -349,4 +349,16 @@ A larger nulling resistor moves the zero down but also the crossover up, and gai
 | ff, 125 C | 63.84 | 88.0 | 47.07 | 41.59 |
 
 The rejection sits 11.6 dB or more above the 30 dB row and near the 40 dB target, lowest at ff, 125 C.
+
+## The M9 fault
+
+The planted fault `m9_shrunk` (`tests/faults/m9_shrunk.patch`) removes six of M9's eight units at the same length, which raises VGS9 by about n UT ln 4 and tilts VREF. It must fail `tc_box`, and its `[[fault]]` entry in `signoff/vref.toml` is caught: `signoff run signoff/vref.toml --only faults` passes both faults. The same edit as a sizing attempt (`BENCHES="tc op" doc/vref/attempt.sh SCRATCH 's/^group M9 8 nfet_01v8/group M9 2 nfet_01v8/'`) gives:
+
+| Corner | tc_box (ppm/C) | VREF at 27 C (mV) |
+|---|---|---|
+| tt | 230.7 | 663.8 |
+| ss | 210.4 | 671.5 |
+| ff | 253.3 | 657.5 |
+
+Only ff misses the 250 ppm/C row, by 3.3 ppm/C, near the limit where the architecture expected the faulted box to land. The fault also moves VREF out of `vref_level` at tt (663.8 against 633 mV) and out of `vref_window` at ss, 125 C (691.5 against 689 mV), but the entry names `tc_box`, the row it is meant to test. With so little margin, extraction may move the ff figure under the row, and the fault then stays in as a listed miss with its figures.
 
