@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
 
-Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, held to the same rows under the kit's classic library by ``make classic``, held to the ``psr``, ``startup`` and ``stability`` rows by the ``psr``, ``startup`` and ``loop`` benches with the ``startup_disabled`` and ``m9_shrunk`` faults, and described in the Reference note. Its trim and noise benches and its layout do not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, held to the same rows under the kit's classic library by ``make classic``, held to the ``psr``, ``startup`` and ``stability`` rows by the ``psr``, ``startup`` and ``loop`` benches with the ``startup_disabled`` and ``m9_shrunk`` faults, held to its trim, noise and 1.4 V rows by the ``trim``, ``noise`` and ``load`` benches, and described in the Reference note. Its layout does not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
 
 Findings of the first review
 ----------------------------
@@ -31,12 +31,12 @@ Findings of the first review
      - Shrinking M9 to a quarter of its width on a well-compensated design raises the box TC from about 35 to only 200 to 240 ppm/C, under the 250 ppm/C limit, so the planted fault would pass. M9 alone at 150 nA tilts by about 232 ppm/K (nfet_01v8) or 219 ppm/K (nfet_01v8_lvt), almost whatever the rest of the design is.
      - high
      - The fault removes three quarters of M9's units at unchanged L and is run on the sized schematic at every corner before its entry is written. S11/S3 is never detuned to make it fail. If ``tc_box`` still holds, the entry stays and the miss is listed with its figures.
-     - Covered on the schematic. ``tests/faults/m9_shrunk.patch`` removes six of M9's eight units, and the ``m9_shrunk`` fault with ``fails = "spec:tc_box"`` is caught in the sign-off run. The same edit as a sizing attempt gives 230.7, 210.4 and 253.3 ppm/C at tt, ss and ff, so only ff misses the row, by 3.3 ppm/C (the Reference note, The M9 fault). S11/S3 was not moved for it. The layout's run comes with Reference IV.
+     - Covered on the schematic. ``tests/faults/m9_shrunk.patch`` removes six of M9's eight units, and the ``m9_shrunk`` fault with ``fails = "spec:tc_box"`` is caught in the sign-off run. The same edit as a sizing attempt gives 231.4, 211.1 and 253.9 ppm/C at tt, ss and ff, so only ff misses the row, by 3.9 ppm/C (the Reference note, The M9 fault). S11/S3 was not moved for it. The layout's run comes with Reference IV.
    * - R4
      - Timing start-up against the transient's own end value passes a PTAT core that never starts (end value 1.8 uV, "settled" in 59 us at ss, -40 C). A ramp from 0 V starts from the same state as all zeros.
      - high
      - The band is taken around the working operating point at the final VDD, confirmed by the supply current. A run that never enters the band prints no value. A second run holds VDD and forces the zero-current state with ``uic``. The ``startup_disabled`` fault must fail ``spec:startup``.
-     - Covered on the schematic. ``benches/startup.sp`` takes the band around the operating point at the final VDD, accepts that point only above 0.475 uA, and prints ``t_settle_us`` only when both its runs (the ``uic`` zero-current state at the final VDD and the 10 us ramp from 0 V) end inside the band, the later of the two. The sign-off run on the schematic gives 73.4 to 111.8 us over tt, ss and ff at -40, 27 and 125 C with 5 pF on VREF. Under the ``startup_disabled`` fault (M12's gate on VDD) the working point is found at every corner (0.784 uA at tt, 27 C, with 14 units of M8 degeneration), neither run settles, no figure is printed, and the faults check passes. ``tests/startup_bench.test`` holds the measurement on stand-in waveforms (a dead output, a working point at 0.1 uA and just either side of 0.475 uA, a dip and an overshoot that re-enter the band, end values either side of the band edge, unequal runs in both orders) and compares the deck's ramp time at tt, 27 C with the last band entry read from the written VREF. A stand-in PWL with its times out of order still gives a figure, a listed miss.
+     - Covered on the schematic. ``benches/startup.sp`` takes the band around the operating point at the final VDD, accepts that point only above 0.475 uA, and prints ``t_settle_us`` only when both its runs (the ``uic`` zero-current state at the final VDD and the 10 us ramp from 0 V) end inside the band, the later of the two. The sign-off run on the schematic gives 73.4 to 111.3 us over tt, ss and ff at -40, 27 and 125 C with 5 pF on VREF. Under the ``startup_disabled`` fault (M12's gate on VDD) the working point is found at every corner (0.784 uA at tt, 27 C, with 14 units of M8 degeneration), neither run settles, no figure is printed, and the faults check passes. ``tests/startup_bench.test`` holds the measurement on stand-in waveforms (a dead output, a working point at 0.1 uA and just either side of 0.475 uA, a dip and an overshoot that re-enter the band, end values either side of the band edge, unequal runs in both orders) and compares the deck's ramp time at tt, 27 C with the last band entry read from the written VREF. A stand-in PWL with its times out of order still gives a figure, a listed miss.
    * - R5
      - checkpat compared the ring and dummies only with the record of the same build, so a patch that drops ``-guard pwell`` or sets ``-dummies 0`` also drops them from the record and passes.
      - medium
@@ -111,7 +111,7 @@ A second review of the plan, made by reading the plan and the specification, rai
 Later rounds of the plan
 ------------------------
 
-The design review of the architecture went on in four more rounds (findings R13 to R28). The eight below now have a run that covers them. The others are taken up with the parts they concern.
+The design review of the architecture went on in four more rounds (findings R13 to R28). The ten below now have a run that covers them. The others are taken up with the parts they concern.
 
 .. list-table::
    :header-rows: 1
@@ -126,12 +126,12 @@ The design review of the architecture went on in four more rounds (findings R13 
      - A series stack of about 80 pfet_01v8 0.42/15 um units is needed to keep an always-on start-up device under 20 nA at ff, 1.98 V and -40 C, and it starts the block too slowly and breaks transients.
      - high
      - The start-up senses the core, so that its standing current is bounded by a copy of a core current, and the injector is held on in the zero-current state.
-     - Covered on the schematic. The start-up draws 9.53 nA at ff, 1.98 V and -40 C (``doc/vref/startup_dc.sp``), bounded by M17's copy of M2, and its pull-down stack has eight 0.42/15 um units, not eighty. The ``startup`` bench at ss, -40 C gives 92.3 us from the zero state and 108.0 us from the ramp, and no transient of the sign-off run on the drawn branch stopped with an ngspice error. With the sense node held high at first the block now starts within 300 us at tt, 27 C (``from-zero-sense-high`` in ``tests/vref_startup.test``, which no longer fails). A stack of twenty 0.42/20 um units fails its operating point at ss, because the kit's ss model of that unit gives NaN once its source leaves VSS (the Reference note's attempt pg20).
+     - Covered on the schematic. The start-up draws 9.53 nA at ff, 1.98 V and -40 C (``doc/vref/startup_dc.sp``), bounded by M17's copy of M2, and its pull-down stack has eight 0.42/15 um units, not eighty. The ``startup`` bench at ss, -40 C gives 90.9 us from the zero state and 106.5 us from the ramp, and no transient of the sign-off run on the drawn branch stopped with an ngspice error. With the sense node held high at first the block now starts within 300 us at tt, 27 C (``from-zero-sense-high`` in ``tests/vref_startup.test``, which no longer fails). A stack of twenty 0.42/20 um units fails its operating point at ss, because the kit's ss model of that unit gives NaN once its source leaves VSS (the Reference note's attempt pg20).
    * - R14
      - C1 at M8's gate is charged at start-up only by M5's PTAT copy, about 8.4 us per pF at the first budget, so the start-up row caps C1 near 20 pF and the start-up target near 5 pF, the value that oscillated in R1.
      - high
      - The phase margin is reached with C1 of about 5 pF or less, or M8's gate is pre-charged from the start-up branch, and C1 is sized against both the ``startup`` and ``loop`` benches at ss, -40 C.
-     - Covered on the schematic. C1 stays at 4.90 pF and M15 pre-charges M8's gate while the start-up is active. Three units of C1 (7.35 pF) gave 68 degrees but 128.2 us of start-up at ss, -40 C against 103.2 us with two, so the margin comes from degeneration instead (the Reference note's loop attempts, ``BENCHES="loop startup" doc/vref/attempt.sh``). The sign-off run gives 108.0 us at ss, -40 C and 63.8 degrees at the worst corner.
+     - Covered on the schematic. C1 stays at 4.90 pF and M15 pre-charges M8's gate while the start-up is active. Three units of C1 (7.35 pF) gave 68 degrees but 128.2 us of start-up at ss, -40 C against 103.2 us with two, so the margin comes from degeneration instead (the Reference note's loop attempts, ``BENCHES="loop startup" doc/vref/attempt.sh``). The sign-off run gives 106.5 us at ss, -40 C and 63.8 degrees at the worst corner.
    * - R16
      - The VREF window written as goals has no corner key and the ``op`` bench ran only at 27 C, so the window was never measured at -40 and 125 C.
      - medium
@@ -142,6 +142,11 @@ The design review of the architecture went on in four more rounds (findings R13 
      - high
      - Every resistor of the reference is the 0.35/72 um res_high_po_0p35 unit, whose coefficient both sets apply. The xhigh unit stays a recorded attempt with its figures on both sets, and the block is also held under the classic library by ``make classic`` in ``make test``. An xhigh element left in the block would keep a ``tool:`` row in ``signoff/pending``.
      - Covered on the schematic. ``make classic`` runs the ``op``, ``tc`` and ``line`` measurements in the classic sections tt, ss, ff, hh and ll and holds ``supply_current``, ``tc_box``, ``line_regulation``, ``idd_typical``, ``vref_level`` and ``vref_window`` to their limits, read from ``signoff/vref.toml`` and its limits file. Every one of its 42 figures is met: ``tc_box`` 75.5, 86.1, 66.1, 93.1 and 63.3 ppm/C at tt, ss, ff, hh and ll, against 68.0, 62.8, 72.4, 72.1 and 74.0 ppm/C for the same deck on the continuous sections (``doc/vref/sets.sh``) and 68.0, 72.0 and 78.1 ppm/C at the sign-off's tt, ss and ff. M9's unit width sets the slope at tt midway between the sets, and the two agree within 6 to 11 ppm/C at tt, ff and ll and within 21 and 23 ppm/C at hh and ss, where the MOS models differ. The ``classic`` suite (64 cases, on recorded outputs) has a case just past and just inside every limit, unequal figures in both orders over sections, temperatures, supplies and both ends of a window, and a missing output, garbled figures, ngspice errors, a cut run, a missing point and missing or garbled limits files, each of which must fail. The ``classic_sim`` suite runs the tt deck on the continuous models, which gives all ten of the sign-off's tt figures to within 0.0000 %, and reads a 0.35/10 um unit of each poly through the classic library, which gives the classic cards' values to within 0.001 % at -40, 27 and 125 C; it prints a line if the continuous xhigh unit ever shows a coefficient (it reads -2.7e-6 per kelvin today). The xhigh attempt, its figures on both sets and the tilt of VREF per resistor coefficient (-76.7 ppm/C per 1e-3/K simulated, -86.6 worked out from the circuit) are in the Reference note. Under the classic models the xhigh null gives 153 to 172 ppm/C and misses ``idd_typical`` and ``vref_level`` at tt. No xhigh element is in the block.
+   * - R21
+     - The noise row names no load, and with none the tap string's output is flat past 100 kHz: 702 uVrms from 10 Hz to 500 kHz at tt in a toy, against 400.
+     - high
+     - About 2 pF of MIM on VREF inside the block, and the ``noise`` bench runs with no external load.
+     - Covered on the schematic. CV (2.05 pF) is on VREF, and the ``noise`` bench (no load) gives 271.2, 302.3 and 264.3 uVrms at tt, ss and ff against the 400 uVrms stretch row. ``tests/vref_bench.test`` checks the bench's integration on resistor stand-ins against 4 k T R times the band. The 250 uVrms design target is not reached.
    * - R23
      - At the sub-1 uA budget, 1 Mohm of M8 degeneration needs about 10 to 13 pF for 45 degrees. A 300 kohm nulling resistor in series with 5 pF and the same degeneration gave 62 to 69 degrees in a toy of sub-circuit B.
      - medium
@@ -151,12 +156,17 @@ The design review of the architecture went on in four more rounds (findings R13 
      - Nothing pulled the start-up's sense node X low below about 0.5 V, so during a ramp X followed VDD through its capacitance. With 2 fF from X to VDD the block stayed off for 400 us at ss, -40 C, and at tt, -40 C with 5 fF it was still off at 400 us.
      - high
      - X is driven to VSS while the core is off, and the start-up is shown with about 10 fF from X to VDD at ss and tt, -40 C.
-     - Covered on the schematic. The M14 stack pulls X to VSS whenever the core is off (94 to 387 nA from X at VDD, ``doc/vref/startup_branch.sh``), and CX, about 0.13 pF of MIM, holds X near VSS during the ramp. With 10 fF added from X to VDD the ``startup`` bench gives 116.0 us at ss, -40 C and 89.0 us at tt, -40 C (the ``coupled`` cases of ``tests/vref_startup.test``, which require 200 us). The review's study (``../shared/studies/reference-startup/run.sh``) gives 109.4 us at ss, -40 C with 2 fF and 87.6 us at tt, -40 C with 5 fF.
+     - Covered on the schematic. The M14 stack pulls X to VSS whenever the core is off (94 to 387 nA from X at VDD, ``doc/vref/startup_branch.sh``), and CX, about 0.13 pF of MIM, holds X near VSS during the ramp. With 10 fF added from X to VDD the ``startup`` bench gives 114.3 us at ss, -40 C and 88.8 us at tt, -40 C (the ``coupled`` cases of ``tests/vref_startup.test``, which require 200 us). The review's study (``../shared/studies/reference-startup/run.sh``) gives 107.8 us at ss, -40 C with 2 fF and 87.5 us at tt, -40 C with 5 fF.
    * - R25
      - With the 5 pF that the pin allows, the start-up row failed at ss, -40 C (202.4 us), about 80 us of it spent charging M8's gate from M5's copy. A bench with no load would have passed at 148 us.
      - high
      - The ``startup`` bench carries 5 pF on VREF, M8's gate is pre-charged by the start-up, and X is fixed as in R24. The target at ss, -40 C is 130 us, above the output's own floor near 100 us.
-     - Covered on the schematic. The bench fixes 5 pF on VREF. M15 charges M8's gate while X is low, and the sign-off run gives 108.0 us at ss, -40 C and at most 111.8 us (ss, 125 C), with VREF never above its final value. Without M15 the same branch took 155.2 us at ss, -40 C (the Reference note's attempts, with 14 units of M8 degeneration). M15 drives M8's gate past its working value (peaks of 0.57 to 1.93 V), which the loop then pulls back. The study's no-load case now settles in 50.4 us.
+     - Covered on the schematic. The bench fixes 5 pF on VREF. M15 charges M8's gate while X is low, and the sign-off run gives 106.5 us at ss, -40 C and at most 111.3 us (ss, 125 C), with VREF never above its final value. Without M15 the same branch took 155.2 us at ss, -40 C (the Reference note's attempts, with 14 units of M8 degeneration). M15 drives M8's gate past its working value (peaks of 0.57 to 1.93 V), which the loop then pulls back. The study's no-load case now settles in 49.7 us.
+   * - R26
+     - At 1.4 V the NMOS-only trim tree is in weak inversion: 1 nA drawn from VREF lowered it by 62 mV at code 7 and 21 mV at code 4 at ss, -40 C, against 3.3 mV at 1.62 V.
+     - high
+     - Transmission gates, or another switch that conducts at 1.4 V at every corner, with the tree's resistance shown at each code at ss, -40 C and 1.4 V.
+     - Covered on the schematic. The tree is of transmission gates (nfet_01v8_lvt 0.42/0.15 um beside pfet_01v8_lvt 0.42/0.35 um). The ``load`` bench gives the tree's resistance at ss, -40 C and 1.4 V as 139 kohm at code 0 to 1.43 Mohm at code 6, and 1 nA drawn from VREF lowers it by at most 4.17 mV at codes 0, 4 and 7 over every corner and temperature (the stretch row ``low_supply_load``, at most 5 mV). The same change took the start-up at 1.4 V, ss, -40 C from 484 to 139 us (``low_supply_startup``, at most 200 us).
    * - R27
      - ``make classic`` was not in the 60-minute CI budget. One ngspice run that loads a section of the classic library takes about 22 s, so 150 separate runs would add about 26 minutes on two cores.
      - medium

@@ -225,22 +225,33 @@ for {set i 1} {$i <= 8} {incr i} {
 unit CX cap_mim_m3_1 {8 8} {c0 X c1 VSS}
 writeleaf ref_startup {VDD VSS PG VG2 VCB G8}
 
-# trim: inverters for the low-active selects, a three-level NMOS tree, code c passes T(c+1)
+# trim: inverters for the selects and their complements, a three-level tree of transmission
+# gates, code c passes T(c+1). An NMOS-only tree is in weak inversion at 1.4 V.
 foreach bit {0 1 2} {
     unit INVP$bit pfet_01v8 {0.42 0.15} [list D TRIMB$bit G TRIM$bit S VDD B VDD]
     unit INVN$bit nfet_01v8 {0.42 0.15} [list D TRIMB$bit G TRIM$bit S VSS B VSS]
 }
-set s {0.42 0.15}
+set gaten {nfet_01v8_lvt 0.42 0.15}
+set gatep {pfet_01v8_lvt 0.42 0.35}
+
+# one transmission gate: NAME_N on GATE, NAME_P on its complement
+proc tgate {name a b gate} {
+    global gaten gatep
+    set complement [expr {[string match TRIMB* $gate] ? [string map {TRIMB TRIM} $gate] : [string map {TRIM TRIMB} $gate]}]
+    unit ${name}_N [lindex $gaten 0] [lrange $gaten 1 2] [list D $a G $gate S $b B VSS]
+    unit ${name}_P [lindex $gatep 0] [lrange $gatep 1 2] [list D $a G $complement S $b B VDD]
+}
+
 for {set j 0} {$j < 4} {incr j} {
-    unit S0_[expr {2 * $j}] nfet_01v8 $s [list D A$j G TRIMB0 S T[expr {2 * $j + 1}] B VSS]
-    unit S0_[expr {2 * $j + 1}] nfet_01v8 $s [list D A$j G TRIM0 S T[expr {2 * $j + 2}] B VSS]
+    tgate S0_[expr {2 * $j}] A$j T[expr {2 * $j + 1}] TRIMB0
+    tgate S0_[expr {2 * $j + 1}] A$j T[expr {2 * $j + 2}] TRIM0
 }
 for {set j 0} {$j < 2} {incr j} {
-    unit S1_[expr {2 * $j}] nfet_01v8 $s [list D B$j G TRIMB1 S A[expr {2 * $j}] B VSS]
-    unit S1_[expr {2 * $j + 1}] nfet_01v8 $s [list D B$j G TRIM1 S A[expr {2 * $j + 1}] B VSS]
+    tgate S1_[expr {2 * $j}] B$j A[expr {2 * $j}] TRIMB1
+    tgate S1_[expr {2 * $j + 1}] B$j A[expr {2 * $j + 1}] TRIM1
 }
-unit S2_0 nfet_01v8 $s {D VREF G TRIMB2 S B0 B VSS}
-unit S2_1 nfet_01v8 $s {D VREF G TRIM2 S B1 B VSS}
+tgate S2_0 VREF B0 TRIMB2
+tgate S2_1 VREF B1 TRIM2
 writeleaf ref_trim {T1 T2 T3 T4 T5 T6 T7 T8 VREF TRIM0 TRIM1 TRIM2 VDD VSS}
 
 # the top sheet: each leaf with a label on every port

@@ -119,3 +119,89 @@ test psr-load {a larger load leaves an ideal source's rejection as it was} -body
 test psr-missing-load {a run without the cload parameter fails} -body {
     runbench psr.sp vref_standin.spice "code=4 [standin line 0.01]" psr_db
 } -returnCodes error -match glob -result {psr.sp: *}
+
+# noise bench: a resistor alone is white, sqrt(4 k T R (500 kHz - 10 Hz)) at 300.15 K,
+# 9.1042 uVrms for 10 kohm; with 100 pF across 1 Mohm it is near sqrt(k T / C), 6.43 uVrms
+proc noise {rnoise cnoise} {
+    dict get [runbench noise.sp noise_standin.spice "code=4 rnoise=$rnoise cnoise=$cnoise" vn_uvrms] vn_uvrms
+}
+
+# ngspice's constants put it 0.004 % under the hand figure
+test noise-white {10 kohm integrates to its hand-worked noise} -body {
+    expr {abs([noise 10k 1e-18] - 9.1042) < 0.002}
+} -result 1
+
+test noise-square-root {100 times the resistance gives 10 times the noise} -body {
+    expr {abs([noise 1meg 1e-18] - 91.042) < 0.02}
+} -result 1
+
+# 19.5 Mohm: sqrt(4 k T 19.5e6 x 499990) = 402.02 uVrms, just past the 400 uVrms row
+test noise-past {19.5 Mohm reads just past 400 uVrms} -body {
+    expr {[noise 19.5meg 1e-18] > 400}
+} -result 1
+
+test noise-capacitor {a 1.6 kHz pole leaves about kT/C} -body {
+    expr {abs([noise 1meg 100p] - 6.43) < 0.05}
+} -result 1
+
+test noise-missing-cell {without the cell ngspice stops} -body {
+    runbench noise.sp noise_standin.spice "code=4 rnoise=10k cnoise=1e-18" vn_uvrms -nocell
+} -returnCodes error -match glob -result {noise.sp: *}
+
+# trim bench on a stand-in whose levels are given code by code, in mV
+proc trim {levels} {
+    set params [lmap level $levels index {0 1 2 3 4 5 6 7} {string cat l$index = [expr {$level / 1e3}]}]
+    runbench trim.sp trim_standin.spice [join $params] {min_step_mv max_step_mv trimmed_err_pct}
+}
+
+test trim-even {even 20 mV steps from 540 mV, and 600 mV itself at code 3} -body {
+    trim {540 560 580 600 620 640 660 680}
+} -result {min_step_mv 20.0000 max_step_mv 20.0000 trimmed_err_pct 0.0000}
+
+test trim-small-first {the smallest step between codes 0 and 1 is found} -body {
+    trim {550 555 580 600 620 640 660 680}
+} -result {min_step_mv 5.0000 max_step_mv 25.0000 trimmed_err_pct 0.0000}
+
+test trim-small-last {the smallest step between codes 6 and 7 is found} -body {
+    trim {540 560 580 610 630 650 670 675}
+} -result {min_step_mv 5.0000 max_step_mv 30.0000 trimmed_err_pct 1.6667}
+
+# a decoder that swaps codes 3 and 4 shows as a negative step, which fails trim_monotonic
+test trim-swapped {a level lower than the code below it reads a negative step} -body {
+    dict get [trim {540 560 580 620 600 640 660 680}] min_step_mv
+} -result -20.0000
+
+# 590 mV is 1.6667 % low, 611 mV 1.8333 % high: the nearer one counts, from either side
+test trim-nearest-below {the code just under 600 mV is the nearer} -body {
+    dict get [trim {530 550 570 590 611 630 650 670}] trimmed_err_pct
+} -result 1.6667
+
+test trim-nearest-above {the code just over 600 mV is the nearer} -body {
+    dict get [trim {529 549 569 589 610 630 650 670}] trimmed_err_pct
+} -result 1.6667
+
+# 589.6 mV is 1.7333 % from 600 mV, just past the 1.72 % row
+test trim-past {a nearest level 1.73 % off reads just past the row} -body {
+    dict get [trim {509.6 529.6 549.6 569.6 589.6 610.4 630 650}] trimmed_err_pct
+} -result 1.7333
+
+test trim-missing-cell {without the cell ngspice stops} -body {
+    runbench trim.sp trim_standin.spice "l0=0 l1=0 l2=0 l3=0 l4=0 l5=0 l6=0 l7=0" min_step_mv -nocell
+} -returnCodes error -match glob -result {trim.sp: *}
+
+# load bench: 1 nA through rout lowers VREF by rout x 1 nA, and the tree reads rout
+proc load {rout} {
+    runbench load.sp load_standin.spice "rout=$rout" {drop_mv tree_c0_kohm tree_c7_kohm}
+}
+
+test load-drop {2 Mohm behind the pin falls 2 mV under 1 nA} -body {
+    load 2meg
+} -result {drop_mv 2.0000 tree_c0_kohm 2000.0000 tree_c7_kohm 2000.0000}
+
+test load-past {5.01 Mohm falls just past the 5 mV row} -body {
+    dict get [load 5.01meg] drop_mv
+} -result 5.0100
+
+test load-missing-cell {without the cell ngspice stops} -body {
+    runbench load.sp load_standin.spice "rout=1meg" drop_mv -nocell
+} -returnCodes error -match glob -result {load.sp: *}

@@ -2,7 +2,7 @@
 
 DUMAL (Device Unit Matched Analog Layout) is a Magic Tcl library of matched layout primitives for the SKY130 1.8 V devices. Each primitive draws unit devices from Magic's sky130A device generator on one pitch, in a common-centroid order, with dummies at the row ends and a guard ring, and writes a SPICE netlist and a placement record beside the cell. The first block built from it is a sub-microampere threshold-based voltage reference for our DACs, designed schematic first.
 
-This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, checkpat, which proves each cell's centroids, dummies and ring from its own layout, and the sizing tool `sizing/icsize.tcl` with its sky130A kit table. The reference exists as an xschem schematic held by `signoff` to its DC, supply-rejection, start-up and loop-stability rows at tt, ss and ff. Its trim and noise benches and its layout are still open, and `signoff/pending` lists every item that is not built or not met.
+This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, checkpat, which proves each cell's centroids, dummies and ring from its own layout, and the sizing tool `sizing/icsize.tcl` with its sky130A kit table. The reference exists as an xschem schematic held by `signoff` to its DC, supply-rejection, start-up, loop-stability, trim, noise and 1.4 V rows at tt, ss and ff. Its layout is still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 

@@ -26,7 +26,7 @@ The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that th
 | `ref_m8` | M8, and 28 units of degeneration | nfet_01v8 2/3 um |
 | `ref_c1` | a 4-unit nulling resistor, C1 (two 35x35 um MIM units) and CV (one 32x32 um unit on VREF) | cap_mim_m3_1 |
 | `ref_startup` | M12, M15, M13 (3 units), M13C, M16, M17, an eight-unit stack M14 and CX | see Start-up |
-| `ref_trim` | three inverters and fourteen NMOS pass gates, 0.42/0.15 um | |
+| `ref_trim` | three inverters, and fourteen transmission gates of nfet_01v8_lvt 0.42/0.15 um and pfet_01v8_lvt 0.42/0.35 um | |
 
 The PTAT core follows the paper. M2 is diode-connected and fed by M1. M4, ten times M2, has its gate on M2's and its source on R1, and its drain current comes back through M3, the diode of the PMOS mirror. M3 is connected as a wide-swing cascode mirror: its gate is the drain of its cascode, so M3, M5, M7, M10 and M11 all sit at the drain voltage that the cascode bias sets (0.10 to 0.15 V). M1 drives M2 through M1C, a low-threshold PMOS whose gate is the PTAT gate itself. Its source sits one low-threshold VSG above that gate, so M1 has 0.39 to 0.54 V across it over the corners and temperatures whatever the supply, and M1C needs no bias of its own. Without a cascode, M1's drain follows VDD and line regulation reaches 4.8 mV/V at ss, 125 C (attempt 5 below). A cascode on the common cascode gate does as well as M1C, but then M1 and M3 both sit behind cascodes whose bias sink MB hangs off M2, and the block has a second DC state in which the cascodes are off and the PMOS gates are at 0 V. DC sweeps fell into it (attempt 1).
 
@@ -38,7 +38,7 @@ Sub-circuit B has M9 on M5's copy of the PTAT current, M8 on M9's drain, M6 (dio
 
 The start-up copies the PTAT current into M13 through its own cascode M13C on the cascode gate. While the core is off, a stack of long NMOS units (M14) pulls M13's drain X to VSS, and M12 injects into M2's gate while M15 charges M8's gate. Once the core runs, M13 holds X at VDD and a follower (M16) with a copy of M2 (M17) holds the stack's gate low. The section Start-up gives its design.
 
-R3 is 28 fixed units below 8 tapped units, T1 after the first tapped unit and T8 at the top, where M10 and M11 feed it. Code c selects T(c + 1) through a three-level NMOS tree, TRIM0 nearest the taps. Each level's pair is driven by the bit and by its inverse from an inverter in the block.
+R3 is 28 fixed units below 8 tapped units, T1 after the first tapped unit and T8 at the top, where M10 and M11 feed it. Code c selects T(c + 1) through a three-level tree of transmission gates, TRIM0 nearest the taps. Each level's pair is driven by the bit and by its inverse from an inverter in the block.
 
 ## Level
 
@@ -99,7 +99,7 @@ C1 is 4.90 pF and CV 2.05 pF at the kit's 2 fF/um2.
 
 ## Sizing
 
-The slopes, attempts and model-set figures of this section and the next were taken with 14 units of M8 degeneration, before the loop was compensated. With the 28 units drawn, VREF at tt, 27 C is 0.43 mV lower and the box figures of the sign-off move by at most 0.9 ppm/C (see Rows).
+The slopes, attempts and model-set figures of this section and the next were taken with 14 units of M8 degeneration and an NMOS trim tree, before the loop was compensated and the tree changed to transmission gates. With both changes drawn, VREF at tt, 27 C is 0.35 mV lower and the box figures of the sign-off move by at most 1.6 ppm/C (see Rows).
 
 Lengths come first. The mirrors and output devices use pfet_01v8 at L = 4 um, where the kit table has the lowest gds/ID of the flavour (0.94 %/V at 150 nA, against 1.28 at 3 um and 4.82 at 6 um), as finding R9 of the design review of the architecture asks. The cascodes are 1 um long, because their own output conductance is divided by the gain of the device below. M9 stays at 3 um. The pair went from 4/4 um units to 2/8 um units of the same gate area, because with 4/4 um units and wide cascodes the junction leakage lifted VREF by 28 mV between 27 and 125 C at tt (attempt 4); the narrower units halve the drain and source junctions, and the longer ones raise VGS4 so that a smaller cascode keeps M4 saturated.
 
@@ -140,16 +140,21 @@ Every row of the specification at every corner and temperature it names, from `s
 |---|---|---|---|---|
 | `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.783 | 0.718 | 0.882 |
 | `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.783 | | |
-| `tc_box` (ppm/C) | at most 250 | 68.7 | 71.0 | 79.0 |
-| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.66 / 1.16 / 2.34 | 0.77 / 1.35 / 2.72 | 0.58 / 1.02 / 2.02 |
-| `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 619.4 | | |
-| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 624.9 / 619.4 / 626.0 | 633.5 / 627.2 / 632.6 | 617.5 / 612.9 / 620.8 |
-| `psr` (dB, 10 kHz, 5 pF) at -40 / 27 / 125 C | at least 30 | 43.9 / 43.7 / 42.2 | 42.5 / 42.7 / 42.0 | 45.3 / 44.6 / 41.6 |
-| `startup` (us, 5 pF) at -40 / 27 / 125 C | at most 200 | 86.6 / 91.2 / 95.6 | 108.0 / 109.6 / 111.8 | 73.4 / 76.8 / 80.7 |
+| `tc_box` (ppm/C) | at most 250 | 69.5 | 70.9 | 79.7 |
+| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.73 / 1.23 / 2.41 | 0.84 / 1.42 / 2.79 | 0.63 / 1.07 / 2.08 |
+| `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 619.5 | | |
+| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 625.0 / 619.5 / 626.2 | 633.6 / 627.2 / 632.8 | 617.5 / 613.0 / 621.0 |
+| `psr` (dB, 10 kHz, 5 pF) at -40 / 27 / 125 C | at least 30 | 43.3 / 43.0 / 41.5 | 41.6 / 41.9 / 41.2 | 44.6 / 43.9 / 41.0 |
+| `startup` (us, 5 pF) at -40 / 27 / 125 C | at most 200 | 86.5 / 90.8 / 95.5 | 106.5 / 108.9 / 111.3 | 73.4 / 76.9 / 80.9 |
 | `stability` (degrees) at -40 / 27 / 125 C | at least 45 | 73.0 / 71.6 / 69.5 | 77.8 / 76.6 / 74.6 | 67.6 / 66.1 / 63.8 |
+| `trim_step`, `trim_step_max` (mV, own rows) | 9.3 to 37.3 | 18.77 / 18.77 | 19.17 / 19.19 | 18.71 / 18.71 |
+| `trimmed_error` (%, 40 samples, own row) | at most 1.72 in each | 1.539 (worst, sample 28) | | |
 | `vref_spread` (sigma/mean, 40 samples, stretch) | at most 0.02 | 0.0149 | | |
-| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.79 / 1.30 / 2.57 | 1.08 / 1.52 / 3.03 | 0.68 / 1.14 / 2.22 |
-| `noise`, `trim_monotonic` (stretch) | | not built (Reference III) | | |
+| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.84 / 1.37 / 2.63 | 0.96 / 1.57 / 3.05 | 0.74 / 1.19 / 2.28 |
+| `low_supply_load` (mV at 1.4 V, worst of codes 0, 4, 7, own stretch row) at -40 / 27 / 125 C | at most 5 | 2.75 / 2.72 / 2.84 | 4.17 / 3.24 / 3.22 | 2.29 / 2.35 / 2.48 |
+| `low_supply_startup` (us at 1.4 V, 5 pF, own stretch row) at -40 / 27 / 125 C | at most 200 | 110.2 / 103.7 / 100.6 | 139.1 / 123.5 / 116.1 | 91.2 / 87.6 / 85.9 |
+| `noise` (uVrms, 10 Hz to 500 kHz, no load, stretch) | at most 400 | 271.2 | 302.3 | 264.3 |
+| `trim_monotonic` (mV, smallest step, stretch) | at least 0.001 | 18.77 | 19.17 | 18.71 |
 | `area` | | no layout (Reference IV) | | |
 
 The corners run at their own supply (tt 1.8 V, ss 1.62 V, ff 1.98 V) except where a row names one. The tc and line sweeps are DC sweeps, and none of them left the working point in this run.
@@ -261,7 +266,7 @@ With X held high and the core off (the `from-zero-sense-high` case of `tests/vre
 
 `benches/startup.sp` carries 5 pF on VREF, the worst load the pin allows, because the row names none. It finds the working point with an operating point at the final VDD, and accepts it only if the supply current there exceeds 0.475 uA, half the design current. It then runs two transients of 300 us with a 0.5 us maximum step, both with `uic`: one from the zero-current state at the final VDD (every PMOS-side net at VDD and every NMOS-side net and VREF at 0 V by `.ic`), and one from a ramp of VDD from 0 V in `{ramp}`. For each it prints the last time VREF enters the 1 % band around the working VREF (`t_zero_us`, `t_ramp_us`), and `t_settle_us`, the later of the two, only when both runs end inside the band and the working point passes its check. A block that never starts, or whose operating point is the dead state, prints no `t_settle_us` and fails the row. Timing against the transient's own end value would have passed a dead block (finding R4).
 
-`tests/startup_bench.test` runs the deck on a stand-in cell whose VREF follows a set waveform: a rise through the band edge at a known time, a dip out of the band and back (the last entry counts), an overshoot, a waveform that never enters the band, a working point at 0.1 uA, currents just either side of 0.475 uA, end values 0.98 % and 1.02 % off, runs that settle 30 us apart in both orders, and a missing and a garbled cell. One case fails and is listed in `tests/misses.txt`: a stand-in PWL with its times out of order draws only a warning from ngspice, so a figure is still read. The suite also runs the bench on the schematic at tt, 27 C and reads the ramp run's VREF, which the deck writes with `wrdata`, to find the last entry into the band on its own: in the run for this note it gave 91.1684 us against the deck's 91.1684 us (the suite allows 1 us). That run enters the band once, so it checks the time and its scale but cannot tell the first entry from the last, which the stand-in cases do.
+`tests/startup_bench.test` runs the deck on a stand-in cell whose VREF follows a set waveform: a rise through the band edge at a known time, a dip out of the band and back (the last entry counts), an overshoot, a waveform that never enters the band, a working point at 0.1 uA, currents just either side of 0.475 uA, end values 0.98 % and 1.02 % off, runs that settle 30 us apart in both orders, and a missing and a garbled cell. One case fails and is listed in `tests/misses.txt`: a stand-in PWL with its times out of order draws only a warning from ngspice, so a figure is still read. The suite also runs the bench on the schematic at tt, 27 C and reads the ramp run's VREF, which the deck writes with `wrdata`, to find the last entry into the band on its own: in the run for this note it gave 90.8155 us against the deck's 90.8155 us (the suite allows 1 us). That run enters the band once, so it checks the time and its scale but cannot tell the first entry from the last, which the stand-in cases do.
 
 ### Attempts
 
@@ -279,7 +284,7 @@ With X held high and the core off (the `from-zero-sense-high` case of `tests/vre
 | pre4 | follower with M15 0.42/4 um | 107.4 at ss, 125 C (99.9 at ss, -40 C) | as follower | chosen |
 | nomim | pre4 without CX | 113.4 at ss, 27 C (112.6 at ss, -40 C) | as follower | slower at ss, and X then rests on its stray capacitance during the ramp |
 
-The drawn design is attempt pre4 with the kit devices' junction areas and the loop's 28 units of degeneration (see The VGS loop). Its worst start-up is 111.8 us at ss, 125 C, under the 130 us target at ss, -40 C (108.0 us there). The output sets a floor near 100 us at ss, because the tap's 2.3 Mohm into CV and the 5 pF settles with a time constant near 16 us. M15 charges M8's gate for as long as X is low, so its charge depends on how long the core takes to start. It drives d9 past its working value of 0.47 to 0.73 V in every run (peaks of 0.57 to 1.93 V in the table below), after which M9, strongly on, pulls d9 back while C1 keeps most of its charge behind the nulling resistor. VREF does not overshoot: its peak equals its final value to 0.01 mV in all eighteen runs. A larger M15, or current injected into the string while the block starts, would go below the floor but would overshoot at ff, where the core starts sooner, and we have not tried either.
+The drawn design is attempt pre4 with the kit devices' junction areas, the loop's 28 units of degeneration (see The VGS loop) and the transmission-gate trim tree (see Trim). Its worst start-up is 111.3 us at ss, 125 C, under the 130 us target at ss, -40 C (106.5 us there). The output sets a floor near 100 us at ss, because the tap's 2.3 Mohm into CV and the 5 pF settles with a time constant near 16 us. M15 charges M8's gate for as long as X is low, so its charge depends on how long the core takes to start. It drives d9 past its working value of 0.47 to 0.73 V in every run (peaks of 0.57 to 1.93 V in the table below), after which M9, strongly on, pulls d9 back while C1 keeps most of its charge behind the nulling resistor. VREF does not overshoot: its peak equals its final value to 0.01 mV in all eighteen runs. A larger M15, or current injected into the string while the block starts, would go below the floor but would overshoot at ff, where the core starts sooner, and we have not tried either.
 
 ### Start-up times
 
@@ -287,17 +292,17 @@ From `signoff sim signoff/vref.toml startup --schematic`, which prints every fig
 
 | Corner, temperature | t_zero_us | t_ramp_us | t_settle_us | d9 peak, zero / ramp (V) |
 |---|---|---|---|---|
-| tt, -40 C | 77.52 | 86.58 | 86.58 | 1.76 / 1.19 |
-| tt, 27 C | 78.70 | 91.17 | 91.17 | 1.71 / 0.78 |
-| tt, 125 C | 81.40 | 95.63 | 95.63 | 1.40 / 0.57 |
-| ss, -40 C | 92.34 | 108.00 | 108.00 | 1.59 / 0.85 |
-| ss, 27 C | 91.81 | 109.65 | 109.65 | 1.48 / 0.74 |
-| ss, 125 C | 96.31 | 111.78 | 111.78 | 1.06 / 0.58 |
-| ff, -40 C | 64.92 | 73.38 | 73.38 | 1.93 / 1.29 |
-| ff, 27 C | 66.95 | 76.75 | 76.75 | 1.91 / 0.81 |
-| ff, 125 C | 70.13 | 80.71 | 80.71 | 1.69 / 0.57 |
+| tt, -40 C | 77.40 | 86.54 | 86.54 | 1.75 / 1.18 |
+| tt, 27 C | 78.61 | 90.82 | 90.82 | 1.71 / 0.82 |
+| tt, 125 C | 81.33 | 95.49 | 95.49 | 1.40 / 0.57 |
+| ss, -40 C | 90.85 | 106.47 | 106.47 | 1.59 / 0.85 |
+| ss, 27 C | 91.00 | 108.92 | 108.92 | 1.48 / 0.74 |
+| ss, 125 C | 95.80 | 111.27 | 111.27 | 1.06 / 0.58 |
+| ff, -40 C | 64.96 | 73.36 | 73.36 | 1.93 / 1.26 |
+| ff, 27 C | 66.22 | 76.88 | 76.88 | 1.90 / 0.77 |
+| ff, 125 C | 70.13 | 80.91 | 80.91 | 1.69 / 0.57 |
 
-With 10 fF added from X to VDD (a copy of the netlist, the `coupled` cases of `tests/vref_startup.test`), `signoff sim` gives 116.02 us at ss, -40 C, 88.97 us at tt, -40 C and 74.45 us at ff, -40 C. The design review's study (`../shared/studies/reference-startup/run.sh`, the same decks as R24 and R25) gives on the drawn design 107.7 us at ss, -40 C with 5 pF, 50.4 us with no load, 109.4 us with 2 fF from X to VDD, 87.6 us at tt, -40 C with 5 fF, and 484.4 us at 1.4 V, ss, -40 C. The last is the stretch row `low_supply_startup` of Reference III (at most 200 us), which this design misses.
+With 10 fF added from X to VDD (a copy of the netlist, the `coupled` cases of `tests/vref_startup.test`), `signoff sim` gives 114.27 us at ss, -40 C, 88.85 us at tt, -40 C and 74.47 us at ff, -40 C. The design review's study (`../shared/studies/reference-startup/run.sh`, the same decks as R24 and R25) gives on the drawn design 106.3 us at ss, -40 C with 5 pF, 49.7 us with no load, 107.8 us with 2 fF from X to VDD, 87.5 us at tt, -40 C with 5 fF, and 138.7 us at 1.4 V, ss, -40 C (484 us with the NMOS trim tree, see Trim).
 
 From the zero-current state at a fixed supply, `doc/vref/zero_state_corners.sh SCRATCH` runs `zero_state.sp` with the model files of the sign-off corners at their supplies and at -40, 27 and 125 C, and all nine runs end within 0.01 mV of their operating points.
 
@@ -338,17 +343,17 @@ A larger nulling resistor moves the zero down but also the crossover up, and gai
 
 | Corner, temperature | pm_deg | Crossover (kHz) | Loop gain (dB) | psr_db |
 |---|---|---|---|---|
-| tt, -40 C | 72.96 | 100.4 | 50.01 | 43.92 |
-| tt, 27 C | 71.60 | 91.1 | 49.25 | 43.73 |
-| tt, 125 C | 69.50 | 72.8 | 47.25 | 42.19 |
-| ss, -40 C | 77.77 | 85.4 | 50.07 | 42.48 |
-| ss, 27 C | 76.56 | 77.7 | 49.35 | 42.73 |
-| ss, 125 C | 74.58 | 62.2 | 47.43 | 41.98 |
-| ff, -40 C | 67.59 | 121.5 | 49.93 | 45.26 |
-| ff, 27 C | 66.07 | 110.1 | 49.14 | 44.62 |
-| ff, 125 C | 63.84 | 88.0 | 47.07 | 41.59 |
+| tt, -40 C | 72.96 | 100.4 | 50.01 | 43.27 |
+| tt, 27 C | 71.60 | 91.1 | 49.25 | 43.02 |
+| tt, 125 C | 69.50 | 72.8 | 47.25 | 41.51 |
+| ss, -40 C | 77.77 | 85.4 | 50.07 | 41.62 |
+| ss, 27 C | 76.56 | 77.7 | 49.35 | 41.94 |
+| ss, 125 C | 74.58 | 62.2 | 47.43 | 41.20 |
+| ff, -40 C | 67.59 | 121.5 | 49.93 | 44.57 |
+| ff, 27 C | 66.07 | 110.1 | 49.14 | 43.91 |
+| ff, 125 C | 63.84 | 88.0 | 47.07 | 41.03 |
 
-The rejection sits 11.6 dB or more above the 30 dB row and near the 40 dB target, lowest at ff, 125 C.
+The rejection sits 11.0 dB or more above the 30 dB row and above the 40 dB target, lowest at ff, 125 C. The transmission gates of the trim tree (see Trim) took 0.4 to 0.9 dB of it, because the trim inputs follow VDD and their gates couple ripple onto VREF.
 
 ## The M9 fault
 
@@ -356,9 +361,41 @@ The planted fault `m9_shrunk` (`tests/faults/m9_shrunk.patch`) removes six of M9
 
 | Corner | tc_box (ppm/C) | VREF at 27 C (mV) |
 |---|---|---|
-| tt | 230.7 | 663.8 |
-| ss | 210.4 | 671.5 |
-| ff | 253.3 | 657.5 |
+| tt | 231.4 | 663.9 |
+| ss | 211.1 | 671.6 |
+| ff | 253.9 | 657.6 |
 
-Only ff misses the 250 ppm/C row, by 3.3 ppm/C, near the limit where the architecture expected the faulted box to land. The fault also moves VREF out of `vref_level` at tt (663.8 against 633 mV) and out of `vref_window` at ss, 125 C (691.5 against 689 mV), but the entry names `tc_box`, the row it is meant to test. With so little margin, extraction may move the ff figure under the row, and the fault then stays in as a listed miss with its figures.
+Only ff misses the 250 ppm/C row, by 3.9 ppm/C, near the limit where the architecture expected the faulted box to land. The fault also moves VREF out of `vref_level` at tt (663.9 against 633 mV) and out of `vref_window` at ss, 125 C (691.5 against 689 mV), but the entry names `tc_box`, the row it is meant to test. With so little margin, extraction may move the ff figure under the row, and the fault then stays in as a listed miss with its figures.
+
+## Noise
+
+`benches/noise.sp` runs `.noise` from VDD to VREF at code 4 with no load on VREF, the worst case the pin allows, so only the block's own 2.05 pF of MIM (CV) filters the tap string's noise (finding R21 of the design review of the architecture). ngspice's grid of 40 points a decade from 10 Hz ends at 473 kHz, so the deck carries the last density flat to 500 kHz and adds it to ngspice's integral. On the stand-ins of `tests/vref_bench.test` a 10 kohm resistor reads 9.1038 uVrms against 9.1042 worked by hand, 1 Mohm ten times that, and 1 Mohm with 100 pF about sqrt(kT/C), 6.43 uVrms.
+
+From `signoff sim signoff/vref.toml noise --schematic`:
+
+| Corner | vn_uvrms | Density at 473 kHz (nV/rtHz) |
+|---|---|---|
+| tt | 271.2 | 47.5 |
+| ss | 302.3 | 41.2 |
+| ff | 264.3 | 64.6 |
+
+The stretch row (400 uVrms) is met at every corner, but the 250 uVrms design target is not: more MIM on VREF or a lower tap resistance would be needed, and neither has been tried.
+
+## Trim
+
+The tree passes the selected tap to VREF through three transmission gates in series, each an nfet_01v8_lvt 0.42/0.15 um beside a pfet_01v8_lvt 0.42/0.35 um. Reference I drew NMOS gates of nfet_01v8 alone. They pass every tap from 1.62 V, but at 1.4 V and ss, -40 C they sit in weak inversion, and 1 nA drawn from VREF lowered it by 4.6, 22.4 and 63.8 mV at codes 0, 4 and 7 (finding R26 of the design review of the architecture; a scratch version of the load bench below, on Reference II's schematic). The low-threshold pair conducts from both sides at every corner at 1.4 V. Their leakage at 125 C moved VREF by less than 0.2 mV at any code (the trim bench before and after).
+
+`benches/trim.sp` sets codes 0 to 7 one after another in one run, by altering the gains of the trim sources, and prints the smallest and largest step (`min_step_mv`, `max_step_mv`) and the distance from 600 mV of the nearest code (`trimmed_err_pct`). Our own rows hold the steps between half and twice the nominal 615 mV / 33 (`trim_step` at least 9.3 mV, `trim_step_max` at most 37.3 mV) at every corner, and the trimmed error at most 1.72 %, half the largest step, in each of 40 fixed-seed mismatch samples at tt, 27 C (`trimmed_error`). The locked stretch row `trim_monotonic` reads the same smallest step. `tests/vref_bench.test` runs the bench on a stand-in whose level is set code by code: even steps, the smallest step first and last, a swapped pair of codes (a negative step), the nearest code from below and from above, an error just past 1.72 %, and a missing cell.
+
+`benches/load.sp` draws 1 nA from VREF at every code and prints the fall of VREF at codes 0, 4 and 7 (`drop_mv`, the stretch row `low_supply_load` of our own, at most 5 mV at 1.4 V and -40, 27 and 125 C) and the resistance from each tap to the pin (`tree_cN_kohm`). The fall includes the string's own resistance of about 2.3 Mohm below the tap. From `signoff sim signoff/vref.toml load --schematic` at ss, 1.4 V:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Tree at -40 C (kohm) | 139 | 207 | 323 | 518 | 821 | 1191 | 1432 | 1373 |
+| Tree at 27 C (kohm) | 87 | 110 | 141 | 183 | 234 | 289 | 337 | 365 |
+| Tree at 125 C (kohm) | 72 | 82 | 94 | 108 | 123 | 140 | 156 | 169 |
+
+The fall is 2.39, 3.38 and 4.17 mV at codes 0, 4 and 7 at ss, -40 C, the worst case, and at most 2.84 mV at tt and 2.48 mV at ff. The trim bench gives steps of 18.71 to 19.19 mV over the corners, and 40 mismatch samples trim to within 1.539 % of 600 mV (sample 28 the worst), under the 1.72 % row.
+
+The tree also set the start-up at 1.4 V. With the NMOS tree the design review's study gave 484 us at ss, -40 C and 1.4 V with 5 pF, because the output settled through the tree's megohms. With transmission gates it gives 138.7 us. The stretch row `low_supply_startup` of our own runs the startup bench at 1.4 V, -40, 27 and 125 C (at most 200 us), and `signoff sim signoff/vref.toml startup --schematic --at vdd=1.4` gives 85.9 to 139.1 us, worst at ss, -40 C.
 
