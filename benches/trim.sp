@@ -21,6 +21,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter et2 gain = $&bit2
   op
   let level = v(vref) * 1e3
+  echo "vref_c{$code}_mv = $&level"
   set levels = ( $levels "$&level" )
 end
 
@@ -36,10 +37,6 @@ let min_step = vecmin(steps)
 let max_step = vecmax(steps)
 let errors = abs(vref_mv / 600 - 1) * 100
 let trimmed = vecmin(errors)
-let code0 = vref_mv[0]
-let code7 = vref_mv[7]
-echo "vref_code0_mv = $&code0"
-echo "vref_code7_mv = $&code7"
 echo "min_step_mv = $&min_step"
 echo "max_step_mv = $&max_step"
 echo "trimmed_err_pct = $&trimmed"

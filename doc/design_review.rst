@@ -21,7 +21,7 @@ Findings of the first review
      - With the 5 pF of the inversion-coefficient paper (Section 4.B) at the gate of M8, R2 near 1.4 Mohm and M9 at 50/3 um, the sub-circuit B loop has 64 dB of gain and crosses at about 436 kHz with a phase margin of -8 degrees at tt (-17 degrees at ss, -40 C, 1.62 V). The pole at R2's node lies below the crossover, and a 5 nA kick leaves a steady 315 kHz oscillation.
      - high
      - The compensation becomes part of the design (M8 degeneration or a larger capacitor). The locked specification gained the ``stability`` row, ``loop.pm_deg`` of at least 45 degrees at every corner and at -40, 27 and 125 C, measured on the extracted netlist.
-     - Covered on the schematic. The ``loop`` bench (``benches/loop.tcl``, a command bench) splits the netlist at M8's gate with Tian's probe and prints the worst phase margin over every unity crossing from 1 Hz to 100 MHz. The sign-off run gives 63.8 to 77.8 degrees over tt, ss and ff at -40, 27 and 125 C, lowest at ff, 125 C, with C1 of 4.90 pF through a 290 kohm nulling resistor and 2.03 Mohm of M8 degeneration. ``tests/loop_bench.test`` holds the bench to hand-worked stand-in loops within 2 degrees (40.09, 69.62, a loaded gate at 55.84, three crossings with the worst first and last, 42.16 and 48.25 either side of the row) and to its refusals, and compares it once with the overshoot of a 1 nA step into M8's gate: 58.88 against 60.14 degrees at tt, 27 C on a copy with the first 14 units of degeneration. The layout's run comes with Reference IV.
+     - Covered on the schematic. The ``loop`` bench (``benches/loop.tcl``, a command bench) splits the netlist at M8's gate with Tian's probe and prints the worst phase margin over every unity crossing from 1 Hz to 100 MHz. The sign-off run gives 63.8 to 77.8 degrees over tt, ss and ff at -40, 27 and 125 C, lowest at ff, 125 C, with C1 of 4.90 pF through a 290 kohm nulling resistor and 2.03 Mohm of M8 degeneration. ``tests/loop_bench.test`` holds the bench within 2 degrees to stand-in loops whose margins are worked out from their transfer functions (40.09, 69.62, a loaded gate at 55.84, three crossings with the worst first and last, 42.16 and 48.25 either side of the row) and to its refusals, and compares it once with the overshoot of a 1 nA step into M8's gate: 58.88 against 60.14 degrees at tt, 27 C on a copy with the first 14 units of degeneration. The layout's run comes with Reference IV.
    * - R2
      - Splitting the summed current as 150 nA in M10 and 350 nA in M11 gives a box TC of 1,090 to 1,450 ppm/C at tt, ss and ff. The CTAT term is about half of VREF at the null, so the two currents must be nearly equal.
      - high
@@ -111,7 +111,7 @@ A second review of the plan, made by reading the plan and the specification, rai
 Later rounds of the plan
 ------------------------
 
-The design review of the architecture went on in four more rounds (findings R13 to R28). The ten below now have a run that covers them. The others are taken up with the parts they concern.
+The design review of the architecture went on in four more rounds (findings R13 to R28). The eleven below now have a run that covers them. The others are taken up with the parts they concern.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,11 @@ The design review of the architecture went on in four more rounds (findings R13 
      - high
      - The phase margin is reached with C1 of about 5 pF or less, or M8's gate is pre-charged from the start-up branch, and C1 is sized against both the ``startup`` and ``loop`` benches at ss, -40 C.
      - Covered on the schematic. C1 stays at 4.90 pF and M15 pre-charges M8's gate while the start-up is active. Three units of C1 (7.35 pF) gave 68 degrees but 128.2 us of start-up at ss, -40 C against 103.2 us with two, so the margin comes from degeneration instead (the Reference note's loop attempts, ``BENCHES="loop startup" doc/vref/attempt.sh``). The sign-off run gives 106.5 us at ss, -40 C and 63.8 degrees at the worst corner.
+   * - R15
+     - With K = 28, codes give 29/33 to 36/33 of the code-4 level, so a die far below the window cannot trim within 1.5 %, and eight equal steps cannot bring +-12 % within 1.5 %.
+     - medium
+     - The untrimmed level at code 4 is 615 mV, so every die in the 541 to 689 mV window trims within 1.70 % of 600 mV, and the trimmed-error row is at most 1.72 %.
+     - Covered on the schematic. ``ref/trim.tcl`` works out the coverage: every level from 541 to 689 mV trims within 1.72 %, the worst 1.69 % at 671.2 mV, and 540 and 695 mV are out of range (``tests/trimrange.test``). The ``trim`` bench searches the nearest code in each of 40 mismatch samples, and ``trimmed_error`` reads at most 1.539 % (sample 28) in the sign-off run, with steps of 18.71 to 19.19 mV over the corners.
    * - R16
      - The VREF window written as goals has no corner key and the ``op`` bench ran only at 27 C, so the window was never measured at -40 and 125 C.
      - medium

@@ -154,7 +154,7 @@ proc handworst {args} {
     return [lindex [lsort -real -index 1 [handcrossings {*}$args]] 0]
 }
 
-# the bench against the hand-worked worst crossing: margin to 2 degrees, frequency to 2 %
+# the bench against the worst crossing worked out in closed form: margin to 2 degrees, frequency to 2 %
 proc agrees {args} {
     set bench [loop {*}$args]
     lassign [handworst {*}$args] khz margin
@@ -165,7 +165,7 @@ proc agrees {args} {
         [dict get $bench pm_deg] [dict get $bench crossover_khz] $margin $khz]
 }
 
-# which of the hand-worked crossings is the worst
+# which of the crossings worked out in closed form is the worst
 proc worstplace {args} {
     set crossings [handcrossings {*}$args]
     set worst [lsearch -exact $crossings [handworst {*}$args]]
@@ -268,12 +268,12 @@ wrdata step_vg9 v(xdut.vg9)
 
 # Two poles
 # gain 1850, 100 Hz and 100 kHz cross at 119.01 kHz: 180 - 89.95 - 49.96 = 40.09 degrees
-test two-pole-40 {a two-pole loop sized for 40 degrees reads its hand-worked margin} -body {
+test two-pole-40 {a two-pole loop sized for 40 degrees reads the margin of its transfer function} -body {
     agrees gain 1850
 } -result agrees
 
 # gain 400 crosses at 37.46 kHz: 180 - 89.85 - 20.54 = 69.62 degrees
-test two-pole-70 {a two-pole loop sized for 70 degrees reads its hand-worked margin} -body {
+test two-pole-70 {a two-pole loop sized for 70 degrees reads the margin of its transfer function} -body {
     agrees gain 400
 } -result agrees
 

@@ -74,9 +74,10 @@ test netlist-no-m {no instance of our own subcircuits carries m=} -body {
     regexp -all -line -nocase {^x_\S+ .*\ym=} [netlist]
 } -result 0
 
-test netlist-taps {code c's switch pair reaches tap c+1, and T8 is R3's top} -body {
+test netlist-taps {code c's transmission gate reaches tap c+1, and T8 is R3's top} -body {
     set text [netlist]
-    list [regexp -line -inline {^x_res .*$} $text] [regexp -line -inline {^XS0_0 .*?sky130} $text]
-} -result {{{x_res s4 VSS vg9 VSS VDD sb t0 VSS t0 t1 t2 t3 t4 t5 t6 t7 t8 VSS ref_resistors}} {{XS0_0 A0 TRIMB0 T1 VSS sky130}}}
+    list [regexp -line -inline {^x_res .*$} $text] [regexp -line -inline {^XS0_0_N .*?sky130} $text] \
+        [regexp -line -inline {^XS0_0_P .*?sky130} $text]
+} -result {{{x_res s4 VSS vg9 VSS VDD sb t0 VSS t0 t1 t2 t3 t4 t5 t6 t7 t8 VSS ref_resistors}} {{XS0_0_N A0 TRIMB0 T1 VSS sky130}} {{XS0_0_P A0 TRIM0 T1 VDD sky130}}}
 
 file delete -force $scratch

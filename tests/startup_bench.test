@@ -206,7 +206,8 @@ test schematic-ramp {the deck's t_ramp_us is the last entry into the band in the
     }
     set oprun [onerun [lsearch -all -inline -glob [signoffsim op] *_vdd_1.8]]
     set vref_mv [dict get [benchfigures op.sp [readfile [file join $oprun run.log]] vref_mv] vref_mv]
-    set run [onerun [signoffsim startup]]
+    # the low_supply_startup row adds a run at 1.4 V beside the row's own
+    set run [onerun [lsearch -all -inline -regexp [signoffsim startup] {_temp_27(\.0)?$}]]
     set block [benchfigures startup.sp [readfile [file join $run run.log]] $figures]
     dict with block {}
     set crossing [lastentry [file join $run startup_ramp] [expr {$vref_mv / 1e3}]]

@@ -127,7 +127,7 @@ proc noise {rnoise cnoise} {
 }
 
 # ngspice's constants put it 0.004 % under the hand figure
-test noise-white {10 kohm integrates to its hand-worked noise} -body {
+test noise-white {10 kohm integrates to 4 k T R times the band} -body {
     expr {abs([noise 10k 1e-18] - 9.1042) < 0.002}
 } -result 1
 
@@ -205,3 +205,23 @@ test load-past {5.01 Mohm falls just past the 5 mV row} -body {
 test load-missing-cell {without the cell ngspice stops} -body {
     runbench load.sp load_standin.spice "rout=1meg" drop_mv -nocell
 } -returnCodes error -match glob -result {load.sp: *}
+
+test trim-small-first-large-last {smallest step first and largest last} -body {
+    trim {550 555 575 595 615 635 655 685}
+} -result {min_step_mv 5.0000 max_step_mv 30.0000 trimmed_err_pct 0.8333}
+
+test trim-large-first-small-last {largest step first and smallest last} -body {
+    trim {530 560 580 600 620 640 660 665}
+} -result {min_step_mv 5.0000 max_step_mv 30.0000 trimmed_err_pct 0.0000}
+
+test trim-best-code-0 {a die that trims with code 0} -body {
+    dict get [trim {605 625 645 665 685 705 725 745}] trimmed_err_pct
+} -result 0.8333
+
+test trim-best-code-7 {a die that trims with code 7} -body {
+    dict get [trim {455 475 495 515 535 555 575 595}] trimmed_err_pct
+} -result 0.8333
+
+test trim-missing-code {a stand-in without its code-7 level is refused} -body {
+    runbench trim.sp trim_standin.spice "l0=0.54 l1=0.56 l2=0.58 l3=0.6 l4=0.62 l5=0.64 l6=0.66" min_step_mv
+} -returnCodes error -match glob -result {trim.sp: *}

@@ -103,7 +103,7 @@ The slopes, attempts and model-set figures of this section and the next were tak
 
 Lengths come first. The mirrors and output devices use pfet_01v8 at L = 4 um, where the kit table has the lowest gds/ID of the flavour (0.94 %/V at 150 nA, against 1.28 at 3 um and 4.82 at 6 um), as finding R9 of the design review of the architecture asks. The cascodes are 1 um long, because their own output conductance is divided by the gain of the device below. M9 stays at 3 um. The pair went from 4/4 um units to 2/8 um units of the same gate area, because with 4/4 um units and wide cascodes the junction leakage lifted VREF by 28 mV between 27 and 125 C at tt (attempt 4); the narrower units halve the drain and source junctions, and the longer ones raise VGS4 so that a smaller cascode keeps M4 saturated.
 
-Widths keep the gate areas of the first plan's sizing and let the inversion coefficients fall with the currents (finding R22). The PTAT mirror units total 62.5 um2 a branch (the 1.7 uA plan had 30 um2 at 10/3 um), M4 has 320 um2 and M2 32 um2, and M9 132 um2. The inversion coefficients above follow from that. Over 40 fixed-seed mismatch samples at tt the spread of VREF is 1.49 % sigma/mean, under the 2 % of `vref_spread` (the sign-off run below). The sign-off run of attempt 5 below, M1 without its cascode, gave 1.70 % over the same seeds.
+Widths keep the gate areas of the first plan's sizing and let the inversion coefficients fall with the currents (finding R22). The PTAT mirror units total 62.5 um2 a branch (the 1.7 uA plan had 30 um2 at 10/3 um), M4 has 320 um2 and M2 32 um2, and M9 132 um2. The inversion coefficients above follow from that. Over 40 fixed-seed mismatch samples at tt the spread of VREF is 1.49 % sigma/mean, under the 2 % of `vref_spread` (the sign-off run below). `doc/vref/crosscheck_spread.tcl` estimates it from the kit's mismatch coefficients (threshold per device and sheet resistance per resistor unit, read from the model files) over the square root of each unit's area, times the sensitivity of VREF to each group found by a small shift in one simulation: 1.59 %, 1.07 times the sign-off figure (`spread-pelgrom` in `tests/vref_crosscheck.test`, which allows a factor of two). M3 carries 51 % of the variance, M10, M7 and M11 12 to 14 % each, and M1 and M2 5 % each, so the PTAT mirror's diode and the output copies set the spread. The sign-off run of attempt 5 below, M1 without its cascode, gave 1.70 % over the same seeds.
 
 The temperature null is set on a grid of unit counts, M11 against M3, M10 against M6, and the units of R1 and R2, with the unit width of M9 as a finer step. The slope of VREF at tt, from its ends at -40 and 125 C over 165 C and VREF at 27 C, against one unit more or fewer of each count (`doc/vref/slopes.sh SCRATCH`):
 
@@ -318,7 +318,7 @@ Sub-circuit B is a loop through M8's gate (d9), M8 and M6, M7's copy into R2, M9
 
 `benches/loop.tcl` is a command bench. It copies the netlist that signoff hands it, moves the G pin of the one ref_m8 instance inside vref onto a new net, and joins the two with Tian's probe: a voltage source in series and a current source into the old net. Two AC sweeps from 1 Hz to 100 MHz at 40 points a decade (voltage injection, then current injection) give the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), which keeps the loading on both sides of the break. The bench unwraps the phase from 1 Hz, finds every unity crossing by interpolation in log frequency, and prints the smallest 180 + phase as `pm_deg`, with `loop_gain_db` and `crossover_khz`. It fails when the netlist has no vref subcircuit or not exactly one ref_m8 instance in it, when ngspice fails or prints an error, when the gain at 1 Hz is not above 1 or has a negative real part, and when T never crosses 1.
 
-`tests/loop_bench.test` runs the bench on stand-in loops of ideal elements with hand-worked margins: two-pole loops of 40.09 and 69.62 degrees, a loop whose M8 side loads the gate net (55.84 degrees), loops crossing unity three times with the worst crossing first and last, loops worked to 42.16 and 48.25 degrees on either side of the row, and refusals (a gain under 1, positive feedback, no crossing, no or two ref_m8 instances, no vref, a garbled netlist, an unknown model, a missing header). The loaded case found a sign error in the first version's current-injection ratio, which read 43.42 degrees there. On the block the same error lifted the computed gain above 1 again above about 20 MHz and gave -91 degrees at tt, 27 C. With the sign corrected, a scratch run of the bench's deck swept to 1 GHz at ff, 125 C shows the gain falling throughout.
+`tests/loop_bench.test` runs the bench on stand-in loops of ideal elements with margins worked out from their transfer functions: two-pole loops of 40.09 and 69.62 degrees, a loop whose M8 side loads the gate net (55.84 degrees), loops crossing unity three times with the worst crossing first and last, loops worked to 42.16 and 48.25 degrees on either side of the row, and refusals (a gain under 1, positive feedback, no crossing, no or two ref_m8 instances, no vref, a garbled netlist, an unknown model, a missing header). The loaded case found a sign error in the first version's current-injection ratio, which read 43.42 degrees there. On the block the same error lifted the computed gain above 1 again above about 20 MHz and gave -91 degrees at tt, 27 C. With the sign corrected, a scratch run of the bench's deck swept to 1 GHz at ff, 125 C shows the gain falling throughout.
 
 The second simulation is a 1 nA current step into d9 on the same netlist, whose overshoot at M9's gate gives a damping factor and, through the second-order relation, a phase margin. The drawn loop barely overshoots, so `schematic-step` in the same suite compares the two on a copy with the first 14 units of degeneration: at tt, 27 C the bench reads 58.88 degrees and the step 60.14 degrees (overshoot 8.65 %, damping 0.615). The suite allows 12 degrees, and halving or doubling the loop gain moves the bench's figure to 74 or 39 degrees.
 
@@ -359,17 +359,17 @@ The rejection sits 11.0 dB or more above the 30 dB row and above the 40 dB targe
 
 The planted fault `m9_shrunk` (`tests/faults/m9_shrunk.patch`) removes six of M9's eight units at the same length, which raises VGS9 by about n UT ln 4 and tilts VREF. It must fail `tc_box`, and its `[[fault]]` entry in `signoff/vref.toml` is caught: `signoff run signoff/vref.toml --only faults` passes both faults. The same edit as a sizing attempt (`BENCHES="tc op" doc/vref/attempt.sh SCRATCH 's/^group M9 8 nfet_01v8/group M9 2 nfet_01v8/'`) gives:
 
-| Corner | tc_box (ppm/C) | VREF at 27 C (mV) |
+| Corner | tc_box faulted / clean (ppm/C) | VREF at 27 C faulted / clean (mV) |
 |---|---|---|
-| tt | 231.4 | 663.9 |
-| ss | 211.1 | 671.6 |
-| ff | 253.9 | 657.6 |
+| tt | 231.4 / 69.5 | 663.9 / 619.5 |
+| ss | 211.1 / 70.9 | 671.6 / 627.2 |
+| ff | 253.9 / 79.7 | 657.6 / 613.0 |
 
 Only ff misses the 250 ppm/C row, by 3.9 ppm/C, near the limit where the architecture expected the faulted box to land. The fault also moves VREF out of `vref_level` at tt (663.9 against 633 mV) and out of `vref_window` at ss, 125 C (691.5 against 689 mV), but the entry names `tc_box`, the row it is meant to test. With so little margin, extraction may move the ff figure under the row, and the fault then stays in as a listed miss with its figures.
 
 ## Noise
 
-`benches/noise.sp` runs `.noise` from VDD to VREF at code 4 with no load on VREF, the worst case the pin allows, so only the block's own 2.05 pF of MIM (CV) filters the tap string's noise (finding R21 of the design review of the architecture). ngspice's grid of 40 points a decade from 10 Hz ends at 473 kHz, so the deck carries the last density flat to 500 kHz and adds it to ngspice's integral. On the stand-ins of `tests/vref_bench.test` a 10 kohm resistor reads 9.1038 uVrms against 9.1042 worked by hand, 1 Mohm ten times that, and 1 Mohm with 100 pF about sqrt(kT/C), 6.43 uVrms.
+`benches/noise.sp` runs `.noise` from VDD to VREF at code 4 with no load on VREF, the worst case the pin allows, so only the block's own 2.05 pF of MIM (CV) filters the tap string's noise (finding R21 of the design review of the architecture). ngspice's grid of 40 points a decade from 10 Hz ends at 473 kHz, so the deck carries the last density flat to 500 kHz and adds it to ngspice's integral. On the stand-ins of `tests/vref_bench.test` a 10 kohm resistor reads 9.1038 uVrms against 9.1042 from 4 k T R times the band, 1 Mohm ten times that, and 1 Mohm with 100 pF about sqrt(kT/C), 6.43 uVrms.
 
 From `signoff sim signoff/vref.toml noise --schematic`:
 
@@ -380,6 +380,8 @@ From `signoff sim signoff/vref.toml noise --schematic`:
 | ff | 264.3 | 64.6 |
 
 The stretch row (400 uVrms) is met at every corner, but the 250 uVrms design target is not: more MIM on VREF or a lower tap resistance would be needed, and neither has been tried.
+
+`doc/vref/crosscheck_noise.tcl` estimates the figure at tt from the dominant sources, each drain as 2 q ID and each resistor as 4 k T R, carried to the pin with the simulated gm of the core (`crosscheck_noise.sp`), one pole of the pin's 2.41 Mohm with CV (32.2 kHz), and the simulated 10 Hz density integrated as 1/f for flicker. It gives 391.7 uVrms, 1.44 times the bench's 271.2 uVrms (`noise-hand` in `tests/vref_crosscheck.test`, which allows a factor of two). The largest terms are M3 (253 uVrms), R1 (135), M10 and M11 (107 each) and M7 (101). The estimate runs high because the kit's pfet_01v8 gives about 0.4 of 2 q ID as drain noise, and because it takes the loop's gain as high across the band, while the loop crosses over at 91 kHz, near the output pole.
 
 ## Trim
 
@@ -395,7 +397,34 @@ The tree passes the selected tap to VREF through three transmission gates in ser
 | Tree at 27 C (kohm) | 87 | 110 | 141 | 183 | 234 | 289 | 337 | 365 |
 | Tree at 125 C (kohm) | 72 | 82 | 94 | 108 | 123 | 140 | 156 | 169 |
 
+VREF at each code at tt, 27 C and 1.8 V (`signoff sim signoff/vref.toml trim --schematic`):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| VREF (mV) | 544.39 | 563.16 | 581.93 | 600.70 | 619.48 | 638.25 | 657.02 | 675.79 |
+
+The remaining error after trimming, over the 40 mismatch samples of the same run:
+
+| Error (%) | 0 to 0.25 | 0.25 to 0.5 | 0.5 to 0.75 | 0.75 to 1.0 | 1.0 to 1.25 | 1.25 to 1.5 | 1.5 to 1.72 |
+|---|---|---|---|---|---|---|---|
+| Samples | 3 | 3 | 9 | 8 | 8 | 8 | 1 |
+
+`ref/trim.tcl` works out the same coverage by arithmetic (finding R15 of the design review of the architecture). With K = 28, every code-4 level from 541 to 689 mV trims within 1.72 % of 600 mV, the worst being 1.69 % at 671.2 mV (code 0), and the window that eight codes can reach runs from 540.6 to 694.5 mV, so 540 and 695 mV are reported as out of trim range (`tests/trimrange.test`).
+
 The fall is 2.39, 3.38 and 4.17 mV at codes 0, 4 and 7 at ss, -40 C, the worst case, and at most 2.84 mV at tt and 2.48 mV at ff. The trim bench gives steps of 18.71 to 19.19 mV over the corners, and 40 mismatch samples trim to within 1.539 % of 600 mV (sample 28 the worst), under the 1.72 % row.
 
 The tree also set the start-up at 1.4 V. With the NMOS tree the design review's study gave 484 us at ss, -40 C and 1.4 V with 5 pF, because the output settled through the tree's megohms. With transmission gates it gives 138.7 us. The stretch row `low_supply_startup` of our own runs the startup bench at 1.4 V, -40, 27 and 125 C (at most 200 us), and `signoff sim signoff/vref.toml startup --schematic --at vdd=1.4` gives 85.9 to 139.1 us, worst at ss, -40 C.
+
+## Crossings
+
+`doc/vref/crossings.sh SCRATCH` runs the op bench once at every MOS corner (ss, ff, sf, fs) against both resistor corners, at 1.62 and 1.98 V and at -40 and 125 C (32 points), the tc and line benches at ss with low resistors, ff with high resistors, and ff at 1.62 V with either, and the startup bench at four of the crossings. The block works at every one of them:
+
+| Crossing | Result |
+|---|---|
+| op, 32 points | VREF 596.9 (sf, high resistors, 1.62 V, 125 C) to 657.3 mV (fs, low resistors, 1.98 V, 125 C), inside 541 to 689 mV; supply current 0.645 to 1.000 uA |
+| tc | 70.4 ppm/C (ss, low resistors), 72.9 (ff, high, 1.98 V), 76.4 (ff, low, 1.62 V), 75.3 (ff, high, 1.62 V) |
+| line at -40 / 125 C | 0.83 / 2.75 mV/V (ss, low), 0.65 / 2.13 (ff, high), 0.63 / 2.08 (ff, low, 1.62 V) |
+| startup, 5 pF | 79.8 us (ss, low, 1.62 V, -40 C), 109.9 us (ff, high, 1.98 V, 125 C), 108.0 us (sf, high, 1.62 V, -40 C), 78.4 us (fs, low, 1.62 V, -40 C) |
+
+No row is missed at a crossing, so no case was added to the configuration. The sf corner with high resistors sits lowest, 3 mV under the 597 mV of `vref_level`, which that row holds at tt only.
 
