@@ -2,7 +2,6 @@ trim bench: VREF of the reference at every trim code 0 to 7, its steps, and the 
 * The trim inputs follow VDD, so a code's bits stay at CMOS levels. Each code is an operating
 * point of its own, its bits set by altering the gains of the trim sources.
 
-
 vdd vdd 0 {vdd}
 et0 trim0 0 vdd 0 0
 et1 trim1 0 vdd 0 0

@@ -69,3 +69,7 @@ test noise-hand {the hand estimate of the output noise is within a factor of two
         $total [expr {$fp / 1e3}] $bench $ratio]
     expr {$ratio >= 0.5 && $ratio <= 2}
 } -result 1
+
+test garbled-deck {a deck ngspice cannot read fails the cross-check run} -body {
+    crossrun [file join $scratch garbled] garbled.sp "garbled\nr1 a\n.end"
+} -returnCodes error -match glob -result {garbled.sp failed: *}

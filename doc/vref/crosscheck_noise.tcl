@@ -8,6 +8,8 @@
 # Flicker noise is not worked out from the kit's parameters: it is taken from the simulated
 # density at 10 Hz as a 1/f density over the band.
 
+source [file join [file dirname [file normalize [info script]]] crosscheck_run.tcl]
+
 namespace eval crossnoise {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable boltzmann 1.380649e-23
@@ -29,20 +31,7 @@ proc crossnoise::figures {scratch} {
     set channel [open [file join $root doc vref crosscheck_noise.sp]]
     set text [string map [list ../../build/ref/vref.spice $netlist] [read $channel]]
     close $channel
-    file mkdir $scratch
-    set deck [file join $scratch noise.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
-    # ngspice writes its model warnings into the folder it runs in
-    set here [pwd]
-    cd $scratch
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
-    if {$status || [regexp -line {^\s*Error.*$} $output error]} {
-        error "crosscheck_noise.sp failed: [expr {[info exists error] ? $error : [lindex [split $output \n] end]}]"
-    }
+    set output [crossrun $scratch crosscheck_noise.sp $text]
     set figures {}
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
         dict set figures $name $value

@@ -6,6 +6,8 @@
 # difference. Units that sit in parallel, or in series on one current, move VREF alike, so a
 # group of n units contributes (dVREF/dp of the whole group)^2 sigma_unit^2 / n.
 
+source [file join [file dirname [file normalize [info script]]] crosscheck_run.tcl]
+
 namespace eval crossspread {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
@@ -168,18 +170,7 @@ proc crossspread::sensitivities {scratch groups} {
     }
     lappend lines ".endc" ".end"
 
-    file mkdir $scratch
-    set deck [file join $scratch spread.sp]
-    set channel [open $deck w]
-    puts $channel [join $lines \n]
-    close $channel
-    set here [pwd]
-    cd $scratch
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
-    if {$status || [regexp -line {^\s*Error.*$} $output error]} {
-        error "spread deck failed: [expr {[info exists error] ? $error : [lindex [split $output \n] end]}]"
-    }
+    set output [crossrun $scratch spread.sp [join $lines \n]]
 
     set figures {}
     foreach name {vref rbody rhead} {
