@@ -28,6 +28,7 @@ ref:
 	cd ref && xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1" -o ../build/ref vref.sch > ../build/ref/xschem.out 2>&1 || { cat ../build/ref/xschem.out; exit 1; }
 	grep -q '^\.subckt vref VDD VSS VREF TRIM0 TRIM1 TRIM2$$' build/ref/vref.spice || { cat build/ref/xschem.out; echo "make ref: xschem wrote no vref subcircuit"; exit 1; }
 	echo "netlisted build/ref/vref.spice"
+	doc/vref/pictures.sh build/ref/pictures
 
 drc lvs pex:
 	signoff run $(CONFIG) --only $@

@@ -3,22 +3,23 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+comment="Drawn symbol: edit it in xschem. ref/schematic.tcl does not write it."
 }
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 80 {}
-L 4 80 80 -80 80 {}
-L 4 -80 80 -80 -20 {}
-T {@symname} -70 -50 0 0 0.3 0.3 {}
-T {@name} -70 85 0 0 0.3 0.3 {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 40 {}
+L 4 80 40 -80 40 {}
+L 4 -80 40 -80 -40 {}
+T {@name @symname} -55 -8 0 0 0.25 0.25 {}
+T {C1, CV, RNULL} 0 10 0 0 0.2 0.2 {hcenter=true layer=8}
 L 7 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=G8 dir=inout}
 T {G8} -75 -6 0 0 0.2 0.2 {}
-L 7 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VREF dir=inout}
-T {VREF} -75 14 0 0 0.2 0.2 {}
-L 7 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
-T {VSS} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=G8 dir=inout}
+L 7 80 0 100 0 {}
+T {VREF} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VREF dir=inout}
+L 7 0 40 0 60 {}
+T {VSS} 0 25 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}

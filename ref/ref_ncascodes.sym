@@ -3,31 +3,33 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+comment="Drawn symbol: edit it in xschem. ref/schematic.tcl does not write it."
 }
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
-T {@symname} -70 -50 0 0 0.3 0.3 {}
-T {@name} -70 145 0 0 0.3 0.3 {}
-L 7 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=D2 dir=inout}
-T {D2} -75 -6 0 0 0.2 0.2 {}
-L 7 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=D4 dir=inout}
-T {D4} -75 14 0 0 0.2 0.2 {}
-L 7 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=G dir=inout}
-T {G} -75 34 0 0 0.2 0.2 {}
-L 7 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=S2 dir=inout}
-T {S2} -75 54 0 0 0.2 0.2 {}
-L 7 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=S4 dir=inout}
-T {S4} -75 74 0 0 0.2 0.2 {}
-L 7 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=B dir=inout}
-T {B} -75 94 0 0 0.2 0.2 {}
+L 4 -40 -40 240 -40 {}
+L 4 240 -40 240 40 {}
+L 4 240 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+T {@name @symname} -15 -8 0 0 0.25 0.25 {}
+T {M2C, lvt} 0 10 0 0 0.2 0.2 {hcenter=true layer=8}
+T {M4C, lvt} 200 10 0 0 0.2 0.2 {hcenter=true layer=8}
+L 7 0 -60 0 -40 {}
+T {D2} 0 -37 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 -62.5 2.5 -57.5 {name=D2 dir=inout}
+L 7 200 -60 200 -40 {}
+T {D4} 200 -37 0 0 0.2 0.2 {hcenter=true}
+B 5 197.5 -62.5 202.5 -57.5 {name=D4 dir=inout}
+L 7 -80 0 -40 0 {}
+T {G} -35 -6 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=G dir=inout}
+L 7 0 40 0 60 {}
+T {S2} 0 25 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 57.5 2.5 62.5 {name=S2 dir=inout}
+L 7 200 40 200 60 {}
+T {S4} 200 25 0 0 0.2 0.2 {hcenter=true}
+B 5 197.5 57.5 202.5 62.5 {name=S4 dir=inout}
+L 7 100 40 100 60 {}
+T {B} 100 25 0 0 0.2 0.2 {hcenter=true}
+B 5 97.5 57.5 102.5 62.5 {name=B dir=inout}

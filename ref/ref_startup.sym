@@ -3,31 +3,32 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+comment="Drawn symbol: edit it in xschem. ref/schematic.tcl does not write it."
 }
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
-T {@symname} -70 -50 0 0 0.3 0.3 {}
-T {@name} -70 145 0 0 0.3 0.3 {}
-L 7 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-T {VDD} -75 -6 0 0 0.2 0.2 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+T {@name @symname} -55 -8 0 0 0.25 0.25 {}
+T {M12 to M17, CX} 0 10 0 0 0.2 0.2 {hcenter=true layer=8}
+L 7 0 -80 0 -60 {}
+T {VDD} 0 -57 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+L 7 0 60 0 80 {}
+T {VSS} 0 45 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+L 7 -100 -20 -80 -20 {}
+T {PG} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=PG dir=inout}
+L 7 80 -20 100 -20 {}
+T {VG2} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=VG2 dir=inout}
 L 7 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-T {VSS} -75 14 0 0 0.2 0.2 {}
-L 7 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=PG dir=inout}
-T {PG} -75 34 0 0 0.2 0.2 {}
-L 7 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VG2 dir=inout}
-T {VG2} -75 54 0 0 0.2 0.2 {}
-L 7 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VCB dir=inout}
-T {VCB} -75 74 0 0 0.2 0.2 {}
-L 7 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=G8 dir=inout}
-T {G8} -75 94 0 0 0.2 0.2 {}
+T {VCB} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VCB dir=inout}
+L 7 80 20 100 20 {}
+T {G8} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=G8 dir=inout}

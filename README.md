@@ -23,7 +23,7 @@ The limits files `signoff/*.limits.toml` are copies of the locked specification 
 
 ## The reference
 
-`ref/` holds the reference as an xschem hierarchy: the top sheet `vref.sch` and one leaf sheet for each cell that the layout will draw, every unit its own instance. `tclsh ref/schematic.tcl` types the sheets and symbols out, and `make ref` netlists them with `xschem` into `build/ref/vref.spice`, which `signoff/vref.toml` holds to the specification. The sheets open in xschem with `cd ref && xschem --rcfile xschemrc vref.sch`. While sizing, one bench runs with
+`ref/` holds the reference as an xschem hierarchy: the top sheet `vref.sch` and one leaf sheet for each cell that the layout will draw, every unit its own instance. The top sheet and six small leaves are drawn in xschem. `tclsh ref/schematic.tcl` types out the six unit arrays and their symbols, and `make ref` netlists the hierarchy with `xschem` into `build/ref/vref.spice`, which `signoff/vref.toml` holds to the specification. The sheets open in xschem with `cd ref && xschem --rcfile xschemrc vref.sch`. While sizing, one bench runs with
 
 ```
 signoff sim signoff/vref.toml tc --schematic
@@ -69,7 +69,7 @@ prints W, W*L, gm/ID, VDSAT, VEFF and gds/ID from the inversion-coefficient equa
 | `dumal/` | The Tcl package, the kit size table and its generator, the schematics of the signed-off cells |
 | `checkpat/` | The proof of a cell's centroids, dummies and ring from its layout |
 | `sizing/` | icsize, the kit extraction and the kit table it writes |
-| `ref/` | The reference's xschem sheets and symbols and the script that types them out |
+| `ref/` | The reference's xschem sheets and symbols, the script that types out the unit arrays, and the sheet checks |
 | `classic/` | `make classic`: the reference's DC rows under the kit's classic model library |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | Configurations, the locked limits files and the pending list |

@@ -11,7 +11,11 @@ The reference is the threshold-based circuit of the inversion-coefficient paper 
 | VREF | output | the tap that TRIM[2:0] selects, with 2.05 pF of MIM to VSS |
 | TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels, TRIM2 the most significant bit |
 
-The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that the layout will draw. Every leaf repeats its unit as separate instances, with the two end dummies that the primitive draws, and no instance of our own subcircuits carries `m=`. `ref/schematic.tcl` types the sheets out, and `make ref` netlists them with xschem into `build/ref/vref.spice`.
+The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that the layout will draw. It is drawn the way the paper's Figure 3 is: VDD along the top and VSS along the bottom, the PTAT core on the left, sub-circuit B in the middle, and the summed outputs, the tap string, the trim tree and VREF on the right, with the start-up beside the PTAT gate. Every net inside it is a wire, and labels stand only for the six pins and the supplies. The named wires keep the net names that the benches probe (pg, vg2, d9, t8 and so on).
+
+![The top sheet of the reference](vref/pictures/vref.svg)
+
+Every leaf repeats its unit as separate instances, with the two end dummies that the primitive draws, and no instance of our own subcircuits carries `m=`. The six unit arrays (`ref_ptat_mirror`, `ref_loop_mirror`, `ref_cascodes`, `ref_dvgs_pair`, `ref_m9` and `ref_resistors`) and their symbols are typed out by `ref/schematic.tcl`, and `signoff` holds the committed files to the script's output. The top sheet, its symbol and the other six leaves (`ref_startup`, `ref_trim`, `ref_c1`, `ref_m8`, `ref_m1c` and `ref_ncascodes`) are drawn in xschem, and each sheet says in its first text line which of the two it is. `make ref` netlists the hierarchy with xschem into `build/ref/vref.spice`. Each symbol puts a port on the side its net arrives from: supplies on top or at the bottom, gates on the left, and drains on the side of the branch they feed. `doc/vref/pictures.sh` exports the drawn sheets as SVG under `doc/vref/pictures/`, and `make ref` exports them again so that `signoff` can compare the committed pictures with the sheets. `tests/refsheet.test` holds the drawn sheets to their drawing rules with `ref/sheetcheck.tcl`: every `lab_pin` label names a pin of its own sheet, every `lab_wire` label names an inner net once, and in the netlist every net of a drawn sheet reaches at least two terminals (a pin counts as one), so a wire left unconnected, or a connection made by a label instead of a wire, is found. A small test sheet (`tests/cases/sheets/good.sch`) with one edit a case shows that each of these is caught.
 
 | Leaf | Devices | Unit |
 |---|---|---|
@@ -117,6 +121,8 @@ The temperature null is set on a grid of unit counts, M11 against M3, M10 agains
 M11 and M10 each move the slope by about 165 to 200 ppm/C a unit and R1 by about 107, so they set the null coarsely. R2 moves it by about 41 ppm/C a unit, and M9's unit width falls between its steps: half a micron of unit width moves the slope by about 11 ppm/C. Worked out from the same runs, taking half the difference between one unit more and one fewer, one unit of M11 adds 34.03 mV to VREF at 27 C and 102.0 uV/C to its slope, so the PTAT term has a coefficient of +2998 ppm/C (1/T at 300 K is 3333 ppm/C). One unit of M10 adds 43.80 mV and -124.7 uV/C, -2847 ppm/C for the VGS term. A zero slope therefore needs I11/I10 = 2847/2998 = 0.95. As drawn I11/I10 is 129.14/129.56 = 1.00, and the slope at tt is +9.3 ppm/C on purpose: M9's unit width of 5.5 um puts it midway between the kit's two model sets, whose slopes differ by about 23 ppm/C at tt (see The two model sets). The box figure is set by the bow at the ends (below) more than by the slope. The two summed currents are nearly equal, as finding R2 of the design review of the architecture says.
 
 ### Attempts
+
+The attempt scripts (`attempt.sh`, `attempts.sh`, `xhigh.sh` and the loop attempts below) make their edits in `ref/schematic.tcl`. Every attempt recorded in this note was run while the script still typed out every sheet, up to commit 9888d7f. Since then the top sheet and the leaves `ref_startup`, `ref_trim`, `ref_c1`, `ref_m8`, `ref_m1c` and `ref_ncascodes` are drawn, so an edit of those devices no longer reaches the netlist, and such an attempt must be run again from that commit.
 
 Each attempt is the drawn schematic with a few edits (attempts 1 to 6 carry M9 in 6/3 um units, as Reference I drew it, where they do not set M9 themselves), run through op, tc and line at tt, ss and ff by `doc/vref/attempts.sh SCRATCH N`, which lists the edits. Earlier runs on a flat scratch netlist of the same devices without junction areas are not kept. They found the PTAT core's topology (M4 diode-connected on R1 had a second state at 75 uA with every gate at a rail), the cascode bias (a bias diode of the cascodes' own current density left the mirrors 15 mV of drain voltage at -40 C) and a first null at 23 to 50 ppm/C and 624 mV, which the junction areas of the xschem netlist then undid.
 
