@@ -358,7 +358,7 @@ test row-above {a loop worked to 48.25 degrees reads above the row} -body {
 proc firstdegeneration {netlist} {
     set text [readfile $netlist]
     set kept [regsub -all -line {^XRDEG_(1[5-9]|2[0-9]) .*\n} $text {} text]
-    if {$kept != 14 || ![regsub -line {^(XRDEG_14 )rdeg_14 } $text {\1S } text]} {
+    if {$kept != 14 || ![regsub -line {^(XRDEG_14 )\S+ } $text {\1S } text]} {
         error "$netlist: ref_m8 does not have the 28 degeneration units this case cuts to 14"
     }
     set copy [file join $::scratch first_degeneration.spice]
