@@ -51,8 +51,9 @@ proc sheetcheck::labels {path} {
 # what is wrong with the labels of a drawn sheet: a lab_pin stands only for one of the sheet's
 # own pins, a lab_wire names an inner net and is its only label, and no other label kind is used
 proc sheetcheck::labelproblems {path} {
+    set found [labels $path]
     set ports {}
-    foreach entry [labels $path] {
+    foreach entry $found {
         lassign $entry symbol lab
         if {$symbol in {iopin.sym ipin.sym opin.sym}} {
             lappend ports $lab
@@ -60,7 +61,7 @@ proc sheetcheck::labelproblems {path} {
     }
     set problems {}
     set named {}
-    foreach entry [labels $path] {
+    foreach entry $found {
         lassign $entry symbol lab
         switch -- $symbol {
             iopin.sym - ipin.sym - opin.sym {}
@@ -83,6 +84,17 @@ proc sheetcheck::labelproblems {path} {
         }
     }
     return $problems
+}
+
+# the inner net names that the lab_wire labels of a sheet give
+proc sheetcheck::wirenames {path} {
+    set names {}
+    foreach entry [labels $path] {
+        if {[lindex $entry 0] eq "lab_wire.sym"} {
+            lappend names [lindex $entry 1]
+        }
+    }
+    return $names
 }
 
 # the instance lines of subcircuit CELL in a netlist, continuation lines joined, as a list of

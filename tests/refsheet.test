@@ -72,16 +72,6 @@ proc variant {edits} {
     return $path
 }
 
-proc wirenames {path} {
-    set names {}
-    foreach entry [sheetcheck::labels $path] {
-        if {[lindex $entry 0] eq "lab_wire.sym"} {
-            lappend names [lindex $entry 1]
-        }
-    }
-    return $names
-}
-
 # the arrays
 
 test units-ptat {the PTAT mirror draws 5, 5, 5 and 9 units} -setup typeout -body {
@@ -133,7 +123,7 @@ test drawn-labels {every label of a drawn sheet stands for one of its pins, or n
 } -result [lrepeat [llength $drawn] {}]
 
 test drawn-nets {every net of a drawn sheet reaches two terminals, and every wire name is a net} -body {
-    lmap cell $drawn {sheetcheck::netproblems [netlist] $cell [wirenames [sheet $cell]]}
+    lmap cell $drawn {sheetcheck::netproblems [netlist] $cell [sheetcheck::wirenames [sheet $cell]]}
 } -result [lrepeat [llength $drawn] {}]
 
 test labels-good {the test sheet, wired, has no problem} -body {
