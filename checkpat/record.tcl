@@ -84,6 +84,7 @@ proc checkpat::readrecord {path cell} {
     if {[catch {dict size [dict get $record groups]}]} {
         fail record "$path has groups \"[dict get $record groups]\", not an object"
     }
+    readnames $path $record
 
     set slots [dict get $record slots]
     if {[llength $slots] == 0} {
@@ -138,6 +139,48 @@ proc checkpat::readrecord {path cell} {
         readboxes $path $guard
     }
     return $record
+}
+
+# A mirror's port name for each group letter and the letters of the groups
+# with a source of their own. A record without them is read with the
+# letters as names and one shared source.
+proc checkpat::readnames {path record} {
+    set groups [lsort [dict keys [dict get $record groups]]]
+    if {[dict exists $record names]} {
+        set names [dict get $record names]
+        if {[catch {lsort [dict keys $names]} letters] || $letters ne $groups} {
+            fail record "$path has names \"$names\", not one port name for each of the groups [join $groups {, }]"
+        }
+        set given {}
+        dict for {group name} $names {
+            if {![regexp {^[A-Za-z0-9]*$} $name] || ($name eq "" && [llength $groups] > 1)} {
+                fail record "$path names group $group \"$name\", not a name of letters and digits"
+            }
+            if {[dict exists $given $name]} {
+                fail record "$path gives the name \"$name\" to both group [dict get $given $name] and group $group"
+            }
+            dict set given $name $group
+        }
+    }
+    if {[dict exists $record sources]} {
+        set sources [dict get $record sources]
+        if {[catch {llength $sources}]} {
+            fail record "$path has sources \"$sources\", not a list of group letters"
+        }
+        set seen {}
+        foreach group $sources {
+            if {$group ni $groups} {
+                fail record "$path has sources \"$sources\", and \"$group\" is none of its groups [join $groups {, }]"
+            }
+            if {[dict exists $seen $group]} {
+                fail record "$path lists group $group twice in its sources"
+            }
+            if {[dict exists $record names] && [dict get $record names $group] eq ""} {
+                fail record "$path gives group $group a source of its own but an empty name, so its source would be S"
+            }
+            dict set seen $group 1
+        }
+    }
 }
 
 # a ring's outer and inner boxes, four integers each

@@ -95,6 +95,10 @@ proc checkpat::run {options} {
 
     # units keep their groups in assigned, so a wrong count still leaves them
     # for the proofs that follow
+    set names {}
+    if {[info exists arecord] && [dict exists $arecord names]} {
+        set names [dict get $arecord names]
+    }
     prove groups {arecord units extraction tie} {
         set model sky130_fd_pr__[dict get $arecord device]
         if {[isresistor [dict get $arecord device]]} {
@@ -102,17 +106,23 @@ proc checkpat::run {options} {
             set ports [checkports $extraction [list $tie]]
             lassign [proveresgroups $units $owner $ports $tie] assigned groups
             set origin "the ports each string reaches"
-            set portformat {ports %s_*}
+            set describe checkpat::resistorports
         } else {
+            # the shared source is a port unless every group has its own
+            set needed [list $tie]
+            set split [expr {[dict exists $arecord sources] ? [dict get $arecord sources] : {}}]
+            if {[llength $split] < [dict size [dict get $arecord groups]]} {
+                set needed [list $checkpat::source $tie]
+            }
             set owner [owners $units $extraction msubckt $model]
-            set ports [checkports $extraction [list $checkpat::source $tie]]
+            set ports [checkports $extraction $needed]
             lassign [provegroups $arecord $units $owner $ports $tie] assigned groups
             set origin "the extracted drains"
-            set portformat {port D%s}
+            set describe [list checkpat::drainport $names]
         }
     }
-    prove groups {astated assigned groups} {countgroups $astated $assigned $groups $portformat $origin}
-    prove centroids {assigned groups} {provecentroids $assigned $groups}
+    prove groups {astated assigned groups} {countgroups $astated $assigned $groups $describe $origin $names}
+    prove centroids {assigned groups} {provecentroids $assigned $groups $names}
 
     # bodies are checked where the extracted devices came through
     set bodies [expr {[info exists owner] ? $owner : ""}]
@@ -131,7 +141,7 @@ proc checkpat::run {options} {
         provedummies $assigned $ends $tie $terminals
     }
     prove rows {assigned astated} {proverows $assigned $astated}
-    prove record {arecord assigned groups} {compareslots $arecord $assigned $groups}
+    prove record {arecord assigned groups} {compareslots $arecord $assigned $groups $names}
     if {$guarded} {
         prove record {record flatpath wrappedat} {compareguardring $record $flatpath $wrappedat}
     } else {

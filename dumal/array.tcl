@@ -120,18 +120,28 @@ proc dum::drawarray {command outdir name device wnm lnm rows terminals below abo
         rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$top + $y2}]
     }
 
-    # one gate track: a metal1 bus over the active units of each row
+    # One gate track: a metal1 bus over each run of adjacent active units.
+    # A bus across a dummy inside the row would short G to the tie, and every
+    # active unit reaches the track through its own via anyway.
     if {[llength $above] == 1} {
         lassign [dict get $trackbox $above] busy1 busy2
-        for {set row 0} {$row <= $lastrow} {incr row} {
-            set active [lsearch -all -inline -exact -index 0 $placed $row]
-            set active [lsearch -all -inline -not -exact -index 5 $active dummy]
-            if {[llength $active] == 0} {
+        set runs {}
+        set previous {}
+        foreach slot $placed {
+            lassign $slot row column x y instance group
+            if {$group eq "dummy"} {
+                set previous {}
                 continue
             }
-            set y [expr {$row * $pitchy}]
-            set firstx [lindex $active 0 2]
-            set lastx [lindex $active end 2]
+            if {$previous eq $row} {
+                lset runs end 2 $x
+            } else {
+                lappend runs [list $y $x $x]
+            }
+            set previous $row
+        }
+        foreach run $runs {
+            lassign $run y firstx lastx
             rect metal1 [expr {$firstx + min($gx1, -$half)}] [expr {$y + $busy1}] \
                 [expr {$lastx + max($gx2, $half)}] [expr {$y + $busy2}]
         }
@@ -183,8 +193,9 @@ proc dum::drawarray {command outdir name device wnm lnm rows terminals below abo
     return [dict create pitch $pitch pitchy $pitchy slots $placed guard $guardrecord]
 }
 
-# Netlist and placement record of a drawn array, beside its cell
-proc dum::savearray {command outdir name primitive device wnm lnm built terminals ports dummies dummyrows} {
+# Netlist and placement record of a drawn array, beside its cell. Extra
+# holds record fields of the primitive's own, as key and JSON text.
+proc dum::savearray {command outdir name primitive device wnm lnm built terminals ports dummies dummyrows {extra {}}} {
     set tie [lindex $ports end]
     set devices {}
     set records {}
@@ -210,5 +221,5 @@ proc dum::savearray {command outdir name primitive device wnm lnm built terminal
 
     writefiles [dict create \
         [file join $outdir $name.spice] [netlisttext $command $name $ports $devices] \
-        [file join $outdir $name.place.json] [recordtext $record]]
+        [file join $outdir $name.place.json] [recordtext $record $extra]]
 }

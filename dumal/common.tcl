@@ -139,13 +139,18 @@ proc dum::groupratios {command pattern ratio} {
 }
 
 # Refuse a row set whose group centroids do not coincide. Rows is a list of
-# lists of group letters (dummies excluded), positions are slot indices.
+# lists of group letters, positions are slot indices, and a dummy inside a
+# row takes its slot but enters no sum.
 proc dum::checkcentroids {command rows} {
     set sums {}
     set row 0
     foreach slots $rows {
         set column 0
         foreach group $slots {
+            if {$group eq "dummy"} {
+                incr column
+                continue
+            }
             dict update sums $group entry {
                 lassign [expr {[info exists entry] ? $entry : {0 0 0}}] count sumx sumy
                 set entry [list [incr count] [incr sumx $column] [incr sumy $row]]

@@ -36,17 +36,17 @@ It prints one line for each proof, each starting with `checkpat:`. A proof that 
 
 ## What it proves
 
-checkpat makes every proof that its inputs allow, so one run shows every fault it can see. The record, the expectation and the layout are read first, and each that fails is reported on its own. A proof then runs when what it needs came through: the centroids, dummies, rows and the record's groups need every unit's group, and the ring needs the units and the extraction. A wrong group count is reported under `groups`, but the groups it found still go to the proofs that follow.
+checkpat makes every proof that its inputs allow, so one run shows every fault it can see. The record, the expectation and the layout are read first, and each that fails is reported on its own. A mirror record's `names` must give each of its groups one name of letters and digits, none twice, and its `sources` may list only its own groups, each once. A proof then runs when what it needs came through: the centroids, dummies, rows and the record's groups need every unit's group, and the ring needs the units and the extraction. A wrong group count is reported under `groups`, but the groups it found still go to the proofs that follow.
 
 | Proof | Passes when |
 |---|---|
 | `units` | Every slot of the record is an instance of the cell with that name, of a kit device cell (its `gencell` and `parameters` properties) of the recorded device, w and l with one finger (`nx` 1 for a resistor), and the instance's channel centre (a resistor's body centre), rounded down to 5 nm as the record rounds it, is the slot's `x_nm`, `y_nm`. A resistor body must be w wide and at most l long, because the generator draws it a little shorter than l between its contacts. No instance of the cell is missing from the record. Rows run left to right in column order and upwards in row order. |
-| `groups` | In the extraction of a flattened copy, each unit holds exactly one device of the recorded model and size, and no device lies outside the units. A unit with gate and both diffusions on the tie net is a dummy. Any other unit must have one diffusion on `S` and the other on a port `D<letter>`, which gives its group, and its gate on `G` or on its own `G<letter>`. No two ports may be one node. The counts per group equal the expectation, and a group the expectation does not state fails. In a resistor array a unit with both ends on the tie is a dummy, and any other unit must have neither end on it. Its group is the one whose ports (`R1_P`, `R1_N`, `R3_T1` and so on) its ends reach through the other units of its string, stopping at every port, and a unit that reaches the ports of two groups, or none, fails. |
+| `groups` | In the extraction of a flattened copy, each unit holds exactly one device of the recorded model and size, and no device lies outside the units. A unit with gate and both diffusions on the tie net is a dummy, wherever it sits in the row. Any other unit must have one diffusion on a group's drain port, which gives its group, the other on `S` or on its group's own source, and its gate on `G` or on its group's own gate. The ports are `D`, `S` and `G` followed by the group's name from the record's `names`, or by its letter where the record has none. A source on another group's own source fails, and so does a group whose units sit on two sources. Where a group's name is not its letter, the messages give both, as in `group A (D1)`. No two ports may be one node. The counts per group equal the expectation, and a group the expectation does not state fails. In a resistor array a unit with both ends on the tie is a dummy, and any other unit must have neither end on it. Its group is the one whose ports (`R1_P`, `R1_N`, `R3_T1` and so on) its ends reach through the other units of its string, stopping at every port, and a unit that reaches the ports of two groups, or none, fails. |
 | `centroids` | The group centroids from the layout's channel centres coincide exactly in x and y. We compare doubled nm sums cross-multiplied by the counts, so no rounding enters. Each group's count and centroid are printed. |
 | `ring` | The tap of the expected kind (n-tap `nsubdiff` for `nwell`, p-tap `psubdiff` for `pwell`, with their contacts) forms a closed loop around every unit's channel, the tap that faces the outside is on the tie net by Magic's `getnode`, and every unit's body is on the tie net. |
-| `dummies` | Every row starts and ends with at least the expected number of dummies. |
+| `dummies` | Every row starts and ends with at least the expected number of dummies. A dummy inside the row does not count towards an end. |
 | `rows` | At least one all-dummy row lies below and one above the rows of units where the array has two or more rows of units, or more where the expectation asks for more. |
-| `record` | The record's group of every slot and its group counts agree with what the layout holds. The record's ring is the one the expectation asks for, and its `outer_nm` and `inner_nm` boxes are the edges of the tap in the layout: the outer box bounds the tap that faces the outside, the inner box the space the tap encloses. |
+| `record` | The record's group of every slot and its group counts agree with what the layout holds, and so do its `sources`, the groups whose units are on a source of their own. The record's ring is the one the expectation asks for, and its `outer_nm` and `inner_nm` boxes are the edges of the tap in the layout: the outer box bounds the tap that faces the outside, the inner box the space the tap encloses. |
 
 A guard cell written by `dum::guard` is proven with the array it wraps. `wrapped` finds the wrapped cell's file beside the layout and exactly one instance of it, and nothing else, in the top cell, placed without a turn or a mirror (the `transform` of its `use` in the saved layout). The wrapped cell's record and its own expectation file, `tests/cases/expect/WRAPPED.tcl`, then give the slots and groups, and `units`, `groups`, `centroids`, `dummies`, `rows` and the record's groups are proven as above from the extraction of the guard cell, with every slot moved by the instance's offset. `ring` runs the flood below with only the tap that lies wholly outside the wrapped cell's bounding box, so that a ring of the wrapped cell's own cannot stand in for the guard, and the tap facing the outside and every unit's body must be on the tie. `record` compares the guard record's ring boxes with the edges of that tap.
 
@@ -127,6 +127,6 @@ The three checkpat faults of `signoff/dumal.toml` each name, in their `says`, th
 
 ## Limits
 
-checkpat knows the one-finger MOS units of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and `pfet_01v8_lvt`, the straight units of the `res_xhigh_po_*` and `res_high_po_*` resistors, placed as direct instances of the cell, and guard cells that hold one instance. It relies on the port names of our primitives (`S`, `G` or `G<letter>`, `D<letter>`, `GROUP_P`, `GROUP_N`, `GROUP_T<k>`), and on the record giving each slot's channel centre rounded down to 5 nm. It does not check a resistor string's order or its taps' places, which LVS compares with the schematic. A guard cell must wrap one array, moved but not turned or mirrored.
+checkpat knows the one-finger MOS units of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and `pfet_01v8_lvt`, the straight units of the `res_xhigh_po_*` and `res_high_po_*` resistors, placed as direct instances of the cell, and guard cells that hold one instance. It relies on the port names of our primitives (`S`, `G` or `G<name>`, `D<name>`, `S<name>`, `GROUP_P`, `GROUP_N`, `GROUP_T<k>`), and on the record giving each slot's channel centre rounded down to 5 nm. It does not check a resistor string's order or its taps' places, which LVS compares with the schematic. A guard cell must wrap one array, moved but not turned or mirrored.
 
-The suite is `tests/checkpat.magic.test`. It builds the signed-off cells into `build/tests/checkpat/`, checks a record written out in `tests/cases/checkpat/` whose centroids are worked out in the test's comments, and edits copies of the layouts in Magic for the cases one grid step past each limit, the exchanged drain vias, the rings that are missing, open or on the wrong net, and the missing and garbled inputs. For the resistor array it adds a dummy short at the ends, the array without its ring, two strings shorted at their ends, a unit strapped into a second string, and records whose groups are garbled or exchanged. For the guard cell it adds a ring erased, a ring with a gap, a pair whose own ring is left when the guard ring is erased, a second instance of the wrapped cell, the wrapped cell's file missing, and expectations and records that disagree with the layout, including ring boxes one grid step off. For the array inside the guard cell it moves the instance by one grid step (which passes), mirrors it, drops a dummy, builds the guard cell from a copy of the package with the `unit_swapped` patch applied, and gives the wrapped cell a wrong record, count, ring or no expectation file. A copy of checkpat without `ring.tcl` must stop with `failed setup:`. The test helper checks every run's last line against its `failed` and `not run` lines, and one case plants two faults in one layout and expects both.
+The suite is `tests/checkpat.magic.test`. It builds the signed-off cells into `build/tests/checkpat/`, checks a record written out in `tests/cases/checkpat/` whose centroids are worked out in the test's comments, and edits copies of the layouts in Magic for the cases one grid step past each limit, the exchanged drain vias, the rings that are missing, open or on the wrong net, and the missing and garbled inputs. For the resistor array it adds a dummy short at the ends, the array without its ring, two strings shorted at their ends, a unit strapped into a second string, and records whose groups are garbled or exchanged. For the guard cell it adds a ring erased, a ring with a gap, a pair whose own ring is left when the guard ring is erased, a second instance of the wrapped cell, the wrapped cell's file missing, and expectations and records that disagree with the layout, including ring boxes one grid step off. For the array inside the guard cell it moves the instance by one grid step (which passes), mirrors it, drops a dummy, builds the guard cell from a copy of the package with the `unit_swapped` patch applied, and gives the wrapped cell a wrong record, count, ring or no expectation file. For the mirror options it builds a mirror with the ports `D1` and `D3`, one whose group B has its own source, one with every source apart and no `S`, one with a dummy inside the row, a two-row mirror and a lone group on `D` and `S`, and fails a unit moved onto another group's source, a group on two sources, records whose `names` or `sources` are garbled or disagree with the layout, and a record whose names give no group the drain a unit reaches. The user's mirror record without `names` and `sources` still passes. A copy of checkpat without `ring.tcl` must stop with `failed setup:`. The test helper checks every run's last line against its `failed` and `not run` lines, and one case plants two faults in one layout and expects both.

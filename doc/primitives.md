@@ -13,18 +13,33 @@ dum::mirror -dev pfet_01v8 -w 5 -l 3 -ratio {1 1 2} -pattern ABCCBA -dummies 1 -
 | `-dev` | required | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` or `pfet_01v8_lvt` |
 | `-w`, `-l` | required | unit width and length in um, on the 5 nm grid and inside a model bin of the kit |
 | `-ratio` | required | units per letter, one entry per group in alphabetical order |
-| `-pattern` | required | slot groups along the row, letters A to Z, at most 8 groups |
-| `-dummies` | 1 | dummy units at each row end |
+| `-pattern` | required | slot groups along the row, letters A to Z and `.` for a dummy inside the row, at most 8 groups; or a list of such rows, the first the lowest |
+| `-sources` | none | groups with a source of their own, as one word (`ACD`) or a list (`{A C D}`) |
+| `-names` | the letters | port name of each group in alphabetical order of the letters, letters and digits |
+| `-dummies` | 1 | dummy units at each row end, and with two or more rows as many dummy rows below and above |
 | `-guard` | none | `nwell` for a PMOS array, `pwell` for an NMOS array |
 | `-force` | 0 | 1 builds a pattern whose group centroids do not coincide |
-| `-name` | from the call | cell name, by default `mirror_DEV_wW_lL_rRATIO_PATTERN` with `p` for a decimal point |
+| `-name` | from the call | cell name, by default `mirror_DEV_wW_lL_rRATIO_PATTERN` with `p` for a decimal point, followed by `_sLETTERS` and `_nNAME_NAME...` where `-sources` or `-names` are given |
 | `-outdir` | `build/dumal` | folder for the cell and its files |
 
 Each letter places as many adjacent units as its ratio entry, so `ABCCBA` with `{1 1 2}` becomes `A B C C C C B A`, with one dummy added at each end. The group centroids are compared exactly in slot units before anything is drawn. A pattern such as `BACCBA` is refused with the offending group and its centroid column.
 
+### Split sources, names, inner dummies and rows
+
+By default every group shares the source `S` and its drain port is `D` followed by its letter. A group listed in `-sources` gets a source track of its own, so that one array can hold the cascodes of several branches on one gate `G`. `-names` replaces the letter in a group's ports, so group A named `1` has the drain `D1` and, if listed in `-sources`, the source `S1`. The ports are the drains in group order, then `G`, then `S` where any group still shares it, then the own sources in group order, then `B`:
+
+```
+dum::mirror -dev nfet_01v8 -w 2 -l 8 -ratio {1 1 1} -names {2 4 B} -sources B \
+    -pattern {BBBBBACBBBBB BBBBBCABBBBB} -guard pwell
+```
+
+This gives the ports `D2 D4 DB G S S4 B` and the default name `mirror_nfet_01v8_w2_l8_r111_BBBBBACBBBBB_BBBBBCABBBBB_sB_n2_4_B`. Group C's name `B` only gives `DB`, which is not the tie. A lone group, as in `-pattern A`, can take the empty name (`-names {{}}`), whose ports are `D` and `S`. A call is refused when a name holds other characters or repeats, when there is not exactly one name per group, when the empty name is given to one of several groups or to a group with its own source, and when two ports would differ only in case, which netlists do not tell apart. `-sources` refuses a letter that is not in the pattern, a letter given twice and anything but the letters A to Z.
+
+A `.` in the pattern is one dummy inside the row, tied off like the end dummies, and written as `x` in the default name. It takes no ratio entry and enters no centroid sum, but it does take a slot, so `AB.BA` builds and `A.BBA` is refused. Where `-pattern` is a list of rows, a letter places its ratio entry of units wherever it stands in any row, all rows must come out at one length, and the centroids are compared in x and in y. The record keeps its groups by letter and adds `names` (letter to port name) and `sources` (the letters with their own source), which every mirror record holds, with the letters and an empty list where the call gives neither.
+
 ### Layout
 
-The units sit in one row with their sources on the left contact and their drains on the right. Below the row run metal2 tracks for `S`, one drain track per group (`DA`, `DB`, ...) and the tie `B`, each reached from the unit's metal1 contact strip through one via1. The gates of the active units share a metal1 bus on top, which carries the metal2 track `G`. A dummy has its gate, source and drain in one metal1 piece that drops to the `B` track. The ring is a closed loop of tap diffusion, local interconnect and metal1 with contacts along every side, joined to the `B` track at both sides. For a PMOS array one n-well covers the row and the ring. All tracks cross the ring so that the cell can be wired from either side, and the ports are labelled on metal2 at the left edge in the order `DA DB ... G S B`. The drawing code (`dumal/array.tcl`) is shared with `dum::pair`.
+The units of a row sit side by side with their sources on the left contact and their drains on the right. Below the row run metal2 tracks for `S`, the own sources, one drain track per group (`DA`, `DB`, ...) and the tie `B`, each reached from the unit's metal1 contact strip through one via1. Each run of adjacent active units shares a metal1 bus over its gate contacts, and every active unit has its own via1 up to the metal2 track `G`. The bus stops beside an inner dummy, because across it the bus would join `G` to `B`, and it ends there as it ends beside the dummies at the row ends, with the same metal1 spacing. A dummy has its gate, source and drain in one metal1 piece that drops to the `B` track. The ring is a closed loop of tap diffusion, local interconnect and metal1 with contacts along every side, joined to the `B` track at both sides. For a PMOS array one n-well covers the row and the ring. All tracks cross the ring so that the cell can be wired from either side, and the ports are labelled on metal2 at the left edge. Rows repeat with all their tracks and are strapped at the left as in `dum::pair`. The drawing code (`dumal/array.tcl`) is shared with `dum::pair`.
 
 ### Signed-off cells
 
