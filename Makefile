@@ -13,7 +13,14 @@ CHECKPAT_CELLS = \
 	mirror_nfet_01v8_w2_l1_r11_ABBA_guard \
 	mirror_nfet_01v8_w5_l3_r112_ABCCBA \
 	mirror_pfet_01v8_lvt_w2_l0p35_r11_ABBA \
-	mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA
+	mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA \
+	ref_ptat_mirror \
+	ref_loop_mirror \
+	ref_cascodes \
+	ref_dvgs_pair \
+	ref_ncascodes \
+	ref_m9 \
+	ref_resistors
 
 CLASSIC_JOBS ?= 2
 
@@ -23,6 +30,8 @@ ref:
 	mkdir -p build/dumal build/ref/sheets
 	$(MAGIC) dumal/cells.tcl > build/dumal/cells.out 2>&1 || { cat build/dumal/cells.out; exit 1; }
 	grep '^built ' build/dumal/cells.out
+	$(MAGIC) ref/cells.tcl > build/dumal/ref_cells.out 2>&1 || { cat build/dumal/ref_cells.out; exit 1; }
+	grep '^built ' build/dumal/ref_cells.out
 	tclsh ref/schematic.tcl build/ref/sheets
 	rm -f build/ref/vref.spice
 	cd ref && xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1" -o ../build/ref vref.sch > ../build/ref/xschem.out 2>&1 || { cat ../build/ref/xschem.out; exit 1; }

@@ -44,3 +44,22 @@ N -220 540 680 540 {}
 N 220 490 220 540 {}
 N 420 490 420 540 {}
 N 680 490 680 540 {}
+T {dummies} 480 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 0 0 0 {name=DUMMY_1 L=72 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 200 0 0 {name=DUMMY_2 L=72 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 560 -30 560 -60 {}
+N 560 -60 500 -60 {}
+N 540 0 500 0 {}
+N 560 30 560 60 {}
+N 560 60 500 60 {}
+N 560 170 560 140 {}
+N 560 140 500 140 {}
+N 540 200 500 200 {}
+N 560 230 560 260 {}
+N 560 260 500 260 {}
+N 500 -60 500 0 {}
+N 500 0 500 60 {}
+N 500 60 500 140 {}
+N 500 140 500 200 {}
+N 500 200 500 260 {}
+C {lab_pin.sym} 500 260 0 0 {name=l2 sig_type=std_logic lab=VSS}

@@ -122,3 +122,22 @@ N 560 480 560 -160 {}
 N 560 -160 720 -160 {}
 N 600 -30 600 -100 {}
 N 600 -100 720 -100 {}
+T {dummies} 760 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 120 0 0 {name=DUMMY_1 L=72 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 360 0 0 {name=DUMMY_2 L=72 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 820 90 820 60 {}
+N 820 60 740 60 {}
+N 800 120 740 120 {}
+N 820 150 820 180 {}
+N 820 180 740 180 {}
+N 820 330 820 300 {}
+N 820 300 740 300 {}
+N 800 360 740 360 {}
+N 820 390 820 420 {}
+N 820 420 740 420 {}
+N 740 60 740 120 {}
+N 740 120 740 180 {}
+N 740 180 740 300 {}
+N 740 300 740 360 {}
+N 740 360 740 420 {}
+C {lab_pin.sym} 740 420 0 0 {name=l6 sig_type=std_logic lab=B}

@@ -146,7 +146,8 @@ group M1 5 pfet_01v8 $p {D D1 G G S S B B}
 group M3 5 pfet_01v8 $p {D D3 G G S S B B}
 group M5 5 pfet_01v8 $p {D D5 G G S S B B}
 group M11 9 pfet_01v8 $p {D D11 G G S S B B}
-group DUMMY 2 pfet_01v8 $p {D B G B S B B B}
+# a third dummy fills the middle slot of the row, where no group of odd count could go alone
+group DUMMY 3 pfet_01v8 $p {D B G B S B B B}
 writeleaf ref_ptat_mirror {-60 -40 860 40} {
     D1 {0 60} D3 {200 60} D5 {600 60} D11 {800 60} G {-80 0} S {300 -60} B {500 -60}
 } {{M1, 5 units} 0 12 {M3, 5 units} 200 12 {M5, 5 units} 600 12 {M11, 9 units} 800 12}

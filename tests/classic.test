@@ -407,9 +407,9 @@ test toml-arrays {arrays may run over lines, end in a comma and hold comments an
     toml::readfile $path
 } -result {cells {a b#c} name {say "hi"}}
 
-test toml-dumal {the configuration of the primitives reads} -body {
+test toml-dumal {the configuration of the primitives and the reference's matched leaves reads} -body {
     llength [dict get [toml::readfile [file join $::testroot signoff dumal.toml]] library cells]
-} -result 7
+} -result 14
 
 # the whole command, with recorded outputs in place of ngspice
 

@@ -104,11 +104,17 @@ test stale-edit {an edit the script does not hold fails} -body {
 
 # the drawn sheets
 
-test units-drawn {the drawn leaves keep M13 3, M14 8, RDEG 28, RNULL 4, C1 2 and 28 gate devices} -body {
+test units-drawn {the drawn leaves keep M13 3, M14 8, RDEG 28, RNULL 4, C1 2, M2C 2, M4C 2 and 28 gate devices} -body {
     list [units [sheet ref_startup] M13_\\d+] [units [sheet ref_startup] M14_\\d+] \
         [units [sheet ref_m8] RDEG_\\d+] [units [sheet ref_c1] RNULL_\\d+] [units [sheet ref_c1] C1_\\d+] \
+        [units [sheet ref_ncascodes] M2C_\\d+] [units [sheet ref_ncascodes] M4C_\\d+] \
         [units [sheet ref_trim] {S[0-2]_\d+_[NP]}]
-} -result {3 8 28 4 2 28}
+} -result {3 8 28 4 2 2 2 28}
+
+# design review R28: the resistor strings of the drawn leaves carry a dummy at each end
+test dummies-drawn {ref_m8, ref_c1 and ref_ncascodes each hold two dummies} -body {
+    lmap cell {ref_m8 ref_c1 ref_ncascodes} {units [sheet $cell] DUMMY_\\d+}
+} -result {2 2 2}
 
 test sheet-kinds {the drawn and the generated sheets say which they are} -body {
     set found {}

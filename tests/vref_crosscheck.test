@@ -11,13 +11,13 @@ source [file join $::testroot doc vref crosscheck_noise.tcl]
 set scratch [file join $::testroot build tests vref_crosscheck]
 
 # vref_spread of the sign-off, 40 fixed-seed samples
-set signoffspread 0.01491
+set signoffspread 0.01535
 
 # Groups from `tclsh doc/vref/crosscheck_spread.tcl SCRATCH`, every leaf included, as sigma of
-# VREF in mV (VREF 619.48 mV, estimate 9.87 mV or 0.01593 of VREF):
+# VREF in mV (VREF 619.55 mV, estimate 9.87 mV or 0.01593 of VREF):
 #
 #   M3 7.058, M10 3.690, M7 3.440, M11 3.255, M2 2.267, M1 2.248, M4 0.724, M5 0.442,
-#   R3F 0.417, R1 0.384, M9 0.240, MCB 0.218, R2 0.216, M4C 0.186, M3C 0.182,
+#   R3F 0.417, R1 0.384, M9 0.240, MCB 0.218, R2 0.216, M4C 0.183, M3C 0.182,
 #   R3 below the tap 0.079 a unit, MB 0.075, M10C 0.073, M7C 0.068, M11C 0.057, M2C 0.042,
 #   M6 0.017, M1C 0.012, M5C 0.011, M8 0.007, RB 0.004, M8's degeneration 0.001
 #
