@@ -19,6 +19,7 @@ proc crossrun {scratch name text} {
         error "$name failed: $error"
     }
     if {$status} {
+        regsub {\nchild process exited abnormally$} $output {} output
         error "$name failed: [lindex [split [string trim $output] \n] end]"
     }
     return $output
