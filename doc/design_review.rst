@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the DUMAL architecture was checked against the locked specification in three reads, one each for normal operation, limits and mode changes, and budgets, with worked cases and ngspice runs on the sky130A models. The twelve findings and their fixes are recorded in the design review of the architecture, and this page keeps our own account of them, with the test that covers each one today and the test still to come.
 
-Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, held to the same rows under the kit's classic library by ``make classic``, held to the ``psr``, ``startup`` and ``stability`` rows by the ``psr``, ``startup`` and ``loop`` benches with the ``startup_disabled`` and ``m9_shrunk`` faults, held to its trim, noise and 1.4 V rows by the ``trim``, ``noise`` and ``load`` benches, and described in the Reference note. Its layout does not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
+Figures in R1 to R12 are those of the design review of the architecture. The coverage column describes the repository as it stands with the four primitives (``dum::mirror``, ``dum::pair``, ``dum::resarray`` and ``dum::guard``), checkpat and their tcltest suites, ``signoff/dumal.toml`` signing off four mirror cells, the pair cell, the resistor array and one guard cell (DRC, LVS, extraction, the ``mirror``, ``pair`` and ``resarray`` benches with every row of the primitives' specification), the six planted faults of the primitives, ``.ci/run`` timing ``make test``, and icsize with its kit table and three tcltest suites (``icsize``, ``icsize_sim`` and ``extract``). The reference exists as an xschem schematic (``ref/``), held by ``signoff/vref.toml`` to its DC rows at tt, ss and ff with the ``op``, ``tc`` and ``line`` benches, held to the same rows under the kit's classic library by ``make classic``, held to the ``psr``, ``startup`` and ``stability`` rows by the ``psr``, ``startup`` and ``loop`` benches with the ``startup_disabled`` and ``m9_shrunk`` faults, held to its trim, noise and 1.4 V rows by the ``trim``, ``noise`` and ``load`` benches, and described in the Reference note. Its seven matched leaves are drawn from the primitives (``ref/cells.tcl``) and signed off with checkpat in ``signoff/dumal.toml``, and the block's layout does not exist yet. Figures for the reference below come from the sign-off run of that configuration on the schematic unless another run is named.
 
 Findings of the first review
 ----------------------------
@@ -21,22 +21,22 @@ Findings of the first review
      - With the 5 pF of the inversion-coefficient paper (Section 4.B) at the gate of M8, R2 near 1.4 Mohm and M9 at 50/3 um, the sub-circuit B loop has 64 dB of gain and crosses at about 436 kHz with a phase margin of -8 degrees at tt (-17 degrees at ss, -40 C, 1.62 V). The pole at R2's node lies below the crossover, and a 5 nA kick leaves a steady 315 kHz oscillation.
      - high
      - The compensation becomes part of the design (M8 degeneration or a larger capacitor). The locked specification gained the ``stability`` row, ``loop.pm_deg`` of at least 45 degrees at every corner and at -40, 27 and 125 C, measured on the extracted netlist.
-     - Covered on the schematic. The ``loop`` bench (``benches/loop.tcl``, a command bench) splits the netlist at M8's gate with Tian's probe and prints the worst phase margin over every unity crossing from 1 Hz to 100 MHz. The sign-off run gives 63.8 to 77.8 degrees over tt, ss and ff at -40, 27 and 125 C, lowest at ff, 125 C, with C1 of 4.90 pF through a 290 kohm nulling resistor and 2.03 Mohm of M8 degeneration. ``tests/loop_bench.test`` holds the bench within 2 degrees to stand-in loops whose margins are worked out from their transfer functions (40.09, 69.62, a loaded gate at 55.84, three crossings with the worst first and last, 42.16 and 48.25 either side of the row) and to its refusals, and compares it once with the overshoot of a 1 nA step into M8's gate: 58.88 against 60.14 degrees at tt, 27 C on a copy with the first 14 units of degeneration. The layout's run comes with Reference IV.
+     - Covered on the schematic. The ``loop`` bench (``benches/loop.tcl``, a command bench) splits the netlist at M8's gate with Tian's probe and prints the worst phase margin over every unity crossing from 1 Hz to 100 MHz. The sign-off run gives 63.8 to 77.8 degrees over tt, ss and ff at -40, 27 and 125 C, lowest at ff, 125 C, with C1 of 4.90 pF through a 290 kohm nulling resistor and 2.03 Mohm of M8 degeneration. ``tests/loop_bench.test`` holds the bench within 2 degrees to stand-in loops whose margins are worked out from their transfer functions (40.09, 69.62, a loaded gate at 55.84, three crossings with the worst first and last, 42.16 and 48.25 either side of the row) and to its refusals, and compares it once with the overshoot of a 1 nA step into M8's gate: 58.88 against 60.14 degrees at tt, 27 C on a copy with the first 14 units of degeneration. The block's run comes with Reference V.
    * - R2
      - Splitting the summed current as 150 nA in M10 and 350 nA in M11 gives a box TC of 1,090 to 1,450 ppm/C at tt, ss and ff. The CTAT term is about half of VREF at the null, so the two currents must be nearly equal.
      - high
      - I10 is budgeted close to I11, and the ``tc`` bench sets S11/S3 at its best value.
-     - Covered on the schematic. The ``tc`` bench holds ``tc_box`` at tt, ss and ff: 68.0, 72.0 and 78.1 ppm/C, with I10 and I11 at 130 and 129 nA at tt. The Reference note works out the null from the slopes of one unit of M11 and of M10 (``doc/vref/slopes.sh``): a zero slope needs I11/I10 = 0.95, and as drawn it is 1.00, with the slope at tt set midway between the kit's two model sets by M9's unit width. The layout's run comes with Reference IV.
+     - Covered on the schematic. The ``tc`` bench holds ``tc_box`` at tt, ss and ff: 72.2, 69.0 and 82.7 ppm/C in the sign-off run of ``make test``, with I10 and I11 at 130 and 129 nA at tt. The Reference note works out the null from the slopes of one unit of M11 and of M10 (``doc/vref/slopes.sh``): a zero slope needs I11/I10 = 0.95, and as drawn it is 1.00, with the slope at tt set midway between the kit's two model sets by M9's unit width. The block's run comes with Reference V.
    * - R3
      - Shrinking M9 to a quarter of its width on a well-compensated design raises the box TC from about 35 to only 200 to 240 ppm/C, under the 250 ppm/C limit, so the planted fault would pass. M9 alone at 150 nA tilts by about 232 ppm/K (nfet_01v8) or 219 ppm/K (nfet_01v8_lvt), almost whatever the rest of the design is.
      - high
      - The fault removes three quarters of M9's units at unchanged L and is run on the sized schematic at every corner before its entry is written. S11/S3 is never detuned to make it fail. If ``tc_box`` still holds, the entry stays and the miss is listed with its figures.
-     - Covered on the schematic. ``tests/faults/m9_shrunk.patch`` removes six of M9's eight units, and the ``m9_shrunk`` fault with ``fails = "spec:tc_box"`` is caught in the sign-off run. The same edit as a sizing attempt gives 231.4, 211.1 and 253.9 ppm/C at tt, ss and ff, so only ff misses the row, by 3.9 ppm/C (the Reference note, The M9 fault). S11/S3 was not moved for it. The layout's run comes with Reference IV.
+     - Covered on the schematic. ``tests/faults/m9_shrunk.patch`` removes six of M9's eight units, and the ``m9_shrunk`` fault with ``fails = "spec:tc_box"`` is caught in the sign-off run. The same edit as a sizing attempt gives 235.5, 215.2 and 257.8 ppm/C at tt, ss and ff, so only ff misses the row, by 7.8 ppm/C (the Reference note, The M9 fault; 3.9 ppm/C before M2C and M4C were split into 5/1 um units for the layout). S11/S3 was not moved for it. The block's run comes with Reference V.
    * - R4
      - Timing start-up against the transient's own end value passes a PTAT core that never starts (end value 1.8 uV, "settled" in 59 us at ss, -40 C). A ramp from 0 V starts from the same state as all zeros.
      - high
      - The band is taken around the working operating point at the final VDD, confirmed by the supply current. A run that never enters the band prints no value. A second run holds VDD and forces the zero-current state with ``uic``. The ``startup_disabled`` fault must fail ``spec:startup``.
-     - Covered on the schematic. ``benches/startup.sp`` takes the band around the operating point at the final VDD, accepts that point only above 0.475 uA, and prints ``t_settle_us`` only when both its runs (the ``uic`` zero-current state at the final VDD and the 10 us ramp from 0 V) end inside the band, the later of the two. The sign-off run on the schematic gives 73.4 to 111.3 us over tt, ss and ff at -40, 27 and 125 C with 5 pF on VREF. Under the ``startup_disabled`` fault (M12's gate on VDD) the working point is found at every corner (0.784 uA at tt, 27 C, with 14 units of M8 degeneration), neither run settles, no figure is printed, and the faults check passes. ``tests/startup_bench.test`` holds the measurement on stand-in waveforms (a dead output, a working point at 0.1 uA and just either side of 0.475 uA, a dip and an overshoot that re-enter the band, end values either side of the band edge, unequal runs in both orders) and compares the deck's ramp time at tt, 27 C with the last band entry read from the written VREF. A stand-in PWL with its times out of order still gives a figure, a listed miss.
+     - Covered on the schematic. ``benches/startup.sp`` takes the band around the operating point at the final VDD, accepts that point only above 0.475 uA, and prints ``t_settle_us`` only when both its runs (the ``uic`` zero-current state at the final VDD and the 10 us ramp from 0 V) end inside the band, the later of the two. The sign-off run on the schematic gives 73.3 to 111.2 us over tt, ss and ff at -40, 27 and 125 C with 5 pF on VREF. Under the ``startup_disabled`` fault (M12's gate on VDD) the working point is found at every corner (0.784 uA at tt, 27 C, with 14 units of M8 degeneration), neither run settles, no figure is printed, and the faults check passes. ``tests/startup_bench.test`` holds the measurement on stand-in waveforms (a dead output, a working point at 0.1 uA and just either side of 0.475 uA, a dip and an overshoot that re-enter the band, end values either side of the band edge, unequal runs in both orders) and compares the deck's ramp time at tt, 27 C with the last band entry read from the written VREF. A stand-in PWL with its times out of order still gives a figure, a listed miss.
    * - R5
      - checkpat compared the ring and dummies only with the record of the same build, so a patch that drops ``-guard pwell`` or sets ``-dummies 0`` also drops them from the record and passes.
      - medium
@@ -61,7 +61,7 @@ Findings of the first review
      - pfet_01v8_lvt at L = 3 um moves its drain current by about 10 %/V and pfet_01v8 at L = 8 um by 6.3 %/V, against 1.2 %/V at L = 3 um and 0.9 %/V at L = 4 um. With VREF near 0.5 V, lvt output devices give 52 to 65 mV/V of line regulation.
      - high
      - Mirrors and output devices use pfet_01v8 at L = 3 to 4 um, with cascodes on M3, M5, M10 and M11. The kit table records gds/ID against L.
-     - Covered for the DC part on the schematic. The mirrors and outputs are pfet_01v8 at L = 4 um with cascodes on M3, M5, M7, M10 and M11, a low-threshold cascode on M1 with its gate on the PTAT gate, and NMOS cascodes on M2 and M4, which the nfet_01v8 figure of the kit table (about 10 %/V at 150 nA) called for. The ``line`` bench holds ``line_regulation`` at tt, ss and ff and -40, 27 and 125 C: 0.58 to 2.72 mV/V, the worst at ss and 125 C, and ``low_supply`` from 1.4 V at 0.68 to 3.03 mV/V. Without M1's cascode the worst was 4.80 mV/V (attempt 5 of the Reference note). The ``psr`` bench comes with Reference II. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um).
+     - Covered for the DC part on the schematic. The mirrors and outputs are pfet_01v8 at L = 4 um with cascodes on M3, M5, M7, M10 and M11, a low-threshold cascode on M1 with its gate on the PTAT gate, and NMOS cascodes on M2 and M4, which the nfet_01v8 figure of the kit table (about 10 %/V at 150 nA) called for. The ``line`` bench holds ``line_regulation`` at tt, ss and ff and -40, 27 and 125 C: 0.73 to 2.97 mV/V, the worst at ss and 125 C, and ``low_supply`` from 1.4 V at 0.85 to 3.27 mV/V. Without M1's cascode the worst was 4.80 mV/V (attempt 5 of the Reference note). The ``psr`` bench comes with Reference II. The kit table records gds/ID against L for the four flavours at 150 nA (pfet_01v8 1.28 %/V at 3 um, 0.94 at 4 um, 6.24 at 8 um, pfet_01v8_lvt 10.5 %/V at 3 um).
    * - R10
      - Some unit sizes stop the ss models (pfet_01v8 and nfet_01v8 at 0.42/20 um fail with "Pclm is not positive"), and one ngspice error voids every ss run of a bench.
      - medium
@@ -101,7 +101,7 @@ A second review of the plan, made by reading the plan and the specification, rai
      - The plan states no VREF level or tolerance, and every row passes at any level.
      - high
      - Arithmetic. The VREF equation gives the full R3 drop, but code 4 puts 5/8 of it on the pin, so R3 sized by the equation for 0.6 V gives 0.375 V. ``tc_box`` and ``vref_spread`` are relative. ``line_regulation``, ``psr`` and ``noise`` are absolute and improve as VREF falls. A design with 14 mV/V at 0.6 V (2.33 %/V) shows 8.75 mV/V at 0.375 V and passes the 10 mV/V row, and its PSR gains 4.1 dB the same way. The case holds.
-     - Covered on the schematic. The plan states 615 mV at code 4 (tt, 27 C, 1.8 V) and 541 to 689 mV over the corners, and its VREF equation carries the tap. ``signoff/vref.toml`` holds ``op.vref_mv`` at code 4 to both with the rows ``vref_level`` (619.8 mV at tt) and ``vref_window`` (613.3 to 634.1 mV at tt, ss and ff and -40, 27 and 125 C).
+     - Covered on the schematic. The plan states 615 mV at code 4 (tt, 27 C, 1.8 V) and 541 to 689 mV over the corners, and its VREF equation carries the tap. ``signoff/vref.toml`` holds ``op.vref_mv`` at code 4 to both with the rows ``vref_level`` (619.5 mV at tt) and ``vref_window`` (613.1 to 633.5 mV at tt, ss and ff and -40, 27 and 125 C).
    * - S3
      - A compensation capacitor from M8's gate to VDD injects supply ripple that M9 must absorb by moving its VGS, and so the voltage on R2.
      - high
@@ -111,7 +111,7 @@ A second review of the plan, made by reading the plan and the specification, rai
 Later rounds of the plan
 ------------------------
 
-The design review of the architecture went on in four more rounds (findings R13 to R28). The eleven below now have a run that covers them. The others are taken up with the parts they concern.
+The design review of the architecture went on in more rounds (findings R13 to R32). The thirteen below now have a run that covers them. The others are taken up with the parts they concern.
 
 .. list-table::
    :header-rows: 1
@@ -136,12 +136,17 @@ The design review of the architecture went on in four more rounds (findings R13 
      - With K = 28, codes give 29/33 to 36/33 of the code-4 level, so a die far below the window cannot trim within 1.5 %, and eight equal steps cannot bring +-12 % within 1.5 %.
      - medium
      - The untrimmed level at code 4 is 615 mV, so every die in the 541 to 689 mV window trims within 1.70 % of 600 mV, and the trimmed-error row is at most 1.72 %.
-     - Covered on the schematic. ``ref/trim.tcl`` works out the coverage: every level from 541 to 689 mV trims within 1.72 %, the worst 1.69 % at 671.2 mV, and 540 and 695 mV are out of range (``tests/trimrange.test``). The ``trim`` bench searches the nearest code in each of 40 mismatch samples, and ``trimmed_error`` reads at most 1.539 % (sample 28) in the sign-off run, with steps of 18.71 to 19.19 mV over the corners.
+     - Covered on the schematic. ``ref/trim.tcl`` works out the coverage: every level from 541 to 689 mV trims within 1.72 %, the worst 1.69 % at 671.2 mV, and 540 and 695 mV are out of range (``tests/trimrange.test``). The ``trim`` bench searches the nearest code in each of 40 mismatch samples, and ``trimmed_error`` reads at most 1.489 % (sample 16) in the sign-off run, with steps of 18.71 to 19.20 mV over the corners.
    * - R16
      - The VREF window written as goals has no corner key and the ``op`` bench ran only at 27 C, so the window was never measured at -40 and 125 C.
      - medium
      - Two rows of our own on ``op.vref_mv``, ``vref_level`` at tt only with its reason, and ``vref_window`` at every corner and at -40, 27 and 125 C.
-     - Covered on the schematic. ``signoff validate signoff/vref.toml`` reads both rows, and every ``signoff run`` holds them: ``vref_level`` 619.8 mV at tt (597 to 633), ``vref_window`` 613.3 to 634.1 mV over nine points (541 to 689).
+     - Covered on the schematic. ``signoff validate signoff/vref.toml`` reads both rows, and every ``signoff run`` holds them: ``vref_level`` 619.5 mV at tt (597 to 633), ``vref_window`` 613.1 to 633.5 mV over nine points (541 to 689).
+   * - R17
+     - The drawing table put M1, M3, M5, M11 and their cascodes in one ``dum::mirror`` array, which has one gate port, so the cascode gates would have been shorted to the mirror gate, and M10's cascode and the cascode bias were in no cell.
+     - low
+     - The cascodes and their bias are an array of their own with their own gate, and the table lists M10's cascode and the bias devices.
+     - Covered. ``dum::mirror`` gives a group a source of its own with ``-sources``, and ``ref_cascodes`` draws the cascodes of M3, M5, M7, M10 and M11 and the bias diode MCB on one gate ``G``, each group with its own source and drain. ``signoff run signoff/dumal.toml`` in ``make test`` matches it to its schematic leaf with 63 devices and 14 ports (``lvs:ref_cascodes``), and the PTAT mirror (27 devices, 7 ports) and the loop mirror (21 devices, 6 ports) on their own gates. checkpat proves every cascode group from the drain and source it reaches in the extracted layout.
    * - R18
      - The sign-off decks load the kit's continuous models, where ngspice 45 gives the xhigh poly body no temperature coefficient, while the kit's classic ngspice library applies its tc1 of -1.47e-3 per kelvin. The PTAT current that biases M9 follows 1/R1, so a reference nulled on one set is off on the other with xhigh poly.
      - high
@@ -166,7 +171,7 @@ The design review of the architecture went on in four more rounds (findings R13 
      - With the 5 pF that the pin allows, the start-up row failed at ss, -40 C (202.4 us), about 80 us of it spent charging M8's gate from M5's copy. A bench with no load would have passed at 148 us.
      - high
      - The ``startup`` bench carries 5 pF on VREF, M8's gate is pre-charged by the start-up, and X is fixed as in R24. The target at ss, -40 C is 130 us, above the output's own floor near 100 us.
-     - Covered on the schematic. The bench fixes 5 pF on VREF. M15 charges M8's gate while X is low, and the sign-off run gives 106.5 us at ss, -40 C and at most 111.3 us (ss, 125 C), with VREF never above its final value. Without M15 the same branch took 155.2 us at ss, -40 C (the Reference note's attempts, with 14 units of M8 degeneration). M15 drives M8's gate past its working value (peaks of 0.57 to 1.93 V), which the loop then pulls back. The study's no-load case now settles in 49.7 us.
+     - Covered on the schematic. The bench fixes 5 pF on VREF. M15 charges M8's gate while X is low, and the sign-off run gives 106.5 us at ss, -40 C and at most 111.2 us (ss, 125 C), with VREF never above its final value. Without M15 the same branch took 155.2 us at ss, -40 C (the Reference note's attempts, with 14 units of M8 degeneration). M15 drives M8's gate past its working value (peaks of 0.57 to 1.93 V), which the loop then pulls back. The study's no-load case now settles in 49.7 us.
    * - R26
      - At 1.4 V the NMOS-only trim tree is in weak inversion: 1 nA drawn from VREF lowered it by 62 mV at code 7 and 21 mV at code 4 at ss, -40 C, against 3.3 mV at 1.62 V.
      - high
@@ -177,3 +182,8 @@ The design review of the architecture went on in four more rounds (findings R13 
      - medium
      - Each section of the classic library is loaded once per netlist, and temperatures, supplies and sweeps are stepped inside that run's ``.control``. The measured time goes into the budget.
      - Covered. Each section is one ngspice run in its own folder, two at a time. A section loads in about 16 s here, but each of its operating points takes about 1 s, against 0.2 s on the continuous models, and the ``tc`` sweep re-solves each of its 166 temperatures from the start, so a section takes about 200 s. In the CI run of commit 70f5696 on a fresh clone with an empty HOME, held to two cores (``taskset -c 0,1 bash .ci/run``), ``make classic`` took 589 s and ``make test`` 1132 s, against 387 s for ``make test`` before it. An earlier run of commit 2e8aee2 gave 597 s and 1091 s. The ``classic_sim`` suite took 96 s when run alone. That is well inside 60 minutes but over the 3 minutes that the architecture's budget gave ``make classic``.
+   * - R28
+     - The leaves ``ref_m8`` (the degeneration string) and ``ref_c1`` (the nulling resistor) had no dummy units, so a layout drawn with the primitive's dummies would not have matched them and one drawn without would have broken the house rule.
+     - low
+     - Both strings get their end dummies in the schematic, or their units move into ``ref_resistors``.
+     - Covered on the schematic. Both leaves carry a dummy unit at each end of their strings, with both ends and the body on the tie, and ``tests/refsheet.test`` holds the count (``dummies-drawn``). The strings stay in their leaves, to be drawn with ``dum::resarray`` with Reference IV-b, whose LVS will then match the dummies. The seven matched leaves drawn so far are LVS clean with their dummies in ``make test``, for example ``ref_resistors`` with 95 devices and 18 ports and ``ref_dvgs_pair`` with 26 devices and 7 ports.

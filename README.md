@@ -2,7 +2,7 @@
 
 DUMAL (Device Unit Matched Analog Layout) is a Magic Tcl library of matched layout primitives for the SKY130 1.8 V devices. Each primitive draws unit devices from Magic's sky130A device generator on one pitch, in a common-centroid order, with dummies at the row ends and a guard ring, and writes a SPICE netlist and a placement record beside the cell. The first block built from it is a sub-microampere threshold-based voltage reference for our DACs, designed schematic first.
 
-This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, checkpat, which proves each cell's centroids, dummies and ring from its own layout, and the sizing tool `sizing/icsize.tcl` with its sky130A kit table. The reference exists as an xschem schematic held by `signoff` to its DC, supply-rejection, start-up, loop-stability, trim, noise and 1.4 V rows at tt, ss and ff. Its layout is still open, and `signoff/pending` lists every item that is not built or not met.
+This release holds the four primitives, the current mirror `dum::mirror`, the common-centroid pair `dum::pair`, the resistor array `dum::resarray` and the ring wrapper `dum::guard`, checkpat, which proves each cell's centroids, dummies and ring from its own layout, and the sizing tool `sizing/icsize.tcl` with its sky130A kit table. The reference exists as an xschem schematic held by `signoff` to its DC, supply-rejection, start-up, loop-stability, trim, noise and 1.4 V rows at tt, ss and ff. Its seven matched leaves are drawn from the primitives and signed off with the primitives' cells, while the other five leaves and the wired block are still open. `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ The limits files `signoff/*.limits.toml` are copies of the locked specification 
 
 ## The reference
 
-`ref/` holds the reference as an xschem hierarchy: the top sheet `vref.sch` and one leaf sheet for each cell that the layout will draw, every unit its own instance. The top sheet and six small leaves are drawn in xschem. `tclsh ref/schematic.tcl` types out the six unit arrays and their symbols, and `make ref` netlists the hierarchy with `xschem` into `build/ref/vref.spice`, which `signoff/vref.toml` holds to the specification. The sheets open in xschem with `cd ref && xschem --rcfile xschemrc vref.sch`. While sizing, one bench runs with
+`ref/` holds the reference as an xschem hierarchy: the top sheet `vref.sch` and one leaf sheet for each cell that the layout will draw, every unit its own instance. The top sheet and six small leaves are drawn in xschem. `tclsh ref/schematic.tcl` types out the six unit arrays and their symbols, and `make ref` netlists the hierarchy with `xschem` into `build/ref/vref.spice`, which `signoff/vref.toml` holds to the specification. The sheets open in xschem with `cd ref && xschem --rcfile xschemrc vref.sch`. `ref/cells.tcl` draws the seven leaves that repeat one unit (the mirrors, the cascode arrays, the pair, M9 and the resistor array) with the primitives into `build/dumal`, and `signoff/dumal.toml` holds each one to its leaf of the netlisted schematic. While sizing, one bench runs with
 
 ```
 signoff sim signoff/vref.toml tc --schematic

@@ -52,7 +52,7 @@ The units of a row sit side by side with their sources on the left contact and t
 | `mirror_pfet_01v8_lvt_w2_l0p35_r11_ABBA` | `-dev pfet_01v8_lvt -w 2 -l 0.35 -ratio {1 1} -pattern ABBA -guard nwell` | 86.9 |
 | `mirror_nfet_01v8_lvt_w0p42_l0p15_r12_ABBA` | `-dev nfet_01v8_lvt -w 0.42 -l 0.15 -ratio {1 2} -pattern ABBA -dummies 2 -guard pwell` | 86.2 |
 
-The first is the user's call and the one the mirror bench measures. The other three cover the remaining flavours, the substrate ring and the smallest unit, and are checked by DRC, LVS and extraction only.
+The first is the user's call and the one the mirror bench measures. The other three cover the remaining flavours, the substrate ring and the smallest unit, and are checked by DRC, LVS and extraction only. `signoff/dumal.toml` also signs off the reference's seven matched leaves, drawn by `ref/cells.tcl` with split sources, names and an inner dummy, against their leaves of the reference's schematic (the Reference note, Matched leaves).
 
 The area in this table and in the cell tables of the other primitives is the figure `CELL.area_um2` of `signoff run signoff/dumal.toml`, which is the outline of the cell's GDS. That outline is not always Magic's bounding box. Around a p-tap ring the GDS output adds the p+ implant 125 nm beyond the tap, and that implant is the outermost layer, so for the nMOS mirrors, the pair, the resistor array and the guard cell the outline is the Magic box grown by 125 nm on each side. For the pair, 29.520 by 60.160 um grows to 29.770 by 60.410 um, or 1798.4 um2. In the two pMOS mirrors the n-well, which Magic draws itself, reaches 200 nm beyond the n-tap ring and covers the 125 nm of n+ implant around it, so their outline is the Magic box itself. After `make ref`, the command
 

@@ -1,6 +1,6 @@
 # Reference
 
-The reference is the threshold-based circuit of the inversion-coefficient paper (Section 3, Figure 3, with a start-up that follows its Figure 14 in outline), resized for SKY130 at 0.78 uA and drawn so far as an xschem schematic. A PTAT current set by the gate-source difference of M2 and M4 across R1 biases M9 in deep weak inversion, a feedback loop holds VGS9 across R2, and copies of the two currents (M11 and M10) are summed into the tapped string R3. This note covers the schematic, its DC rows under the kit's continuous models that the sign-off loads and under its classic ones, and its start-up. It also covers the loop's compensation and the supply rejection. The trim and noise benches come with Reference III, and the layout with Reference IV.
+The reference is the threshold-based circuit of the inversion-coefficient paper (Section 3, Figure 3, with a start-up that follows its Figure 14 in outline), resized for SKY130 at 0.78 uA and drawn so far as an xschem schematic. A PTAT current set by the gate-source difference of M2 and M4 across R1 biases M9 in deep weak inversion, a feedback loop holds VGS9 across R2, and copies of the two currents (M11 and M10) are summed into the tapped string R3. This note covers the schematic, its DC rows under the kit's continuous models that the sign-off loads and under its classic ones, and its start-up. It also covers the loop's compensation and the supply rejection. The trim and noise benches came with Reference III. The seven leaves that repeat one unit are drawn from the primitives and signed off (Matched leaves), and the other leaves and the wired block come next.
 
 ## Circuit
 
@@ -15,7 +15,7 @@ The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that th
 
 ![The top sheet of the reference](vref/pictures/vref.svg)
 
-Every leaf repeats its unit as separate instances, with the two end dummies that the primitive draws, and no instance of our own subcircuits carries `m=`. The six unit arrays (`ref_ptat_mirror`, `ref_loop_mirror`, `ref_cascodes`, `ref_dvgs_pair`, `ref_m9` and `ref_resistors`) and their symbols are typed out by `ref/schematic.tcl`, and `signoff` holds the committed files to the script's output. The top sheet, its symbol and the other six leaves (`ref_startup`, `ref_trim`, `ref_c1`, `ref_m8`, `ref_m1c` and `ref_ncascodes`) are drawn in xschem, and each sheet says in its first text line which of the two it is. `make ref` netlists the hierarchy with xschem into `build/ref/vref.spice`. Each symbol puts a port on the side its net arrives from: supplies on top or at the bottom, gates on the left, and drains on the side of the branch they feed. `doc/vref/pictures.sh` exports the drawn sheets as SVG under `doc/vref/pictures/`, and `make ref` exports them again so that `signoff` can compare the committed pictures with the sheets. `tests/refsheet.test` holds the drawn sheets to their drawing rules with `ref/sheetcheck.tcl`: every `lab_pin` label names a pin of its own sheet, every `lab_wire` label names an inner net once, and in the netlist every net of a drawn sheet reaches at least two terminals (a pin counts as one), so a wire left unconnected, or a connection made by a label instead of a wire, is found. A small test sheet (`tests/cases/sheets/good.sch`) with one edit a case shows that each of these is caught.
+Every leaf repeats its unit as separate instances, with the two end dummies that the primitive draws (and in the PTAT mirror a third in the middle of the row), and no instance of our own subcircuits carries `m=`. The six unit arrays (`ref_ptat_mirror`, `ref_loop_mirror`, `ref_cascodes`, `ref_dvgs_pair`, `ref_m9` and `ref_resistors`) and their symbols are typed out by `ref/schematic.tcl`, and `signoff` holds the committed files to the script's output. The top sheet, its symbol and the other six leaves (`ref_startup`, `ref_trim`, `ref_c1`, `ref_m8`, `ref_m1c` and `ref_ncascodes`) are drawn in xschem, and each sheet says in its first text line which of the two it is. `make ref` netlists the hierarchy with xschem into `build/ref/vref.spice`. Each symbol puts a port on the side its net arrives from: supplies on top or at the bottom, gates on the left, and drains on the side of the branch they feed. `doc/vref/pictures.sh` exports the drawn sheets as SVG under `doc/vref/pictures/`, and `make ref` exports them again so that `signoff` can compare the committed pictures with the sheets. `tests/refsheet.test` holds the drawn sheets to their drawing rules with `ref/sheetcheck.tcl`: every `lab_pin` label names a pin of its own sheet, every `lab_wire` label names an inner net once, and in the netlist every net of a drawn sheet reaches at least two terminals (a pin counts as one), so a wire left unconnected, or a connection made by a label instead of a wire, is found. A small test sheet (`tests/cases/sheets/good.sch`) with one edit a case shows that each of these is caught.
 
 | Leaf | Devices | Unit |
 |---|---|---|
@@ -24,11 +24,11 @@ Every leaf repeats its unit as separate instances, with the two end dummies that
 | `ref_cascodes` | cascodes of M3, M5, M7, M10, M11: 7, 7, 16, 14 and 16 units, and the bias diode MCB, 1 unit | pfet_01v8 2/1 um |
 | `ref_m1c` | M1C, M1's cascode: 1 unit | pfet_01v8_lvt 5/1 um |
 | `ref_dvgs_pair` | M2, M4 (own source), MB: 2, 20 and 2 units | nfet_01v8 2/8 um |
-| `ref_ncascodes` | M2C, M4C: 1 unit each | nfet_01v8_lvt 10/1 um |
+| `ref_ncascodes` | M2C, M4C: 2 units each | nfet_01v8_lvt 5/1 um |
 | `ref_m9` | M9: 8 units | nfet_01v8 5.5/3 um |
 | `ref_resistors` | R1 15, R2 36, RB 6, R3F 28 and R3 8 tapped units | res_high_po_0p35 0.35/72 um |
-| `ref_m8` | M8, and 28 units of degeneration | nfet_01v8 2/3 um |
-| `ref_c1` | a 4-unit nulling resistor, C1 (two 35x35 um MIM units) and CV (one 32x32 um unit on VREF) | cap_mim_m3_1 |
+| `ref_m8` | M8, and 28 units of degeneration with a dummy unit at each end | nfet_01v8 2/3 um |
+| `ref_c1` | a 4-unit nulling resistor with a dummy unit at each end, C1 (two 35x35 um MIM units) and CV (one 32x32 um unit on VREF) | cap_mim_m3_1 |
 | `ref_startup` | M12, M15, M13 (3 units), M13C, M16, M17, an eight-unit stack M14 and CX | see Start-up |
 | `ref_trim` | three inverters, and fourteen transmission gates of nfet_01v8_lvt 0.42/0.15 um and pfet_01v8_lvt 0.42/0.35 um | |
 
@@ -82,7 +82,7 @@ Currents and inversion coefficients at tt, 27 C, 1.8 V and code 4 (`ngspice -b o
 | M2 | 2 | 2/8 | 73.00 | 0.151 |
 | M4 | 20 | 2/8 | 71.55 | 0.015 |
 | MB | 2 | 2/8 | 77.15 | 0.160 |
-| M2C, M4C | 1 each | 10/1 (lvt) | 73.00, 71.55 | 0.009 |
+| M2C, M4C | 2 each | 5/1 (lvt) | 73.00, 71.55 | 0.009 |
 | M9 | 8 | 5.5/3 | 71.56 | 0.0047 |
 | M8 | 1 | 2/3 | 75.91 | 0.110 |
 | M13 | 3 | 2.5/4 | 0.018 | |
@@ -107,7 +107,7 @@ The slopes, attempts and model-set figures of this section and the next were tak
 
 Lengths come first. The mirrors and output devices use pfet_01v8 at L = 4 um, where the kit table has the lowest gds/ID of the flavour (0.94 %/V at 150 nA, against 1.28 at 3 um and 4.82 at 6 um), as finding R9 of the design review of the architecture asks. The cascodes are 1 um long, because their own output conductance is divided by the gain of the device below. M9 stays at 3 um. The pair went from 4/4 um units to 2/8 um units of the same gate area, because with 4/4 um units and wide cascodes the junction leakage lifted VREF by 28 mV between 27 and 125 C at tt (attempt 4); the narrower units halve the drain and source junctions, and the longer ones raise VGS4 so that a smaller cascode keeps M4 saturated.
 
-Widths keep the gate areas of the first plan's sizing and let the inversion coefficients fall with the currents (finding R22). The PTAT mirror units total 62.5 um2 a branch (the 1.7 uA plan had 30 um2 at 10/3 um), M4 has 320 um2 and M2 32 um2, and M9 132 um2. The inversion coefficients above follow from that. Over 40 fixed-seed mismatch samples at tt the spread of VREF is 1.49 % sigma/mean, under the 2 % of `vref_spread` (the sign-off run below). `doc/vref/crosscheck_spread.tcl` estimates it from the kit's mismatch coefficients (threshold per device and sheet resistance per resistor unit, read from the model files) over the square root of each unit's area, times the sensitivity of VREF to each group found by a small shift in one simulation: 1.59 %, 1.07 times the sign-off figure (`spread-pelgrom` in `tests/vref_crosscheck.test`, which allows a factor of two). M3 carries 51 % of the variance, M10, M7 and M11 12 to 14 % each, and M1 and M2 5 % each, so the PTAT mirror's diode and the output copies set the spread. The sign-off run of attempt 5 below, M1 without its cascode, gave 1.70 % over the same seeds.
+Widths keep the gate areas of the first plan's sizing and let the inversion coefficients fall with the currents (finding R22). The PTAT mirror units total 62.5 um2 a branch (the 1.7 uA plan had 30 um2 at 10/3 um), M4 has 320 um2 and M2 32 um2, and M9 132 um2. The inversion coefficients above follow from that. Over 40 fixed-seed mismatch samples at tt the spread of VREF is 1.54 % sigma/mean, under the 2 % of `vref_spread` (the sign-off run below). `doc/vref/crosscheck_spread.tcl` estimates it from the kit's mismatch coefficients (threshold per device and sheet resistance per resistor unit, read from the model files) over the square root of each unit's area, times the sensitivity of VREF to each group found by a small shift in one simulation: 1.59 %, 1.04 times the sign-off figure (`spread-pelgrom` in `tests/vref_crosscheck.test`, which allows a factor of two). M3 carries 51 % of the variance, M10, M7 and M11 12 to 14 % each, and M1 and M2 5 % each, so the PTAT mirror's diode and the output copies set the spread. The sign-off run of attempt 5 below, M1 without its cascode, gave 1.70 % over the same seeds.
 
 The temperature null is set on a grid of unit counts, M11 against M3, M10 against M6, and the units of R1 and R2, with the unit width of M9 as a finer step. The slope of VREF at tt, from its ends at -40 and 125 C over 165 C and VREF at 27 C, against one unit more or fewer of each count (`doc/vref/slopes.sh SCRATCH`):
 
@@ -140,28 +140,28 @@ The design target of 60 ppm/C at every corner is not reached. The drawn design g
 
 ## Rows
 
-Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with the start-up and the loop compensation described below (verdict SIGNOFF OPEN, the `startup_disabled` and `m9_shrunk` faults caught). The layout does not exist yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
+Every row of the specification at every corner and temperature it names, from `signoff run signoff/vref.toml` on the schematic with the start-up and the loop compensation described below and the leaves as the layout of the matched leaves left them (two 5/1 um units each for M2C and M4C, see Matched leaves), in `make test` (verdict SIGNOFF OPEN, the `startup_disabled` and `m9_shrunk` faults caught). The block is not wired yet, so every binding row is open in `signoff/pending` and held on the schematic by its ROW/schematic item, which passes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | `supply_current` (uA, 1.8 V, 27 C) | at most 2.5 | 0.783 | 0.718 | 0.882 |
 | `idd_typical` (uA, 1.8 V, 27 C) | at most 1.0 (tt only) | 0.783 | | |
-| `tc_box` (ppm/C) | at most 250 | 69.5 | 70.9 | 79.7 |
-| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.73 / 1.23 / 2.41 | 0.84 / 1.42 / 2.79 | 0.63 / 1.07 / 2.08 |
+| `tc_box` (ppm/C) | at most 250 | 72.2 | 69.0 | 82.7 |
+| `line_regulation` (mV/V) at -40 / 27 / 125 C | at most 10 | 0.85 / 1.36 / 2.52 | 1.00 / 1.59 / 2.97 | 0.73 / 1.16 / 2.15 |
 | `vref_level` (mV, 1.8 V, 27 C) | 597 to 633 (tt only) | 619.5 | | |
-| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 625.0 / 619.5 / 626.2 | 633.6 / 627.2 / 632.8 | 617.5 / 613.0 / 621.0 |
-| `psr` (dB, 10 kHz, 5 pF) at -40 / 27 / 125 C | at least 30 | 43.3 / 43.0 / 41.5 | 41.6 / 41.9 / 41.2 | 44.6 / 43.9 / 41.0 |
-| `startup` (us, 5 pF) at -40 / 27 / 125 C | at most 200 | 86.5 / 90.8 / 95.5 | 106.5 / 108.9 / 111.3 | 73.4 / 76.9 / 80.9 |
+| `vref_window` (mV) at -40 / 27 / 125 C | 541 to 689 | 625.0 / 619.5 / 626.6 | 633.5 / 627.2 / 633.1 | 617.6 / 613.1 / 621.4 |
+| `psr` (dB, 10 kHz, 5 pF) at -40 / 27 / 125 C | at least 30 | 43.1 / 42.9 / 41.4 | 41.4 / 41.8 / 41.0 | 44.5 / 43.8 / 41.0 |
+| `startup` (us, 5 pF) at -40 / 27 / 125 C | at most 200 | 86.5 / 90.9 / 95.6 | 106.5 / 109.0 / 111.2 | 73.3 / 76.9 / 80.7 |
 | `stability` (degrees) at -40 / 27 / 125 C | at least 45 | 73.0 / 71.6 / 69.5 | 77.8 / 76.6 / 74.6 | 67.6 / 66.1 / 63.8 |
-| `trim_step`, `trim_step_max` (mV, own rows) | 9.3 to 37.3 | 18.77 / 18.77 | 19.17 / 19.19 | 18.71 / 18.71 |
-| `trimmed_error` (%, 40 samples, own row) | at most 1.72 in each | 1.539 (worst, sample 28) | | |
-| `vref_spread` (sigma/mean, 40 samples, stretch) | at most 0.02 | 0.0149 | | |
-| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.84 / 1.37 / 2.63 | 0.96 / 1.57 / 3.05 | 0.74 / 1.19 / 2.28 |
+| `trim_step`, `trim_step_max` (mV, own rows) | 9.3 to 37.3 | 18.77 / 18.78 | 19.18 / 19.20 | 18.71 / 18.72 |
+| `trimmed_error` (%, 40 samples, own row) | at most 1.72 in each | 1.489 (worst, sample 16) | | |
+| `vref_spread` (sigma/mean, 40 samples, stretch) | at most 0.02 | 0.0154 | | |
+| `low_supply` (mV/V from 1.4 V, stretch) at -40 / 27 / 125 C | at most 10 | 0.99 / 1.52 / 2.77 | 1.16 / 1.79 / 3.27 | 0.85 / 1.31 / 2.36 |
 | `low_supply_load` (mV at 1.4 V, worst of codes 0, 4, 7, own stretch row) at -40 / 27 / 125 C | at most 5 | 2.75 / 2.72 / 2.84 | 4.17 / 3.24 / 3.22 | 2.29 / 2.35 / 2.48 |
-| `low_supply_startup` (us at 1.4 V, 5 pF, own stretch row) at -40 / 27 / 125 C | at most 200 | 110.2 / 103.7 / 100.6 | 139.1 / 123.5 / 116.1 | 91.2 / 87.6 / 85.9 |
+| `low_supply_startup` (us at 1.4 V, 5 pF, own stretch row) at -40 / 27 / 125 C | at most 200 | 110.2 / 104.0 / 100.3 | 139.3 / 123.7 / 115.9 | 90.9 / 87.3 / 85.7 |
 | `noise` (uVrms, 10 Hz to 500 kHz, no load, stretch) | at most 400 | 271.2 | 302.3 | 264.3 |
-| `trim_monotonic` (mV, smallest step, stretch) | at least 0.001 | 18.77 | 19.17 | 18.71 |
-| `area` | | no layout (Reference IV) | | |
+| `trim_monotonic` (mV, smallest step, stretch) | at least 0.001 | 18.77 | 19.18 | 18.71 |
+| `area` | | no layout of the block yet (Reference V); the seven matched leaves take 14,274 um2 (Matched leaves) | | |
 
 The corners run at their own supply (tt 1.8 V, ss 1.62 V, ff 1.98 V) except where a row names one. The tc and line sweeps are DC sweeps, and none of them left the working point in this run.
 
@@ -367,11 +367,11 @@ The planted fault `m9_shrunk` (`tests/faults/m9_shrunk.patch`) removes six of M9
 
 | Corner | tc_box faulted / clean (ppm/C) | VREF at 27 C faulted / clean (mV) |
 |---|---|---|
-| tt | 231.4 / 69.5 | 663.9 / 619.5 |
-| ss | 211.1 / 70.9 | 671.6 / 627.2 |
-| ff | 253.9 / 79.7 | 657.6 / 613.0 |
+| tt | 235.5 / 72.2 | 664.0 / 619.5 |
+| ss | 215.2 / 69.0 | 671.8 / 627.2 |
+| ff | 257.8 / 82.7 | 657.5 / 613.1 |
 
-Only ff misses the 250 ppm/C row, by 3.9 ppm/C, near the limit where the architecture expected the faulted box to land. The fault also moves VREF out of `vref_level` at tt (663.9 against 633 mV) and out of `vref_window` at ss, 125 C (691.5 against 689 mV), but the entry names `tc_box`, the row it is meant to test. With so little margin, extraction may move the ff figure under the row, and the fault then stays in as a listed miss with its figures.
+Only ff misses the 250 ppm/C row, by 7.8 ppm/C, near the limit where the architecture expected the faulted box to land. Before M2C and M4C were split into 5/1 um units for the layout (see Matched leaves) the figures were 231.4, 211.1 and 253.9 ppm/C, and ff missed by 3.9 ppm/C. The fault also moves VREF out of `vref_level` at tt (664.0 against 633 mV) and out of `vref_window` at ss, 125 C (692.0 against 689 mV), but the entry names `tc_box`, the row it is meant to test. With so little margin, extraction may move the ff figure under the row, and the fault then stays in as a listed miss with its figures.
 
 ## Noise
 
@@ -417,7 +417,7 @@ The remaining error after trimming, over the 40 mismatch samples of the same run
 
 `ref/trim.tcl` works out the same coverage by arithmetic (finding R15 of the design review of the architecture). With K = 28, every code-4 level from 541 to 689 mV trims within 1.72 % of 600 mV, the worst being 1.69 % at 671.2 mV (code 0), and the window that eight codes can reach runs from 540.6 to 694.5 mV, so 540 and 695 mV are reported as out of trim range (`tests/trimrange.test`).
 
-The fall is 2.39, 3.38 and 4.17 mV at codes 0, 4 and 7 at ss, -40 C, the worst case, and at most 2.84 mV at tt and 2.48 mV at ff. The trim bench gives steps of 18.71 to 19.19 mV over the corners, and 40 mismatch samples trim to within 1.539 % of 600 mV (sample 28 the worst), under the 1.72 % row.
+The fall is 2.39, 3.38 and 4.17 mV at codes 0, 4 and 7 at ss, -40 C, the worst case, and at most 2.84 mV at tt and 2.48 mV at ff. The trim bench gives steps of 18.71 to 19.20 mV over the corners, and 40 mismatch samples trim to within 1.489 % of 600 mV (sample 16 the worst), under the 1.72 % row.
 
 The tree also set the start-up at 1.4 V. With the NMOS tree the design review's study gave 484 us at ss, -40 C and 1.4 V with 5 pF, because the output settled through the tree's megohms. With transmission gates it gives 138.7 us. The stretch row `low_supply_startup` of our own runs the startup bench at 1.4 V, -40, 27 and 125 C (at most 200 us), and `signoff sim signoff/vref.toml startup --schematic --at vdd=1.4` gives 85.9 to 139.1 us, worst at ss, -40 C.
 
@@ -434,3 +434,70 @@ The tree also set the start-up at 1.4 V. With the NMOS tree the design review's 
 
 No row is missed at a crossing, so no case was added to the configuration. The sf corner with high resistors sits lowest, 3 mV under the 597 mV of `vref_level`, which that row holds at tt only.
 
+
+## Matched leaves
+
+The seven leaves that repeat one unit are drawn from the primitives by `ref/cells.tcl`, which `make ref` runs inside Magic after the primitives' own cells, into `build/dumal`. Each is signed off in `signoff/dumal.toml` against its leaf of the netlisted schematic (`build/ref/vref.spice`), not against the netlist the primitive writes beside it, and each passes checkpat against its expectation file in `tests/cases/expect/`. The other five leaves (the start-up, the trim tree, C1 with its nulling resistor, M8 with its degeneration, and M1C) and the wired block come next.
+
+| Leaf | Call | Row, letters in order of `-names` | Size (um) | Area (um2) |
+|---|---|---|---|---|
+| `ref_ptat_mirror` | `dum::mirror -dev pfet_01v8 -w 2.5 -l 4`, `-names {1 3 5 11}` | `BCADDADBCDDC.DABDABCBCADD` (M1, M3, M5, M11) | 137.04 x 10.13 | 1387.5 |
+| `ref_loop_mirror` | `dum::mirror -dev pfet_01v8 -w 2.5 -l 4`, `-names {6 7 10}` | `CBABCBACBCBCABCBABC` (M6, M7, M10) | 107.16 x 9.43 | 1010.0 |
+| `ref_cascodes` | `dum::mirror -dev pfet_01v8 -w 2 -l 1`, `-names {3 5 7 10 11 B} -sources ABCDEF` | 61 units, MCB in the middle (M3C, M5C, M7C, M10C, M11C, MCB) | 127.32 x 14.53 | 1849.3 |
+| `ref_dvgs_pair` | `dum::mirror -dev nfet_01v8 -w 2 -l 8`, `-names {2 4 B} -sources B` | `BBBBCABBBBBBBBBBBBACBBBB` (M2, M4, MB) | 235.55 x 9.43 | 2221.2 |
+| `ref_ncascodes` | `dum::mirror -dev nfet_01v8_lvt -w 5 -l 1`, `-names {2 4} -sources AB` | `ABBA` (M2C, M4C) | 13.95 x 11.73 | 163.6 |
+| `ref_m9` | `dum::mirror -dev nfet_01v8 -w 5.5 -l 3`, `-names {{}}` | eight units of one group on `D` and `S` | 41.87 x 10.83 | 453.5 |
+| `ref_resistors` | `dum::resarray -dev res_high_po_0p35 -l 72 -units 93 -groups {R1:15 R2:36 RB:6 R3F:28 R3:8} -taps R3:8` | the primitive's mirror-image order | 82.28 x 87.37 | 7188.8 |
+
+Every leaf is one row with a dummy at each end, in a ring on its bulk port `B` (an n-tap ring for the PMOS arrays, which the block ties to VDD, and a p-tap ring for the NMOS arrays and the resistors, tied to VSS). The areas are the `area_um2` figures of `signoff run signoff/dumal.toml`, and the sizes are the outlines of the GDS that the sign-off writes. The seven leaves take 14,274 um2, so the five leaves still to draw and the wiring have about 5,700 um2 left of the 20,000 um2 target. The resistor array is half of the seven, and the pair is 235 um long, which the floorplan has to allow for. A pair of two rows measured 4,127 um2, because it needs a dummy row above and below.
+
+### Patterns
+
+A group with an odd number of units can only share a mirror-image row's centroid from the middle slot, and only one group can sit there. The loop mirror and the resistor array have one odd group each (M10 and R1), so they are mirror images with that group in the middle. The PTAT mirror has four odd groups of 5, 5, 5 and 9 units in 24 slots, and no row of 24 puts all four centroids together, because each centroid would fall half a slot off. We add a dummy in the middle, which makes the row odd, and place every group so that its positions sum to zero about that slot. The group positions were chosen so that each group's mean squared distance from the middle is also nearly the same (53 to 56 slots squared), which keeps a curved gradient from favouring one group. The cascode array has one single unit (MCB) for the middle and two odd groups of 7, placed the same way. The pair puts M2 at plus and minus 6.5 slots from the middle, where its mean squared distance (42) is near M4's (48), with MB beside it. The NMOS cascodes are two 5/1 um units a side in `ABBA`.
+
+The primitive checks each pattern's centroids exactly before drawing, and checkpat proves them again from the extracted layout: every group of a leaf has its centroid on the same point to the nanometre (`make checkpat`).
+
+### Changes to the schematic for the layout
+
+Three leaves changed so that the layout could match them.
+
+- `ref_ncascodes` had one 10/1 um unit each for M2C and M4C, and two single units cannot share a centroid. They are now two 5/1 um units each, the same total width, in `ABBA`.
+- `ref_ptat_mirror` carries a third dummy, the middle slot of its row.
+- `ref_m8` and `ref_c1` each carry a dummy resistor unit at each end of their strings, with both ends and the body on `B` (VSS in `ref_c1`), as finding R28 of the design review of the architecture asks. Their strings stay in their own leaves and will be drawn with `dum::resarray` there.
+
+The dummies are tied off and change nothing but the order of the mismatch draws. The narrower cascode units fall in another bin of the kit's nfet_01v8_lvt model, which moves line regulation by about a tenth and the box figure at ff by 3 ppm/C:
+
+| Row | One 10/1 um unit each | Two 5/1 um units each |
+|---|---|---|
+| `tc_box` tt / ss / ff (ppm/C) | 69.5 / 70.9 / 79.7 | 72.2 / 69.0 / 82.7 |
+| `line_regulation` at tt, 27 C and worst, ss, 125 C (mV/V) | 1.23 and 2.79 | 1.36 and 2.97 |
+| `vref_level` (mV) | 619.48 | 619.55 |
+| `vref_spread` (sigma/mean, 40 samples) | 0.0149 | 0.0154 |
+| `trimmed_error`, worst of 40 samples (%) | 1.539 | 1.489 |
+| `m9_shrunk` fault, `tc_box` at ff (ppm/C) | 253.9 | 257.8 |
+
+Both columns are `signoff run signoff/vref.toml` on the schematic, the first on a clone of commit 6c36044 and the second in `make test` on the leaves as they are now, which also hold the new dummies. Supply current, start-up, phase margin, supply rejection, noise and the trim steps moved by less than 0.5 %. The spread and the trimmed error move because the added instances change the order of the mismatch draws. Every row is still met with the margin it had, and the line figure stays under the 4 mV/V target.
+
+### Mismatch of the matched groups
+
+Four pairs of unit groups set VREF: the two mirror ratios (M11 against M3 and M10 against M6), the pair's gate-source difference (M4 against M2), and the ratios of R1 and R2 to R3 at code 4 (R3F and the first five tapped units, 33 in all). We simulated each leaf on its own under `tt_mm` with seeds 1 to 200 and one thread, as the mismatch runs of the Primitives note do, and compared the sigma with a Pelgrom estimate from the unit area. In the mirror benches the diode (M3 or M6) carries its current from the reference, and unity-gain sources hold the other drains at the diode's drain. In the pair bench M2 is a diode and M4's source is fed its current, with M4's and MB's drains on M2's drain, so VGS2 - VGS4 is the voltage at S4. The resistor bench drives R1, R2 and R3 with their currents and reads R3 at T5. The currents come from the whole reference at tt, 27 C, 1.8 V and code 4 (`cd doc/vref && ngspice -b mismatch_op.sp`): 71.56 nA in M3, 75.91 nA in M6, 73.01 nA in M2, 71.56 nA in M4 and R1, 147.89 nA in R2 and 258.55 nA in R3.
+
+The estimate divides the kit's coefficient by the square root of one unit's area, and then each group's sigma by the square root of its units, and adds the two groups in quadrature. For nfet_01v8 the kit scales the threshold term by a width and length factor, 1.090 at 2/8 um. The resistor unit has a body term over sqrt(W L) and a head term over sqrt(W), weighted by their shares of the unit (71.99 and 0.72 kohm), which gives 0.420 % a unit, 3 % more than the body alone. A mirror ratio is the threshold difference times gm/ID, which is 17.01 /V for M3, 17.02 for M11, 17.04 for M6 and 17.02 for M10 at the reference's operating point.
+
+| Pair | Units | Unit area (um2) | Coefficient | Pelgrom sigma | Monte Carlo sigma, 200 samples | Ratio | Monte Carlo run |
+|---|---|---|---|---|---|---|---|
+| (I11/I3)/(9/5) | 9 against 5 | 10.0 (2.5/4 um) | 5.856 mV um | 1.758 % | 1.996 % | 1.14 | `ngspice -b mismatch_ptat.sp` |
+| (I10/I6)/(7/4) | 7 against 4 | 10.0 (2.5/4 um) | 5.856 mV um | 1.977 % | 2.085 % | 1.05 | `ngspice -b mismatch_loop.sp` |
+| VGS2 - VGS4 | 20 against 2 | 16.0 (2/8 um) | 3.356 mV um, times 1.090 | 0.542 mV | 0.559 mV | 1.03 | `ngspice -b mismatch_pair.sp` |
+| R1/R3 | 15 against 33 | 25.2 (0.35/72 um) | 2.06 % um body, 6.3 % um^0.5 head | 0.131 % | 0.133 % | 1.02 | `ngspice -b mismatch_res.sp` |
+| R2/R3 | 36 against 33 | 25.2 (0.35/72 um) | 2.06 % um body, 6.3 % um^0.5 head | 0.101 % | 0.096 % | 0.95 | `ngspice -b mismatch_res.sp` |
+
+The decks run from `doc/vref` after `make ref`. `tclsh doc/vref/mismatch.tcl SCRATCH` runs the operating point and the four decks at its currents, reads the coefficients from the kit's model files as the spread estimate of Sizing does, and prints the Pelgrom column, the same Monte Carlo figures and the ratios.
+
+The pair needs one step more than the area. M4's source sits 78 mV above its bulk, and with its current held the source follows a shift of threshold only by gm/(gm + gmbs) of M4, 0.799 at the operating point. The threshold difference of the two groups is 0.678 mV, and 0.799 times that is the 0.542 mV of the table. Against the bare threshold difference the Monte Carlo would be 0.82.
+
+M11/M3 is 14 % above its estimate, which is 2.7 times the 5 % scatter of a sigma from 200 samples. A scratch copy of `mismatch_ptat.sp` that printed each unit's drawn threshold shift found that seeds 1 to 200 spread the mean of M3's five units by 0.920 mV, against 0.828 mV from the kit's coefficient, so the excess lies in the draw and not in the bench. The other four ratios are within 6 % of 1.
+
+The mirror ratios carry the PTAT and VGS halves of VREF, so their 2 % each makes up most of the 1.54 % spread of VREF (see Rows). The pair's 0.56 mV is 0.7 % of dVGS, and the resistor ratios stay under 0.14 %.
+
+`tests/vref_mismatch.test` runs each deck with seeds 1 to 100 and holds each ratio between 1/1.4 and 1.4. The sigma of 100 samples scatters by about 7.1 % of itself, so the band is 4.7 of those standard deviations, and a factor of two in either the estimate or the simulation falls outside it. Seeds 1 to 100 give 1.24, 1.06, 1.05, 1.07 and 0.95 in the order of the table. The suite also holds the band's limits, and fails on a missing netlist, a leaf whose unit count differs from its bench's, and a garbled, incomplete or failed ngspice output. It takes about 47 s on one core.
