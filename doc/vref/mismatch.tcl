@@ -63,18 +63,16 @@ proc mismatch::figures {deck output names} {
 # Units, W and L of one group of a leaf, from its instances X<GROUP>_<n>.
 # R3 at code 4 is R3F and the first five tapped units, all of one unit size.
 proc mismatch::group {netlist leaf group} {
-    set text [regsub -all {\n\+} [crossspread::readtext $netlist] { }]
-    set start [string first "\n.subckt $leaf " $text]
-    if {$start < 0} {
+    set cells [crossspread::cells $netlist]
+    if {![dict exists $cells $leaf]} {
         error "$netlist: no subcircuit $leaf"
     }
-    set body [string range $text $start [string first "\n.ends" $text $start]]
     if {$group eq "R3"} {
         set pattern {^XR3F_\d+\s|^XR3_[1-5]\s}
     } else {
         set pattern "^X${group}_\\d+\\s"
     }
-    set lines [lsearch -all -inline -regexp [split $body \n] $pattern]
+    set lines [lsearch -all -inline -regexp [dict get $cells $leaf] $pattern]
     if {[llength $lines] == 0} {
         error "$netlist: no units of $group in $leaf"
     }
