@@ -8,7 +8,7 @@ The reference is the threshold-based circuit of the inversion-coefficient paper 
 |---|---|---|
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | ground and the one substrate tie |
-| VREF | output | the tap that TRIM[2:0] selects, with 2.05 pF of MIM to VSS |
+| VREF | output | the tap that TRIM[2:0] selects, with 2.05 pF of MIM to VSS. It is unbuffered, with 2.41 Mohm behind it at code 4 (tt, 27 C, 1.8 V, see Noise), so it must feed a high-impedance input that draws no DC current, with at most 5 pF. Drawing 1 nA from VREF lowers it by up to 4.17 mV (ss, 1.4 V, -40 C, code 7, see Trim). |
 | TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels, TRIM2 the most significant bit |
 
 The top sheet `ref/vref.sch` wires twelve leaf sheets, one for each cell that the layout will draw. It is drawn the way the paper's Figure 3 is: VDD along the top and VSS along the bottom, the PTAT core on the left, sub-circuit B in the middle, and the summed outputs, the tap string, the trim tree and VREF on the right, with the start-up beside the PTAT gate. Every net inside it is a wire, and labels stand only for the six pins and the supplies. The named wires keep the net names that the benches probe (pg, vg2, d9, t8 and so on).
